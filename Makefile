@@ -1,0 +1,61 @@
+PDK_ROOT ?= /opt/pdk
+STDCELL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY    := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
+
+YOSYS  ?= yosys
+PYTHON ?= python3
+
+# LOGIC NETLISTS
+LOGIC_DIR := build/logic
+LOGIC_MODULES := hub_match_decoder hub_match_encoder
+LOGIC_NETLISTS := $(LOGIC_MODULES:%=$(LOGIC_DIR)/%.spice)
+
+# Subcircuit port order, buses expanded bit 0 first, then VDD VSS
+hub_match_decoder_PORTS := WLP WA WS
+hub_match_encoder_PORTS := CLK RESET_B MATCH VALID ADDR
+
+.PHONY: all netlist stimulus top test check macro clean
+.SECONDARY: $(LOGIC_MODULES:%=$(LOGIC_DIR)/%.json)
+
+all: netlist stimulus top
+
+netlist: $(LOGIC_NETLISTS)
+
+$(LOGIC_DIR):
+	mkdir -p $@
+
+$(LOGIC_DIR)/%.json: rtl/%.sv scripts/synth.tcl | $(LOGIC_DIR)
+	TMPDIR=/tmp TOP=$* RTL=$< LIBERTY=$(LIBERTY) OUT=$@ \
+		$(YOSYS) -q -l $(LOGIC_DIR)/$*.log -c scripts/synth.tcl
+
+$(LOGIC_DIR)/%.spice: $(LOGIC_DIR)/%.json scripts/spice_from_yosys.py
+	$(PYTHON) scripts/spice_from_yosys.py $< $@ --top $* \
+		--ports $($*_PORTS) --cells $(CELL_SPICE)
+
+# BENCH STIMULUS
+stimulus:
+	$(PYTHON) -m hubmatch.build_stimulus --out build/stimulus
+
+# TOP LEVEL
+# spice/hub_match.spice is typed out by its script and committed; this fails when the two differ.
+top:
+	mkdir -p build
+	$(PYTHON) spice/hub_match_netlist.py build/hub_match.spice
+	cmp build/hub_match.spice spice/hub_match.spice
+
+# TESTS AND SIGN-OFF
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: all test
+	signoff run signoff/hub_match.toml | tee build/signoff.log
+	@echo "OPEN ITEMS (signoff/pending)"
+	@cat signoff/pending
+	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+macro: all
+	signoff sim signoff/hub_match.toml macro --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,164 @@
+"""Figures of a bench run, from the waveforms its deck wrote and the expectations of its sequence.
+
+Run as `python3 -m hubmatch.post BENCH` after the deck, with SIGNOFF_DIR and SIGNOFF_VDD set as signoff sets them.
+Prints "name = value" lines for the figures, and one line per wrong output.
+"""
+
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+from . import measure
+from .sequences import VICTIM
+
+ROOT = Path(__file__).resolve().parent.parent
+ENERGY_NETS = {part: f"i(vmeter_{net}{VICTIM})" for part, net in
+               (("reservoir", "vdd"), ("rst", "rst"), ("pre_n", "pre_n"), ("shr", "shr"))}
+
+
+def load(bench, folder):
+    expect_path = ROOT / "build" / "stimulus" / f"{bench}.json"
+    try:
+        expect = json.loads(expect_path.read_text())
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"can't read {expect_path}: {error}") from None
+    return measure.read_table(Path(folder) / f"{bench}.dat"), expect
+
+
+def report_misses(misses):
+    for miss in misses:
+        print(f"miss: {miss['signal']} at {miss['ns']:.2f} ns expected {miss['bit']} saw {miss['volts']:.3f} V ({miss['label']})")
+
+
+def search_cycles(expect):
+    return [cycle for cycle in expect["cycles"] if cycle["search"]]
+
+
+def strobe(table, cycle, supply):
+    """The time SAE fires in a search cycle."""
+    return measure.crossing(table, "sae", supply / 2, cycle["rise_ns"] * 1e-9, before=cycle["fall_ns"] * 1e-9)
+
+
+def margins(table, expect, supply, entry=VICTIM):
+    """ML - RML at SAE where the entry should match, RML - ML where it should miss, in mV."""
+    found = {"match": [], "miss": []}
+    for cycle in search_cycles(expect):
+        at = strobe(table, cycle, supply)
+        difference = measure.value_at(table, f"ml{entry}", at) - measure.value_at(table, f"rml{entry}", at)
+        kind = "match" if cycle["match"][entry] else "miss"
+        found[kind].append((cycle["label"], 1e3 * (difference if kind == "match" else -difference)))
+    return found
+
+
+def search_time(table, expect, supply, entry=VICTIM):
+    """CLK rise to the entry's MATCH edge, in every search that changes MATCH; the slowest, in ns."""
+    times = []
+    for cycle in search_cycles(expect):
+        if cycle["before"][entry] is None or cycle["before"][entry] == cycle["match"][entry]:
+            continue
+        start = measure.crossing(table, "clk", supply / 2, (cycle["rise_ns"] - 1) * 1e-9)
+        end = measure.crossing(table, f"match{entry}", supply / 2, start, rising=bool(cycle["match"][entry]),
+                               before=cycle["fall_ns"] * 1e-9)
+        times.append((cycle["label"], 1e9 * (end - start)))
+    return measure.worst(times)
+
+
+def energy(table, expect, supply):
+    """Energy of the victim row per search, by part, over each cycle labelled for energy, in fJ."""
+    cycles = expect["cycles"]
+    found = {}
+    for index, cycle in enumerate(cycles):
+        if not cycle["label"].startswith("energy") or index + 1 >= len(cycles):
+            continue
+        start, stop = cycle["rise_ns"] * 1e-9, cycles[index + 1]["rise_ns"] * 1e-9
+        parts = {"reservoir": supply * measure.charge(table, ENERGY_NETS["reservoir"], start, stop)}
+        for name in ("rst", "pre_n", "shr"):
+            parts[name] = supply * measure.charge(table, ENERGY_NETS[name], start, stop, part="positive")
+        kind = "match" if cycle["match"][VICTIM] else "miss"
+        found[kind] = {name: 1e15 * value for name, value in parts.items()}
+    if set(found) != {"match", "miss"}:
+        raise measure.MeasureError("the sequence needs one energy cycle that matches and one that misses")
+    return found
+
+
+def macro(table, expect, supply):
+    misses = measure.wrong_outputs(table, expect["samples"], supply)
+    report_misses(misses)
+    print(f"wrong_outputs = {len(misses)}")
+
+
+def search(table, expect, supply):
+    misses = measure.wrong_outputs(table, expect["samples"], supply)
+    report_misses(misses)
+    print(f"wrong_decisions = {len(misses)}")
+    label, slowest = search_time(table, expect, supply)
+    print(f"search_time_ns = {slowest:.4f}")
+    print(f"slowest: {label}")
+    found = margins(table, expect, supply)
+    for kind in ("match", "miss"):
+        for label, value in found[kind]:
+            print(f"margin at SAE: {value:.1f} mV, {kind}, {label}")
+        print(f"margin_{kind}_mv = {measure.worst(found[kind], larger_is_worse=False)[1]:.2f}")
+    parts = energy(table, expect, supply)
+    for kind, values in parts.items():
+        for name, value in values.items():
+            print(f"ml_energy_{kind}_{name}_fj = {value:.3f}")
+        print(f"ml_energy_{kind}_fj = {sum(values.values()):.3f}")
+    print(f"ml_energy_fj = {measure.worst([(kind, sum(values.values())) for kind, values in parts.items()])[1]:.3f}")
+
+
+def wakeup(table, expect, supply):
+    misses = measure.wrong_outputs(table, expect["samples"], supply)
+    report_misses(misses)
+    print(f"wakeup_wrong_outputs = {len(misses)}")
+    wakes, first_valid = [], []
+    for start, release in expect["power_down_ns"]:
+        following = [cycle for cycle in expect["cycles"] if cycle["rise_ns"] > release]
+        if not following or not following[0]["search"] or not following[0]["match"][VICTIM]:
+            continue
+        cycle = following[0]
+        released = measure.crossing(table, "pd", supply / 2, (release - 1) * 1e-9, rising=False)
+        bad = [miss for miss in misses if cycle["rise_ns"] <= miss["ns"] <= cycle["fall_ns"]]
+        if bad:
+            raise measure.MeasureError(f"the first search after the wake-up at {release:.1f} ns is wrong")
+        seen = measure.crossing(table, f"match{VICTIM}", supply / 2, released, before=cycle["fall_ns"] * 1e-9)
+        wakes.append((f"wake-up at {release:.1f} ns", 1e9 * (seen - released)))
+        valid = measure.crossing(table, "valid", supply / 2, released)
+        first_valid.append((f"wake-up at {release:.1f} ns", 1e9 * (valid - released)))
+    label, slowest = measure.worst(wakes)
+    print(f"wakeup_ns = {slowest:.4f}")
+    print(f"first_valid_ns = {measure.worst(first_valid)[1]:.4f}")
+
+
+def mismatch(table, expect, supply):
+    misses = measure.wrong_outputs(table, expect["samples"], supply)
+    report_misses(misses)
+    print(f"sense_errors = {len(misses)}")
+    found = margins(table, expect, supply)
+    print(f"worst_margin_mv = {measure.worst(found['match'] + found['miss'], larger_is_worse=False)[1]:.2f}")
+
+
+BENCHES = {"macro": macro, "search": search, "wakeup": wakeup, "mismatch": mismatch}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    arguments = parser.parse_args(argv)
+    if arguments.vdd is None:
+        parser.error("the supply is unknown: set SIGNOFF_VDD or give --vdd")
+    try:
+        table, expect = load(arguments.bench, arguments.dir)
+        BENCHES[arguments.bench](table, expect, arguments.vdd)
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,47 @@
+import pytest
+
+from hubmatch import sequences, stimulus, tcam
+
+
+def pin_changes(timeline, name):
+    return [at for at, _ in timeline.pins[name][1:]]
+
+
+def test_inputs_keep_setup_and_hold():
+    cycles, table = sequences.macro()
+    timeline = stimulus.build(cycles, table, range(tcam.ENTRIES), 20.0)
+    rises = pin_changes(timeline, "CLK")[0::2]
+    for name in timeline.pins:
+        if name in ("CLK", "PD"):
+            continue
+        for at in pin_changes(timeline, name):
+            before = [rise for rise in rises if rise <= at]
+            after = [rise for rise in rises if rise > at]
+            assert not before or at >= before[-1] + stimulus.HOLD_NS - 1e-9, name
+            assert not after or at <= after[0] - stimulus.SETUP_NS, name
+
+
+def test_clk_stays_low_for_tws_after_power_down():
+    cycles, table = sequences.macro()
+    timeline = stimulus.build(cycles, table, range(tcam.ENTRIES), 20.0)
+    rises = pin_changes(timeline, "CLK")[0::2]
+    for start, release in timeline.power_down:
+        assert not [rise for rise in rises if start - 1.0 <= rise < release + stimulus.TWS_NS]
+
+
+def test_expected_results_follow_the_table():
+    cycles = [stimulus.Cycle(key="1" * 16, write=2, data="x" * 16), stimulus.Cycle(key="0" * 16)]
+    timeline = stimulus.build(cycles, [None] * 16, [2, 5], 20.0)
+    result = [(signal, bit) for _, signal, bit, label in timeline.samples if label == "cycle 1" and "MATCH" in signal]
+    # entry 5 was never written, so neither its MATCH nor the encoder's outputs can be foreseen
+    assert result == [("MATCH2", 1)]
+    timeline = stimulus.build(cycles, [None] * 16, [2], 20.0)
+    # entry 2 is the only live entry, so the encoder gives VALID 1 and ADDR 2 after CLK falls
+    low = [sample for sample in timeline.samples if sample[3] == "cycle 1, low phase"]
+    assert ("VALID", 1) in [(signal, bit) for _, signal, bit, _ in low]
+    assert [bit for _, signal, bit, _ in low if signal.startswith("ADDR")] == [0, 1, 0, 0]
+
+
+def test_short_clock_fails():
+    with pytest.raises(ValueError):
+        stimulus.build([stimulus.Cycle(high_ns=5.0)], [None] * 16, [0])
