@@ -15,7 +15,11 @@ def main(argv=None):
     for name, (sequence, live, power_down_ns, start_ns, encoder) in sequences.BENCHES.items():
         cycles, table = sequence()
         timeline = stimulus.build(cycles, table, list(live), power_down_ns, start_ns, encoder)
-        stimulus.write(timeline, folder / f"{name}.spice", folder / f"{name}.json", f"{name} bench sequence")
+        if name == "macro":
+            extra = stimulus.latches_set(live, "xdut.")
+        else:
+            extra = stimulus.preload(table, "") + stimulus.latches_set([sequences.VICTIM], "") * (name == "wakeup")
+        stimulus.write(timeline, folder / f"{name}.spice", folder / f"{name}.json", f"{name} bench sequence", extra)
 
 
 if __name__ == "__main__":

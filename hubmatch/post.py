@@ -113,6 +113,8 @@ def wakeup(table, expect, supply):
     misses = measure.wrong_outputs(table, expect["samples"], supply)
     report_misses(misses)
     print(f"wakeup_wrong_outputs = {len(misses)}")
+    if misses:
+        raise measure.MeasureError("an output was wrong around a wake-up, so the bench gives no wake-up time")
     wakes, first_valid = [], []
     for start, release in expect["power_down_ns"]:
         following = [cycle for cycle in expect["cycles"] if cycle["rise_ns"] > release]
@@ -120,9 +122,6 @@ def wakeup(table, expect, supply):
             continue
         cycle = following[0]
         released = measure.crossing(table, "pd", supply / 2, (release - 1) * 1e-9, rising=False)
-        bad = [miss for miss in misses if cycle["rise_ns"] <= miss["ns"] <= cycle["fall_ns"]]
-        if bad:
-            raise measure.MeasureError(f"the first search after the wake-up at {release:.1f} ns is wrong")
         seen = measure.crossing(table, f"match{VICTIM}", supply / 2, released, before=cycle["fall_ns"] * 1e-9)
         wakes.append((f"wake-up at {release:.1f} ns", 1e9 * (seen - released)))
         valid = measure.crossing(table, "valid", supply / 2, released)

@@ -8,7 +8,7 @@ ENTRIES = 16
 
 # Estimated wire loads of the top level, until the macro is drawn. A search line crosses one row pitch per entry,
 # a MATCH output runs from the latch column to the encoder, and neighbouring matchlines are shielded by VSS.
-ROW_PITCH_UM = 3.0
+ROW_PITCH_UM = 6.0
 WIRE_FF_PER_UM = 0.15
 MATCH_WIRE_UM = 30.0
 NEIGHBOUR_FF = 0.3

@@ -27,61 +27,56 @@ XC14 ML SL14 SLB14 WL BL1_14 BL1B_14 BL0_14 BL0B_14 VDD VSS tcam_cell
 XC15 ML SL15 SLB15 WL BL1_15 BL1B_15 BL0_15 BL0B_15 VDD VSS tcam_cell
 
 * REPLICA STACKS
-* Both search devices of a bit share one inner node and one RST device, which
-* halves the RST gate load. The shared node is about 1.5 times a cell inner
-* node, so RML droops slightly more than the worst matching ML.
-XRT0 RML SL0 INNER0 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as the cell search device
-XRF0 RML SLB0 INNER0 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRR0 INNER0 RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.68u ps=0.98u $ minimum: RST gate charge is line energy
-XRT1 RML SL1 INNER1 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRF1 RML SLB1 INNER1 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRR1 INNER1 RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.68u ps=0.98u
-XRT2 RML SL2 INNER2 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRF2 RML SLB2 INNER2 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRR2 INNER2 RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.68u ps=0.98u
-XRT3 RML SL3 INNER3 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRF3 RML SLB3 INNER3 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRR3 INNER3 RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.68u ps=0.98u
-XRT4 RML SL4 INNER4 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRF4 RML SLB4 INNER4 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRR4 INNER4 RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.68u ps=0.98u
-XRT5 RML SL5 INNER5 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRF5 RML SLB5 INNER5 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRR5 INNER5 RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.68u ps=0.98u
-XRT6 RML SL6 INNER6 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRF6 RML SLB6 INNER6 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRR6 INNER6 RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.68u ps=0.98u
-XRT7 RML SL7 INNER7 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRF7 RML SLB7 INNER7 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRR7 INNER7 RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.68u ps=0.98u
-XRT8 RML SL8 INNER8 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRF8 RML SLB8 INNER8 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRR8 INNER8 RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.68u ps=0.98u
-XRT9 RML SL9 INNER9 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRF9 RML SLB9 INNER9 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRR9 INNER9 RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.68u ps=0.98u
-XRT10 RML SL10 INNER10 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRF10 RML SLB10 INNER10 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRR10 INNER10 RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.68u ps=0.98u
-XRT11 RML SL11 INNER11 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRF11 RML SLB11 INNER11 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRR11 INNER11 RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.68u ps=0.98u
-XRT12 RML SL12 INNER12 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRF12 RML SLB12 INNER12 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRR12 INNER12 RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.68u ps=0.98u
-XRT13 RML SL13 INNER13 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRF13 RML SLB13 INNER13 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRR13 INNER13 RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.68u ps=0.98u
-XRT14 RML SL14 INNER14 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRF14 RML SLB14 INNER14 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRR14 INNER14 RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.68u ps=0.98u
-XRT15 RML SL15 INNER15 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRF15 RML SLB15 INNER15 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u
-XRR15 INNER15 RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.68u ps=0.98u
+* Columns are mirrored in pairs, so the four search devices of bits 2k and
+* 2k+1 and one RST device share a single diffusion island. This keeps the RST
+* gate load at eight devices. A full-width search loads RML with 40 diffusion
+* halves against 32 on ML, so RML droops slightly more than the worst match.
+XRT0 RML SL0 PAIR0 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as the cell search device
+XRF0 RML SLB0 PAIR0 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRT1 RML SL1 PAIR0 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRF1 RML SLB1 PAIR0 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRR0 PAIR0 RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.68u ps=0.98u $ minimum: RST swing is counted in the search energy
+XRT2 RML SL2 PAIR1 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRF2 RML SLB2 PAIR1 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRT3 RML SL3 PAIR1 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRF3 RML SLB3 PAIR1 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRR1 PAIR1 RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.68u ps=0.98u $ as XRR0
+XRT4 RML SL4 PAIR2 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRF4 RML SLB4 PAIR2 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRT5 RML SL5 PAIR2 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRF5 RML SLB5 PAIR2 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRR2 PAIR2 RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.68u ps=0.98u $ as XRR0
+XRT6 RML SL6 PAIR3 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRF6 RML SLB6 PAIR3 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRT7 RML SL7 PAIR3 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRF7 RML SLB7 PAIR3 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRR3 PAIR3 RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.68u ps=0.98u $ as XRR0
+XRT8 RML SL8 PAIR4 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRF8 RML SLB8 PAIR4 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRT9 RML SL9 PAIR4 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRF9 RML SLB9 PAIR4 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRR4 PAIR4 RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.68u ps=0.98u $ as XRR0
+XRT10 RML SL10 PAIR5 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRF10 RML SLB10 PAIR5 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRT11 RML SL11 PAIR5 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRF11 RML SLB11 PAIR5 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRR5 PAIR5 RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.68u ps=0.98u $ as XRR0
+XRT12 RML SL12 PAIR6 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRF12 RML SLB12 PAIR6 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRT13 RML SL13 PAIR6 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRF13 RML SLB13 PAIR6 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRR6 PAIR6 RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.68u ps=0.98u $ as XRR0
+XRT14 RML SL14 PAIR7 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRF14 RML SLB14 PAIR7 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRT15 RML SL15 PAIR7 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRF15 RML SLB15 PAIR7 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.68u $ as XRT0
+XRR7 PAIR7 RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.68u ps=0.98u $ as XRR0
 
-* RESERVOIRS
-* Five units for ML and two for RML, in one array so that the ratio holds at
-* every cap corner.
+* RESERVOIRS AND LINE BALLAST
+* Five units share into ML and two into RML. Four more units sit on each line,
+* so Vs stays near 0.4 V, where the NMOS share switch still settles at slow and
+* the latch inputs stay inside their common-mode range. All 15 units are drawn
+* in one array, so Cr, Crr and the ballast move together at every cap corner.
 XCR0 RESERVOIR VSS cap_cmim w=1.145u l=1.145u
 XCR1 RESERVOIR VSS cap_cmim w=1.145u l=1.145u
 XCR2 RESERVOIR VSS cap_cmim w=1.145u l=1.145u
@@ -89,14 +84,22 @@ XCR3 RESERVOIR VSS cap_cmim w=1.145u l=1.145u
 XCR4 RESERVOIR VSS cap_cmim w=1.145u l=1.145u
 XCRR0 REFERENCE VSS cap_cmim w=1.145u l=1.145u
 XCRR1 REFERENCE VSS cap_cmim w=1.145u l=1.145u
+XCB0 ML VSS cap_cmim w=1.145u l=1.145u
+XCB1 ML VSS cap_cmim w=1.145u l=1.145u
+XCB2 ML VSS cap_cmim w=1.145u l=1.145u
+XCB3 ML VSS cap_cmim w=1.145u l=1.145u
+XCBR0 RML VSS cap_cmim w=1.145u l=1.145u
+XCBR1 RML VSS cap_cmim w=1.145u l=1.145u
+XCBR2 RML VSS cap_cmim w=1.145u l=1.145u
+XCBR3 RML VSS cap_cmim w=1.145u l=1.145u
 
 * PRECHARGE, SHARE AND RESET SWITCHES
 XPP RESERVOIR PRE_N VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum: settles in far less than the 3 ns low phase
-XPPR REFERENCE PRE_N VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XNS RESERVOIR SHR ML VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ five time constants inside 0.4 ns at slow
-XNSR REFERENCE SHR RML VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum: half the series capacitance of ML
+XPPR REFERENCE PRE_N VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ as XPP
+XNS RESERVOIR SHR ML VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ a 0.4 ns SHR leaves 16 mV unshared at slow
+XNSR REFERENCE SHR RML VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum: half the series capacitance and more overdrive than ML
 XNR ML RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum: the low phase is 3 ns or more
-XNRR RML RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XNRR RML RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ as XNR
 
 * SENSE
 XSA ML RML SAE HOLD HOLDB MATCH VDDP VDD VSS sense_latch

@@ -45,3 +45,12 @@ def test_expected_results_follow_the_table():
 def test_short_clock_fails():
     with pytest.raises(ValueError):
         stimulus.build([stimulus.Cycle(high_ns=5.0)], [None] * 16, [0])
+
+
+def test_outputs_are_low_in_power_down():
+    cycles = [stimulus.Cycle(key="x" * 16, power_down_ns=50.0), stimulus.Cycle(key="x" * 16)]
+    timeline = stimulus.build(cycles, ["x" * 16] * 16, [3], 20.0)
+    down = [(signal, bit) for _, signal, bit, label in timeline.samples if label.endswith("powered down")]
+    assert down == [("MATCH3", 0), ("VALID", 0), ("ADDR0", 0), ("ADDR1", 0), ("ADDR2", 0), ("ADDR3", 0)]
+    after = [(signal, bit) for _, signal, bit, label in timeline.samples if label == "cycle 1"]
+    assert ("MATCH3", 1) in after

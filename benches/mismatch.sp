@@ -1,0 +1,24 @@
+HUB-MATCH mismatch bench: decisions of entry 14 with live neighbours, one sample a run
+
+.include ../spice/tcam_cell.spice
+.include ../spice/sense_latch.spice
+.include ../spice/match_core.spice
+.include ../spice/search_driver.spice
+.include ../spice/phase_gen.spice
+.include ../spice/power_header.spice
+.include slice.spice
+.include ../build/stimulus/mismatch.spice
+
+vdd vsupply 0 {vdd}
+
+.tran 0.1n {stop_ns*1e-9} 0 1n
+
+.control
+set wr_singlescale
+set wr_vecnames
+save clk sae match13 match14 match15 ml14 rml14
+run
+wrdata mismatch.dat v(clk) v(sae) v(match13) v(match14) v(match15) v(ml14) v(rml14)
+quit
+.endc
+.end

@@ -1,0 +1,24 @@
+HUB-MATCH search bench: entry 14 between two live neighbours, with 200 us CLK-low holds from a cold start
+
+.include ../spice/tcam_cell.spice
+.include ../spice/sense_latch.spice
+.include ../spice/match_core.spice
+.include ../spice/search_driver.spice
+.include ../spice/phase_gen.spice
+.include ../spice/power_header.spice
+.include slice.spice
+.include ../build/stimulus/search.spice
+
+vdd vsupply 0 {vdd}
+
+.tran 0.1n {stop_ns*1e-9} 0 500n
+
+.control
+set wr_singlescale
+set wr_vecnames
+save clk sae match13 match14 match15 ml14 rml14 vmeter_vdd14#branch vmeter_rst14#branch vmeter_pre_n14#branch vmeter_shr14#branch
+run
+wrdata search.dat v(clk) v(sae) v(match13) v(match14) v(match15) v(ml14) v(rml14) i(vmeter_vdd14) i(vmeter_rst14) i(vmeter_pre_n14) i(vmeter_shr14)
+quit
+.endc
+.end
