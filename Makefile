@@ -38,11 +38,12 @@ stimulus:
 	$(PYTHON) -m hubmatch.build_stimulus --out build/stimulus
 
 # TOP LEVEL
-# spice/hub_match.spice is typed out by its script and committed; this fails when the two differ.
+# The regular levels are typed out by their script and committed; this fails when they differ from it.
+GENERATED := spice/hub_match.spice spice/match_array.spice benches/array_slice.spice
+
 top:
-	mkdir -p build
-	$(PYTHON) spice/hub_match_netlist.py build/hub_match.spice
-	cmp build/hub_match.spice spice/hub_match.spice
+	$(PYTHON) spice/hub_match_netlist.py --out build/generated
+	for file in $(GENERATED); do cmp build/generated/$$file $$file || exit 1; done
 
 # TESTS AND SIGN-OFF
 test:

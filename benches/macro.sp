@@ -1,7 +1,8 @@
-HUB-MATCH macro bench: the whole macro writes every entry, searches, powers down and wakes
+HUB-MATCH macro bench: the macro writes, searches, powers down and wakes, with the array's critical row and column live
 
 .include ../spice/tcam_cell.spice
 .include ../spice/sense_latch.spice
+.include ../spice/match_sense.spice
 .include ../spice/match_core.spice
 .include ../spice/search_driver.spice
 .include ../spice/phase_gen.spice
@@ -10,16 +11,17 @@ HUB-MATCH macro bench: the whole macro writes every entry, searches, powers down
 .include ../spice/write_driver.spice
 .include ../build/logic/hub_match_decoder.spice
 .include ../build/logic/hub_match_encoder.spice
+.include array_slice.spice
 .include ../spice/hub_match.spice
 .include ../build/stimulus/macro.spice
 
 vdd vsupply 0 {vdd}
 
-xdut clk we pd slp0 slp1 slp2 slp3 slp4 slp5 slp6 slp7 slp8 slp9 slp10 slp11 slp12 slp13 slp14 slp15 sln0 sln1
-+ sln2 sln3 sln4 sln5 sln6 sln7 sln8 sln9 sln10 sln11 sln12 sln13 sln14 sln15 wa0 wa1 wa2 wa3 w1_0 w1_1 w1_2
-+ w1_3 w1_4 w1_5 w1_6 w1_7 w1_8 w1_9 w1_10 w1_11 w1_12 w1_13 w1_14 w1_15 w0_0 w0_1 w0_2 w0_3 w0_4 w0_5 w0_6
-+ w0_7 w0_8 w0_9 w0_10 w0_11 w0_12 w0_13 w0_14 w0_15 match0 match1 match2 match3 match4 match5 match6 match7
-+ match8 match9 match10 match11 match12 match13 match14 match15 valid addr0 addr1 addr2 addr3 vsupply 0 hub_match
+xdut vsupply 0 clk we pd slp0 slp1 slp2 slp3 slp4 slp5 slp6 slp7 slp8 slp9 slp10 slp11 slp12 slp13 slp14 slp15
++ sln0 sln1 sln2 sln3 sln4 sln5 sln6 sln7 sln8 sln9 sln10 sln11 sln12 sln13 sln14 sln15 wa0 wa1 wa2 wa3 w1_0
++ w1_1 w1_2 w1_3 w1_4 w1_5 w1_6 w1_7 w1_8 w1_9 w1_10 w1_11 w1_12 w1_13 w1_14 w1_15 w0_0 w0_1 w0_2 w0_3 w0_4
++ w0_5 w0_6 w0_7 w0_8 w0_9 w0_10 w0_11 w0_12 w0_13 w0_14 w0_15 match0 match1 match2 match3 match4 match5 match6
++ match7 match8 match9 match10 match11 match12 match13 match14 match15 valid addr0 addr1 addr2 addr3 hub_match
 
 * OUTPUT LOADS
 * One standard-cell input and a short route on each output.

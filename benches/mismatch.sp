@@ -2,6 +2,7 @@ HUB-MATCH mismatch bench: decisions of entry 14 with live neighbours, one sample
 
 .include ../spice/tcam_cell.spice
 .include ../spice/sense_latch.spice
+.include ../spice/match_sense.spice
 .include ../spice/match_core.spice
 .include ../spice/search_driver.spice
 .include ../spice/phase_gen.spice

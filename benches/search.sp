@@ -2,6 +2,7 @@ HUB-MATCH search bench: entry 14 between two live neighbours, with 200 us CLK-lo
 
 .include ../spice/tcam_cell.spice
 .include ../spice/sense_latch.spice
+.include ../spice/match_sense.spice
 .include ../spice/match_core.spice
 .include ../spice/search_driver.spice
 .include ../spice/phase_gen.spice

@@ -43,21 +43,21 @@ xsearch_n15 sln15 eval slb15 vddp 0 search_driver
 * LIVE ENTRIES
 * Word line and bitlines sit at VSS, as in a search with the write port idle; the data comes from .ic.
 * Entry 14 reaches RST, PRE_N, SHR and VDD through zero-volt meters, so its own share of each can be measured.
-xentry13 ml13 rml13
+xentry13 vddp vsupply 0 ml13 rml13
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ rst pre_n shr sae hold holdb match13 vddp vsupply 0 match_core
-xentry14 ml14 rml14
++ rst pre_n shr sae hold holdb match13 match_core
+xentry14 vddp vdd14 0 ml14 rml14
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ rst14 pre_n14 shr14 sae hold holdb match14 vddp vdd14 0 match_core
-xentry15 ml15 rml15
++ rst14 pre_n14 shr14 sae hold holdb match14 match_core
+xentry15 vddp vsupply 0 ml15 rml15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ rst pre_n shr sae hold holdb match15 vddp vsupply 0 match_core
++ rst pre_n shr sae hold holdb match15 match_core
 vmeter_vdd14 vsupply vdd14 0
 vmeter_rst14 rst rst14 0
 vmeter_pre_n14 pre_n pre_n14 0

@@ -6,8 +6,9 @@ from .stimulus import Cycle
 MASKED = "x" * tcam.WIDTH
 
 # MACRO PATTERNS
-# Entry 3 is written all (0,0) and must match only a fully masked key. Entry 10 has one (0,0) bit that a key
-# masks. Entries 0 and 15 share a key, and entry 15 also matches a key that entry 0 misses.
+# The macro bench holds entry 15 in transistors and, of every other entry, the cell of bit 15 with the sense path,
+# so only bit 15 decides entries 0 to 14. Their bit 15 is never a don't care, and entry 15's is, so a key with
+# (1,1) in bit 15 can match entry 15 alone. Entry 3 is all (0,0) and entry 10 has (0,0) in bit 15.
 MACRO_TABLE = [
     "1100101011110000",
     "0011010100001111",
@@ -22,42 +23,50 @@ MACRO_TABLE = [
     "n100110011001100",
     "0110100110010110",
     "1001011001101001",
-    "xxxx1111xxxx0000",
+    "0xxx1111xxxx0000",
     "0000111100001111",
-    "110010101111xxxx",
+    "x100101011110000",
 ]
+CRITICAL_ENTRY = 15
+CRITICAL_BIT = 15
+WRITTEN = (0, 3, 10, 15)
 
 BOTH_ENDS = "1100101011110000"
-ONLY_LAST = "1100101011111111"
-NONE = "0011001100110011"
-UNDER_MASK = "x100110011001100"
-SINGLE_BIT = "xxxxxxxxxxxxxxx0"
+ONLY_LAST = "*100101011110000"
+NONE = "*100101011110001"
+UNDER_MASK = "x100101011110000"
+TOP_ZERO = "0xxxxxxxxxxxxxxx"
 BOTH_LINES = "*xxxxxxxxxxxxxxx"
+FIRST_WRITE = "1010010110100101"
+SECOND_WRITE = "0101101001011010"
 
 SHORT = dict(high_ns=10.0, low_ns=10.0)
 LONG = dict(high_ns=25.0, low_ns=25.0)
 
 
+def macro_bits(entry):
+    return range(tcam.WIDTH) if entry == CRITICAL_ENTRY else (CRITICAL_BIT,)
+
+
 def macro():
-    """Write every entry, search the priority and masking cases, power down, wake into a write, search again."""
-    cycles = []
-    for entry, stored in enumerate(MACRO_TABLE):
-        # the key pins carry a live key through every write
-        cycles.append(Cycle(key=BOTH_ENDS if entry % 2 else NONE, write=entry, data=stored, label=f"write {entry}", **LONG))
+    """Write four entries, search the priority and masking cases, write back to back, power down, wake into a write."""
+    cycles = [Cycle(key=BOTH_ENDS if entry % 2 else NONE, write=entry, data=MACRO_TABLE[entry], label=f"write {entry}", **LONG)
+              for entry in WRITTEN]
     searches = [(BOTH_ENDS, "entries 0 and 15 match"), (ONLY_LAST, "only entry 15 matches"), (NONE, "no entry matches"),
-                (MASKED, "fully masked key"), (UNDER_MASK, "(0,0) under a masked bit"), (SINGLE_BIT, "single unmasked bit"),
+                (MASKED, "fully masked key"), (UNDER_MASK, "(0,0) under a masked bit"), (TOP_ZERO, "single unmasked bit"),
                 (BOTH_LINES, "both search lines of one bit")]
     cycles += [Cycle(key=key, label=label, **SHORT) for key, label in searches]
     cycles += [Cycle(key=ONLY_LAST, label="one hit before a write", **SHORT),
                Cycle(key=BOTH_ENDS, write=4, data=MACRO_TABLE[4], label="write with a live key", **LONG),
-               Cycle(key=MASKED, write=5, data="1111111100000000", label="back-to-back write", **SHORT),
-               Cycle(key=ONLY_LAST, write=6, data=MACRO_TABLE[6], label="back-to-back write", **SHORT),
-               Cycle(key="1111111100000000", label="full match of the first of two writes", **SHORT),
-               Cycle(key=BOTH_ENDS, label="search before power-down", power_down_ns=100.0, **SHORT),
-               Cycle(key=NONE, write=5, data=MACRO_TABLE[5], label="write right after wake-up", **SHORT),
+               Cycle(key=MASKED, write=15, data=FIRST_WRITE, label="back-to-back write", **SHORT),
+               Cycle(key=FIRST_WRITE, write=14, data=SECOND_WRITE, label="back-to-back write", **SHORT),
+               Cycle(key=FIRST_WRITE, label="full match of the first of two writes", **SHORT),
+               Cycle(key=ONLY_LAST, label="search before power-down", power_down_ns=100.0, **SHORT),
+               Cycle(key=NONE, write=15, data=MACRO_TABLE[15], label="write right after wake-up", **SHORT),
                Cycle(key=BOTH_ENDS, label="first search after wake-up", **SHORT),
                Cycle(key=ONLY_LAST, label="second search after wake-up", **SHORT)]
-    return cycles, [None] * tcam.ENTRIES
+    table = [None if entry in WRITTEN else stored for entry, stored in enumerate(MACRO_TABLE)]
+    return cycles, table
 
 
 # SLICE PATTERNS
@@ -112,10 +121,12 @@ def mismatch():
     return cycles, slice_table()
 
 
-# name: (sequence, live entries, power-down at the start in ns, CLK low at the start in ns, encoder in the bench)
+# name: (sequence, live entries, power-down at the start in ns, CLK low at the start in ns, encoder in the bench,
+# bits in transistors of each entry)
+EVERY_BIT = None
 BENCHES = {
-    "macro": (macro, range(tcam.ENTRIES), 20.0, 5.0, True),
-    "search": (search, sorted(SLICE), 0.0, HOLD_LOW_NS, False),
-    "wakeup": (wakeup, sorted(SLICE), 50.0, 5.0, True),
-    "mismatch": (mismatch, sorted(SLICE), 0.0, 5.0, False),
+    "macro": (macro, range(tcam.ENTRIES), 20.0, 5.0, True, macro_bits),
+    "search": (search, sorted(SLICE), 0.0, HOLD_LOW_NS, False, EVERY_BIT),
+    "wakeup": (wakeup, sorted(SLICE), 50.0, 5.0, True, EVERY_BIT),
+    "mismatch": (mismatch, sorted(SLICE), 0.0, 5.0, False, EVERY_BIT),
 }

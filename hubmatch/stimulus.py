@@ -62,16 +62,23 @@ def _levels(cycle, state):
     return {name: levels.get(name, state[name]) for name in state}
 
 
-def build(cycles, table, live, power_down_at_start_ns=0.0, start_ns=START_NS, encoder=True):
+def build(cycles, table, live, power_down_at_start_ns=0.0, start_ns=START_NS, encoder=True, seen_bits=None):
     """Waveforms of every pin and the samples that judge MATCH, VALID and ADDR.
 
     table: the stored pattern of each entry at the start (None where unknown); live: the entries whose MATCH the
     bench can see. An entry that is not live is taken as a miss by the encoder, as its input is tied low in a
     bench that holds only some entries. VALID and ADDR are judged only with an encoder, once they are known.
+    seen_bits(entry) gives the bits whose cells are in transistors, where the others are loads that never miss.
     """
-    table = list(table)
+    def stored_view(entry, stored):
+        if stored is None or seen_bits is None:
+            return stored
+        bits = seen_bits(entry)
+        return "".join(char if tcam.WIDTH - 1 - index in bits else "x" for index, char in enumerate(stored))
+
+    table = [stored_view(entry, stored) for entry, stored in enumerate(table)]
     state = dict.fromkeys(_pin_names(), 0)
-    state["PD"] = int(power_down_at_start_ns > 0)
+    state["PD"] = 0  # a power-down at the start begins after t = 0, so the .ic state is seen first
     edges = {name: [(0.0, level)] for name, level in state.items()}
     samples, done, power_down = [], [], []
     match = [None] * tcam.ENTRIES
@@ -118,7 +125,7 @@ def build(cycles, table, live, power_down_at_start_ns=0.0, start_ns=START_NS, en
         else:
             expect(rise + 1.5, "held", f"{label}, write")
             expect(rise + 4.0, "held", f"{label}, write")
-            table[cycle.write] = cycle.data
+            table[cycle.write] = stored_view(cycle.write, cycle.data)
         done.append({"rise_ns": rise, "fall_ns": fall, "label": label, "search": cycle.write is None,
                      "before": before, "match": list(match)})
         expect(fall - SAMPLE_BEFORE_NS, "result", label)
@@ -160,13 +167,15 @@ def pwl_sources(timeline, resistance=200.0):
     return lines
 
 
-def preload(table, prefix):
-    """.ic lines that store each known entry in its cells, for a bench without the write path."""
+def preload(table, prefix, bits=lambda entry: range(tcam.WIDTH)):
+    """.ic lines that store each known entry in its cells, for entries that the bench does not write."""
     lines = []
     for entry, stored in enumerate(table):
         if stored is None:
             continue
         for bit, (one, zero) in enumerate(tcam.stored_lines(stored)):
+            if bit not in bits(entry):
+                continue
             cell = f"{prefix}xentry{entry}.xc{bit}"
             lines.append(f".ic v({cell}.accept1)={{{one}*vdd}} v({cell}.naccept1)={{{1 - one}*vdd}} "
                          f"v({cell}.accept0)={{{zero}*vdd}} v({cell}.naccept0)={{{1 - zero}*vdd}}")
@@ -175,7 +184,8 @@ def preload(table, prefix):
 
 def latches_set(entries, prefix):
     """.ic lines that start the SR latches of these entries at Q=1, as a search would have left them."""
-    return [f".ic v({prefix}xentry{entry}.xsa.q)={{vdd}} v({prefix}xentry{entry}.xsa.qb)=0" for entry in entries]
+    return [f".ic v({prefix}xentry{entry}.xsense.xsa.q)={{vdd}} v({prefix}xentry{entry}.xsense.xsa.qb)=0"
+            for entry in entries]
 
 
 def write(timeline, spice_path, expect_path, title, extra=()):

@@ -54,3 +54,9 @@ def test_outputs_are_low_in_power_down():
     assert down == [("MATCH3", 0), ("VALID", 0), ("ADDR0", 0), ("ADDR1", 0), ("ADDR2", 0), ("ADDR3", 0)]
     after = [(signal, bit) for _, signal, bit, label in timeline.samples if label == "cycle 1"]
     assert ("MATCH3", 1) in after
+
+
+def test_power_down_at_start_begins_after_time_zero():
+    timeline = stimulus.build([stimulus.Cycle()], [None] * 16, [0], 20.0)
+    assert timeline.pins["PD"][0] == (0.0, 0)
+    assert timeline.pins["PD"][1] == (1.0, 1)

@@ -1,0 +1,84 @@
+# HUB-MATCH
+
+HUB-MATCH is a 16-entry by 16-bit ternary CAM hard macro on IHP SG13G2. It sits in the wake-up receiver of a
+duty-cycled radio SoC and compares each decoded header with stored ternary patterns (the node address, wildcard
+group IDs), so the main core sleeps until a header matches. A search returns a MATCH line per entry, a VALID flag
+and the index of the lowest matching entry.
+
+The design is aimed at matchline energy. Each matchline (ML) is precharged by charge sharing from a cap_cmim
+reservoir to a low swing that a capacitor ratio sets, and each entry has its own clocked latch that compares ML
+with a replica matchline (RML) charged the same way to a lower level. The replica's compare stacks sit on the same
+search lines as the entry's cells, with their inner nodes reset every cycle, so RML always carries the worst droop
+of a matching line.
+
+This is a first cut in transistors, simulated on the schematic. Nothing is drawn yet.
+
+## Block diagram
+
+```
+ CLK  WE  PD        SLP/SLN[15:0]          WA[3:0] W1[15:0] W0[15:0]
+  |   |   |              |                        |
+  |   |   +--> power_header (VDD -> VDDP, HOLD until VDDP is up)
+  v   v                  v                        v
+ phase_gen -------> search_driver x32      write_driver x32, hub_match_decoder
+  | RST PRE_N SHR EVAL SAE WLP  | SL/SLB          | BL              | WS
+  |                             v                 v                 v
+  |                  +-----------------------------------+   wordline_driver x16
+  +----------------->| match_array: 16 x match_core      |<-- WL
+                     |  16 tcam_cell on ML               |
+                     |  match_sense: replica RML,        |
+                     |  reservoirs, switches,            |--> MATCH[15:0]
+                     |  sense_latch                      |       |
+                     +-----------------------------------+       v
+                                               hub_match_encoder (on VDD): VALID, ADDR[3:0]
+```
+
+| Block | File | Contents |
+|---|---|---|
+| tcam_cell | spice/tcam_cell.spice | two 6T bits and two compare stacks, search device on the ML side |
+| match_sense | spice/match_sense.spice | replica RML with its compare stacks, reservoirs of 5 and 2 cmim units, line ballast, precharge, share and reset switches, sense_latch |
+| match_core | spice/match_core.spice | one entry: 16 tcam_cell on ML and its match_sense |
+| sense_latch | spice/sense_latch.spice | StrongARM with a PMOS input pair, NOR SR latch held low by HOLD, MATCH buffer on VDD |
+| search_driver | spice/search_driver.spice | NAND2 of the key bit and EVAL, then an inverter onto one search line |
+| phase_gen | spice/phase_gen.spice | CLK buffer, WE latch, RST and PRE_N on VDD, SHR pulse, EVAL, SAE delay, write pulse |
+| power_header | spice/power_header.spice | PMOS header VDD to VDDP, decap, discharge, VDDP detector and HOLD |
+| wordline_driver | spice/wordline_driver.spice | word line driver on VDDP with an NMOS clamp on HOLD |
+| write_driver | spice/write_driver.spice | bitline pair driver for one stored bit |
+| hub_match_decoder, hub_match_encoder | rtl/*.sv | write decoder and registered priority encoder, mapped to sg13g2_stdcell by `make netlist` |
+| match_array, hub_match | spice/match_array.spice, spice/hub_match.spice | the array and the macro, typed out by spice/hub_match_netlist.py |
+
+## Results
+
+RESULTS_TABLE
+
+Every figure above comes from the schematic (SPICE netlists with junction areas and estimated wire loads), in the
+CI run of `signoff run signoff/hub_match.toml` that landed with this version. The rows that are not met and the
+parts that are not built yet are listed in `signoff/pending`, which CI prints.
+
+## Use
+
+Two commands do all the set-up and running:
+
+| What | Command |
+|---|---|
+| Main job: build, then the macro bench at typical | `make macro` |
+| Tests: build, the Python tests, then the whole sign-off (what `.ci/run` runs) | `make check` |
+
+`.ci/run` installs what the project uses (make and patch from Debian where they are missing, numpy and pytest from
+PyPI) and then runs `make check`.
+
+The project needs these tools on PATH: ngspice 45, Yosys with read_slang, Python 3 with numpy and pytest, and
+`signoff`, the sign-off command of this machine. `signoff run` prints its verdict on its last line, and only
+SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+
+## Layout of the repository
+
+| Folder | What |
+|---|---|
+| spice/ | the blocks, one subcircuit a file |
+| rtl/ | the logic in SystemVerilog |
+| benches/ | the ngspice decks that signoff runs, and the array views they hold |
+| hubmatch/ | the Python that writes the bench stimulus and measures the figures |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | the tests of the Python, their cases, and the planted faults |
+| doc/ | the design review and the notes on design failures |
