@@ -27,9 +27,13 @@ def load(bench, folder):
     return measure.read_table(Path(folder) / f"{bench}.dat"), expect
 
 
-def report_misses(misses):
+def count_misses(table, expect, supply, figure):
+    """Prints each wrong output and their count as the figure, and returns them."""
+    misses = measure.wrong_outputs(table, expect["samples"], supply)
     for miss in misses:
         print(f"miss: {miss['signal']} at {miss['ns']:.2f} ns expected {miss['bit']} saw {miss['volts']:.3f} V ({miss['label']})")
+    print(f"{figure} = {len(misses)}")
+    return misses
 
 
 def search_cycles(expect):
@@ -84,15 +88,11 @@ def energy(table, expect, supply):
 
 
 def macro(table, expect, supply):
-    misses = measure.wrong_outputs(table, expect["samples"], supply)
-    report_misses(misses)
-    print(f"wrong_outputs = {len(misses)}")
+    count_misses(table, expect, supply, "wrong_outputs")
 
 
 def search(table, expect, supply):
-    misses = measure.wrong_outputs(table, expect["samples"], supply)
-    report_misses(misses)
-    print(f"wrong_decisions = {len(misses)}")
+    count_misses(table, expect, supply, "wrong_decisions")
     label, slowest = search_time(table, expect, supply)
     print(f"search_time_ns = {slowest:.4f}")
     print(f"slowest: {label}")
@@ -110,9 +110,7 @@ def search(table, expect, supply):
 
 
 def wakeup(table, expect, supply):
-    misses = measure.wrong_outputs(table, expect["samples"], supply)
-    report_misses(misses)
-    print(f"wakeup_wrong_outputs = {len(misses)}")
+    misses = count_misses(table, expect, supply, "wakeup_wrong_outputs")
     if misses:
         raise measure.MeasureError("an output was wrong around a wake-up, so the bench gives no wake-up time")
     wakes, first_valid = [], []
@@ -132,9 +130,7 @@ def wakeup(table, expect, supply):
 
 
 def mismatch(table, expect, supply):
-    misses = measure.wrong_outputs(table, expect["samples"], supply)
-    report_misses(misses)
-    print(f"sense_errors = {len(misses)}")
+    count_misses(table, expect, supply, "sense_errors")
     found = margins(table, expect, supply)
     print(f"worst_margin_mv = {measure.worst(found['match'] + found['miss'], larger_is_worse=False)[1]:.2f}")
 

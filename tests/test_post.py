@@ -1,0 +1,82 @@
+import numpy as np
+import pytest
+
+from hubmatch import measure, post
+from hubmatch.sequences import VICTIM
+
+SUPPLY = 1.2
+STEP = 0.01e-9
+
+
+def edge(time, at, rising=True):
+    """A 100 ps ramp at `at` seconds."""
+    share = np.clip((time - at) / 0.1e-9, 0.0, 1.0)
+    return SUPPLY * (share if rising else 1.0 - share)
+
+
+def cycle(rise, before, match, label="search", search=True):
+    entries = [None] * 16
+    previous = list(entries)
+    entries[VICTIM], previous[VICTIM] = match, before
+    return {"rise_ns": rise, "fall_ns": rise + 10.0, "label": label, "search": search, "before": previous, "match": entries}
+
+
+@pytest.fixture
+def two_searches():
+    # MATCH rises 2.0 ns after the first CLK edge and falls 3.0 ns after the second
+    time = np.arange(0.0, 40e-9, STEP)
+    clock = edge(time, 5e-9) * (time < 15e-9) + edge(time, 25e-9) * (time >= 15e-9)
+    match = edge(time, 7e-9) * (time < 20e-9) + edge(time, 28e-9, rising=False) * (time >= 20e-9)
+    table = {"time": time, "clk": clock, f"match{VICTIM}": match}
+    return table, [cycle(5.0, 0, 1), cycle(25.0, 1, 0)]
+
+
+# KNOWN ANSWERS
+def test_search_time_is_the_slower_edge(two_searches):
+    table, cycles = two_searches
+    label, slowest = post.search_time(table, {"cycles": cycles}, SUPPLY)
+    assert slowest == pytest.approx(3.0, abs=0.02)
+
+
+def test_search_time_in_the_other_order(two_searches):
+    table, cycles = two_searches
+    label, slowest = post.search_time(table, {"cycles": list(reversed(cycles))}, SUPPLY)
+    assert slowest == pytest.approx(3.0, abs=0.02)
+
+
+def test_search_time_skips_a_search_that_keeps_match(two_searches):
+    table, cycles = two_searches
+    cycles[1]["before"][VICTIM] = 0
+    label, slowest = post.search_time(table, {"cycles": cycles}, SUPPLY)
+    assert slowest == pytest.approx(2.0, abs=0.02)
+
+
+def test_energy_of_known_currents():
+    # 1 uA into the reservoir for a 20 ns cycle is 20 fC, so 24 fJ at 1.2 V; RST takes 10 fC while it charges
+    time = np.arange(0.0, 60e-9, STEP)
+    currents = {name: np.zeros_like(time) for name in post.ENERGY_NETS.values()}
+    currents[post.ENERGY_NETS["reservoir"]][:] = 1e-6
+    rst = currents[post.ENERGY_NETS["rst"]]
+    rst[(time > 12e-9) & (time < 13e-9)] = 10e-6
+    rst[(time > 32e-9) & (time < 33e-9)] = 10e-6
+    rst[(time > 14e-9) & (time < 15e-9)] = -10e-6
+    table = {"time": time, **currents}
+    cycles = [cycle(10.0, 1, 1, "energy, full match"), cycle(30.0, 0, 0, "energy, single miss"), cycle(50.0, 0, 1)]
+    parts = post.energy(table, {"cycles": cycles}, SUPPLY)
+    assert parts["match"]["reservoir"] == pytest.approx(24.0, rel=1e-3)
+    assert parts["match"]["rst"] == pytest.approx(12.0, rel=2e-2)
+    assert parts["miss"]["rst"] == pytest.approx(12.0, rel=2e-2)
+    assert parts["match"]["shr"] == 0.0
+
+
+def test_energy_needs_both_kinds():
+    time = np.arange(0.0, 30e-9, STEP)
+    table = {"time": time, **{name: np.zeros_like(time) for name in post.ENERGY_NETS.values()}}
+    with pytest.raises(measure.MeasureError):
+        post.energy(table, {"cycles": [cycle(5.0, 1, 1, "energy, full match"), cycle(20.0, 1, 1)]}, SUPPLY)
+
+
+# MISSING INPUT
+def test_missing_run_folder_fails(tmp_path, capsys):
+    assert post.main(["macro", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert "error:" in capsys.readouterr().err
