@@ -15,10 +15,18 @@ LOGIC_NETLISTS := $(LOGIC_MODULES:%=$(LOGIC_DIR)/%.spice)
 hub_match_decoder_PORTS := WLP WA WS
 hub_match_encoder_PORTS := CLK RESET_B MATCH VALID ADDR
 
-.PHONY: all netlist stimulus top test check macro clean
+.PHONY: all deps netlist stimulus top test check macro clean
 .SECONDARY: $(LOGIC_MODULES:%=$(LOGIC_DIR)/%.json)
 
-all: netlist stimulus top
+all: deps netlist stimulus top
+
+# PYTHON PACKAGES
+# The measurement code imports numpy and the tests run under pytest; both come from PyPI when missing.
+PY_PACKAGES := numpy pytest
+
+deps:
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || \
+		PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore $(PY_PACKAGES)
 
 netlist: $(LOGIC_NETLISTS)
 

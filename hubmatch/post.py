@@ -92,10 +92,18 @@ def macro(table, expect, supply):
 
 
 def search(table, expect, supply):
-    count_misses(table, expect, supply, "wrong_decisions")
-    label, slowest = search_time(table, expect, supply)
-    print(f"search_time_ns = {slowest:.4f}")
-    print(f"slowest: {label}")
+    misses = count_misses(table, expect, supply, "wrong_decisions")
+    try:
+        label, slowest = search_time(table, expect, supply)
+    except measure.MeasureError as error:
+        if not misses:
+            raise
+        # A latch that decided wrong never makes the edge that is timed, so the run has no search time, and the
+        # missing figure fails the search_time row; the count above still judges the decisions.
+        print(f"search_time_ns not given: {error}, and the decisions above are wrong")
+    else:
+        print(f"search_time_ns = {slowest:.4f}")
+        print(f"slowest: {label}")
     found = margins(table, expect, supply)
     for kind in ("match", "miss"):
         for label, value in found[kind]:

@@ -76,6 +76,34 @@ def test_energy_needs_both_kinds():
         post.energy(table, {"cycles": [cycle(5.0, 1, 1, "energy, full match"), cycle(20.0, 1, 1)]}, SUPPLY)
 
 
+def stuck_match_run():
+    """Three searches in which the victim's MATCH stays high, so the single miss in the middle decides wrong."""
+    time = np.arange(0.0, 60e-9, STEP)
+    clock = sum(edge(time, at) - edge(time, at + 10e-9) for at in (10e-9, 30e-9, 50e-9))
+    strobe = sum(edge(time, at) - edge(time, at + 1e-9) for at in (12e-9, 32e-9, 52e-9))
+    table = {"time": time, "clk": clock, "sae": strobe, f"match{VICTIM}": np.full_like(time, SUPPLY),
+             f"ml{VICTIM}": np.full_like(time, 0.50), f"rml{VICTIM}": np.full_like(time, 0.45),
+             **{name: np.zeros_like(time) for name in post.ENERGY_NETS.values()}}
+    cycles = [cycle(10.0, 1, 1, "energy, full match"), cycle(30.0, 1, 0, "energy, single miss"), cycle(50.0, 0, 1)]
+    samples = [{"signal": f"match{VICTIM}", "ns": 38.0, "bit": 0, "label": "energy, single miss"}]
+    return table, {"cycles": cycles, "samples": samples}
+
+
+def test_a_wrong_decision_is_counted_and_leaves_no_search_time(capsys):
+    table, expect = stuck_match_run()
+    post.search(table, expect, SUPPLY)
+    printed = capsys.readouterr().out
+    assert "wrong_decisions = 1" in printed
+    assert "search_time_ns =" not in printed
+
+
+def test_a_missing_edge_with_right_decisions_fails():
+    table, expect = stuck_match_run()
+    expect["samples"] = []
+    with pytest.raises(measure.MeasureError):
+        post.search(table, expect, SUPPLY)
+
+
 # MISSING INPUT
 def test_missing_run_folder_fails(tmp_path, capsys):
     assert post.main(["macro", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1

@@ -64,8 +64,8 @@ Two commands do all the set-up and running:
 | Main job: build, then the macro bench at typical | `make macro` |
 | Tests: build, the Python tests, then the whole sign-off (what `.ci/run` runs) | `make check` |
 
-`.ci/run` installs what the project uses (make and patch from Debian where they are missing, numpy and pytest from
-PyPI) and then runs `make check`.
+Both build first, and the build installs numpy and pytest from PyPI where they are missing. `.ci/run` also
+installs make and patch from Debian where they are missing, and then runs `make check`.
 
 The project needs these tools on PATH: ngspice 45, Yosys with read_slang, Python 3 with numpy and pytest, and
 `signoff`, the sign-off command of this machine. `signoff run` prints its verdict on its last line, and only
