@@ -74,7 +74,8 @@ of the plan and the specification, after the first one. Bench cases are named by
    * - R8
      - With one live MATCH line a reversed priority or swapped address bits passed the macro bench.
      - function rows
-     - Every entry is in transistors in the macro bench.
+     - Every entry's sense path, MATCH output and cell of bit 15 are in transistors in the macro bench, and
+       entry 15 is whole; the other cells stand as their estimated loads.
      - macro bench: "entries 0 and 15 match", "only entry 15 matches", "no entry matches". The planted
        priority reversal comes with the logic bench and is pending.
    * - R9
