@@ -9,6 +9,7 @@ import json
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -27,7 +28,10 @@ def search_cycles(folder, output, title):
     figure, axes = plt.subplots(2, len(chosen), figsize=(4.2 * len(chosen), 4.6), sharex=True, squeeze=False)
     for column, cycle in enumerate(chosen):
         start = cycle["rise_ns"] - 0.5
-        inside = (table["time"] >= start * 1e-9) & (table["time"] <= (start + 6.0) * 1e-9)
+        # One point on each side of the window as well: the solver takes long steps once the lines settle.
+        first = max(int(np.searchsorted(table["time"], start * 1e-9)) - 1, 0)
+        last = int(np.searchsorted(table["time"], (start + 6.0) * 1e-9)) + 1
+        inside = slice(first, last)
         time = table["time"][inside] * 1e9 - cycle["rise_ns"]
         top, bottom = axes[0][column], axes[1][column]
         top.plot(time, table[f"ml{VICTIM}"][inside], label="ML")
@@ -38,11 +42,12 @@ def search_cycles(folder, output, title):
         for name, label in (("clk", "CLK"), ("sae", "SAE"), (f"match{VICTIM}", "MATCH")):
             bottom.plot(time, table[name][inside], label=label)
         bottom.set_xlabel("ns after CLK rises")
+        bottom.set_xlim(-0.5, 5.5)
         bottom.set_ylabel("V")
         bottom.legend(fontsize=8)
     figure.suptitle(title, fontsize=10)
     figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    figure.savefig(output, dpi=90, metadata={"Software": "hubmatch/plots.py", "Description": f"{title}, drawn from the run folder {Path(folder).name} of a search bench run"})
 
 
 def main():

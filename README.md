@@ -49,11 +49,29 @@ This is a first cut in transistors, simulated on the schematic. Nothing is drawn
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (SPICE netlists with junction areas and estimated wire loads), in the
+CI run `.ci/run` of commit 8d7a25e on 2026-12-25, in a clean clone. The macro bench runs `spice/hub_match.spice`
+with every entry's sense path and MATCH output, the cells of bit 15 and the whole of entry 15 in transistors; the
+other 225 cells stand as their estimated loads. The whole macro with all 256 cells in transistors was started
+once at tt and stopped after 30 minutes without finishing, so no figure comes from it.
 
-Every figure above comes from the schematic (SPICE netlists with junction areas and estimated wire loads), in the
-CI run of `signoff run signoff/hub_match.toml` that landed with this version. The rows that are not met and the
-parts that are not built yet are listed in `signoff/pending`, which CI prints.
+| Row | Limit | Worst (corner) | Status |
+|---|---|---|---|
+| Whole macro writes, searches, powers down and wakes, typical | 0 wrong | 0 (tt) | met |
+| The same at every corner | 0 wrong | 0 (all five) | met |
+| Wrong decisions over match, single-miss and don't-care patterns | 0 | 0 (all five) | met |
+| Search edge to latch output (the row names the extracted row; no row is drawn yet) | 5 ns | 4.38 ns (slow); 2.70 at tt | met on the schematic |
+| Matchline energy per entry per search, latch excluded | 30 fJ | 34.9 fJ (tt) | missed, in `signoff/pending` |
+| Power-down release to first correct search | 20 ns | 9.44 ns (slow); 7.73 at tt | met |
+| Sense errors over 30 fixed-seed mismatch samples, slow | 0 | 0, worst margin 132.8 mV (sample 10) | met |
+| Average macro supply current, model | 150 µA | not measured | model not built, pending |
+| Model search time against the extracted row | 15 % | not measured | model and drawn row not built, pending |
+| Search edge to latch output, stretch | 3.5 ns | 4.38 ns (slow); 3.35 at sf_cold | stretch missed, in `signoff/pending` |
+| Array retention leakage from one cell, fast at 85 C, stretch | 1 µA | 0.626 µA | met |
+| Logic bench, reset test, stock flow (four rows) | 0 / 0 / 0 / 0 ns slack | not measured | not built, pending |
+
+The rows that are not met and the parts that are not built yet are listed in `signoff/pending`, which CI
+prints. The HUB-MATCH datasheet (doc/), section Figures, gives them per corner.
 
 ## Use
 
@@ -67,7 +85,8 @@ Two commands do all the set-up and running:
 Both build first, and the build installs numpy and pytest from PyPI where they are missing. `.ci/run` also
 installs make and patch from Debian where they are missing, and then runs `make check`.
 
-The project needs these tools on PATH: ngspice 45, Yosys with read_slang, Python 3 with numpy and pytest, and
+The project needs these tools on PATH: ngspice 45, Yosys with read_slang, Python 3 with numpy and pytest (and
+matplotlib, only to draw the datasheet plot with `python3 -m hubmatch.plots`), and
 `signoff`, the sign-off command of this machine. `signoff run` prints its verdict on its last line, and only
 SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
@@ -81,4 +100,4 @@ SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the 
 | hubmatch/ | the Python that writes the bench stimulus and measures the figures |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the tests of the Python, their cases, and the planted faults |
-| doc/ | the design review and the notes on design failures |
+| doc/ | the datasheet and its plot, the design review, the time of the CI run, and the notes on design failures |
