@@ -4,6 +4,7 @@
 * SUPPLY AND PHASES
 xheader pd vddp hold holdb vsupply 0 power_header
 xphase clk we hold holdb rst pre_n shr eval sae wlp vddp vsupply 0 phase_gen
+* WLP drives only the decoder in the macro; here it sees an estimated 2 fF of wire and gates.
 xwlp_load wlp 0 cparasitic c=2f
 
 * SEARCH LINES
@@ -62,6 +63,7 @@ vmeter_vdd14 vsupply vdd14 0
 vmeter_rst14 rst rst14 0
 vmeter_pre_n14 pre_n pre_n14 0
 vmeter_shr14 shr shr14 0
+* Neighbouring matchlines couple 0.3 fF across their VSS shield; each MATCH runs 30 um to the encoder at 0.15 fF/um.
 xcouple_ml13 ml13 ml14 cparasitic c=0.3f
 xcouple_ml14 ml14 ml15 cparasitic c=0.3f
 xmatch_load13 match13 0 cparasitic c=4.5f

@@ -16,6 +16,7 @@ vdd vsupply 0 {vdd}
 * PRIORITY ENCODER
 * Entries 0 to 12 are not in the slice, so their MATCH inputs are tied low.
 xencoder clk holdb 0 0 0 0 0 0 0 0 0 0 0 0 0 match13 match14 match15 valid addr0 addr1 addr2 addr3 vsupply 0 hub_match_encoder
+* One standard-cell input and a short route on each output.
 xvalid_load valid 0 cparasitic c=10f
 xaddr_load0 addr0 0 cparasitic c=10f
 xaddr_load1 addr1 0 cparasitic c=10f

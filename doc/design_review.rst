@@ -38,7 +38,8 @@ of the plan and the specification, after the first one. Bench cases are named by
        j took entry k's data.
      - function rows
      - A self-timed write pulse after CLK rises. WL is closed 1.7 ns after CLK at tt and 2.6 ns at slow,
-       against the 6 ns input hold.
+       against the 6 ns input hold (schematic, in first-cut runs of the write path that the project does not
+       keep).
      - macro bench at every corner: every input is launched on the hold bound of the cycle before, two
        "back-to-back write" cycles, then "full match of the first of two writes".
    * - R4
@@ -123,5 +124,5 @@ of the plan and the specification, after the first one. Bench cases are named by
        cost about 18 fJ, which breaks the 30 fJ limit with the lines.
      - ml_energy
      - The replica shares one RST device between two mirrored columns (8 gates, not 32). The row still measures
-       about 35 fJ, so the finding stays open.
+       34.9 fJ at tt (schematic, CI run of commit 8d7a25e), so the finding stays open.
      - search bench ml_energy_fj and its RST part. The row stays in signoff/pending.

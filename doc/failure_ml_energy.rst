@@ -2,7 +2,8 @@ Matchline energy over its limit
 ===============================
 
 The specification allows 30 fJ per entry per search at tt, the worse of match and miss, latch excluded. The
-first cut measures 34.9 fJ on the schematic in the search bench at tt, with each part taken from its own meter:
+first cut measures 34.9 fJ on the schematic in the search bench at tt, in the CI run of commit 8d7a25e, with each
+part taken from its own meter:
 
 .. list-table::
    :header-rows: 1

@@ -13,4 +13,5 @@ as the reservoirs. Cml is now about 21.5 fF and Crml 21.2 fF, Vs is 0.41 V at tt
 
 These figures come from a scratch testbench of match_core alone on the schematic, with its control lines driven
 through 200 ohm with 100 ps edges. That testbench is not part of the project. The search bench now shows the
-same margins with the real phase generator (see the datasheet table in the README).
+same margins with the real phase generator: 149.8 mV at tt and 134.9 mV at slow for the worst match, on the
+schematic in the CI run of commit 8d7a25e (the HUB-MATCH datasheet, section Figures).

@@ -6,7 +6,8 @@ also a parameter's. Every bench sets the parameter ``vdd``, and the supply of th
 ``VDD`` near the end of their port lists. Such a node was quietly replaced by a new node called ``{vdd}``, which
 nothing drove.
 
-We met it twice. In the first slice benches, entries 13 and 15 named the top-level node ``vdd`` at node 108 of
+We met it twice, both times on the schematic in ``signoff sim`` runs at tt of first-cut benches that were changed
+since. In the first slice benches, entries 13 and 15 named the top-level node ``vdd`` at node 108 of
 their instance lines and ran from about 0.92 V through leakage. Their MATCH outputs sat between the rails and the
 mismatch bench at tt counted three to seven sense errors, while entry 14, fed through its own meter on the node
 ``vdd14``, worked. In the first macro bench the whole array lost its VDD the same way at node 136 of the

@@ -12,15 +12,13 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     folder = Path(arguments.out)
     folder.mkdir(parents=True, exist_ok=True)
-    for name, (sequence, live, power_down_ns, start_ns, encoder, bits) in sequences.BENCHES.items():
-        cycles, table = sequence()
-        timeline = stimulus.build(cycles, table, list(live), power_down_ns, start_ns, encoder, bits)
-        if name == "macro":
-            extra = stimulus.preload(table, "xdut.xarray.", bits) + stimulus.latches_set(live, "xdut.xarray.")
-        else:
-            extra = stimulus.preload(table, "") + stimulus.latches_set([sequences.VICTIM], "") * (name == "wakeup")
+    for name, bench in sequences.BENCHES.items():
+        cycles, table = bench.sequence()
+        timeline = stimulus.build(cycles, table, list(bench.live), bench.power_down_ns, bench.start_ns, bench.encoder,
+                                  bench.bits)
+        extra = (stimulus.preload(table, bench.array_path, bench.bits)
+                 + stimulus.latches_set(bench.latched, bench.array_path))
         stimulus.write(timeline, folder / f"{name}.spice", folder / f"{name}.json", f"{name} bench sequence", extra)
-
 
 if __name__ == "__main__":
     main()

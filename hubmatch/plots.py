@@ -47,7 +47,8 @@ def search_cycles(folder, output, title):
         bottom.legend(fontsize=8)
     figure.suptitle(title, fontsize=10)
     figure.tight_layout()
-    figure.savefig(output, dpi=90, metadata={"Software": "hubmatch/plots.py", "Description": f"{title}, drawn from the run folder {Path(folder).name} of a search bench run"})
+    about = f"{title}, drawn from the run folder {Path(folder).name} of a search bench run"
+    figure.savefig(output, dpi=90, metadata={"Software": "hubmatch/plots.py", "Description": about})
 
 
 def main():

@@ -36,6 +36,13 @@ def count_misses(table, expect, supply, figure):
     return misses
 
 
+def not_given(figure, reason):
+    """Leaves a figure out of a run whose outputs were wrong, and says why. A wrong output never makes the edge that
+    is timed; the count of wrong outputs, printed first, still judges the run, and the row that reads the missing
+    figure fails for want of it. Where every output is right, a missing edge stays an error."""
+    print(f"{figure} not given: {reason}")
+
+
 def search_cycles(expect):
     return [cycle for cycle in expect["cycles"] if cycle["search"]]
 
@@ -98,9 +105,7 @@ def search(table, expect, supply):
     except measure.MeasureError as error:
         if not misses:
             raise
-        # A latch that decided wrong never makes the edge that is timed, so the run has no search time, and the
-        # missing figure fails the search_time row; the count above still judges the decisions.
-        print(f"search_time_ns not given: {error}, and the decisions above are wrong")
+        not_given("search_time_ns", f"{error}, and the decisions above are wrong")
     else:
         print(f"search_time_ns = {slowest:.4f}")
         print(f"slowest: {label}")
@@ -118,9 +123,9 @@ def search(table, expect, supply):
 
 
 def wakeup(table, expect, supply):
-    misses = count_misses(table, expect, supply, "wakeup_wrong_outputs")
-    if misses:
-        raise measure.MeasureError("an output was wrong around a wake-up, so the bench gives no wake-up time")
+    if count_misses(table, expect, supply, "wakeup_wrong_outputs"):
+        not_given("wakeup_ns", "an output was wrong around a wake-up")
+        return
     wakes, first_valid = [], []
     for start, release in expect["power_down_ns"]:
         following = [cycle for cycle in expect["cycles"] if cycle["rise_ns"] > release]

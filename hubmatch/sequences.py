@@ -1,7 +1,10 @@
 """The cycles of each bench, with the stored patterns they search."""
 
+from dataclasses import dataclass
+from typing import Callable, Sequence
+
 from . import tcam
-from .stimulus import Cycle
+from .stimulus import Cycle, every_bit
 
 MASKED = "x" * tcam.WIDTH
 
@@ -121,12 +124,24 @@ def mismatch():
     return cycles, slice_table()
 
 
-# name: (sequence, live entries, power-down at the start in ns, CLK low at the start in ns, encoder in the bench,
-# bits in transistors of each entry)
-EVERY_BIT = None
+@dataclass(frozen=True)
+class Bench:
+    """What a bench's stimulus needs: its sequence, the entries whose MATCH it sees, the power-down and CLK-low time
+    at the start, whether it holds the encoder, the bits in transistors of each entry, the instance path of its
+    array in the deck, and the entries whose SR latches start at Q=1 (the R9 case)."""
+    sequence: Callable
+    live: Sequence[int]
+    power_down_ns: float
+    start_ns: float
+    encoder: bool
+    bits: Callable = every_bit
+    array_path: str = ""
+    latched: Sequence[int] = ()
+
+
 BENCHES = {
-    "macro": (macro, range(tcam.ENTRIES), 20.0, 5.0, True, macro_bits),
-    "search": (search, sorted(SLICE), 0.0, HOLD_LOW_NS, False, EVERY_BIT),
-    "wakeup": (wakeup, sorted(SLICE), 50.0, 5.0, True, EVERY_BIT),
-    "mismatch": (mismatch, sorted(SLICE), 0.0, 5.0, False, EVERY_BIT),
+    "macro": Bench(macro, range(tcam.ENTRIES), 20.0, 5.0, True, macro_bits, "xdut.xarray.", range(tcam.ENTRIES)),
+    "search": Bench(search, sorted(SLICE), 0.0, HOLD_LOW_NS, False),
+    "wakeup": Bench(wakeup, sorted(SLICE), 50.0, 5.0, True, latched=(VICTIM,)),
+    "mismatch": Bench(mismatch, sorted(SLICE), 0.0, 5.0, False),
 }

@@ -62,7 +62,12 @@ def _levels(cycle, state):
     return {name: levels.get(name, state[name]) for name in state}
 
 
-def build(cycles, table, live, power_down_at_start_ns=0.0, start_ns=START_NS, encoder=True, seen_bits=None):
+def every_bit(entry):
+    """The bits of an entry whose cells are in transistors, in a bench that holds the whole entry."""
+    return range(tcam.WIDTH)
+
+
+def build(cycles, table, live, power_down_at_start_ns=0.0, start_ns=START_NS, encoder=True, seen_bits=every_bit):
     """Waveforms of every pin and the samples that judge MATCH, VALID and ADDR.
 
     table: the stored pattern of each entry at the start (None where unknown); live: the entries whose MATCH the
@@ -71,7 +76,7 @@ def build(cycles, table, live, power_down_at_start_ns=0.0, start_ns=START_NS, en
     seen_bits(entry) gives the bits whose cells are in transistors, where the others are loads that never miss.
     """
     def stored_view(entry, stored):
-        if stored is None or seen_bits is None:
+        if stored is None:
             return stored
         bits = seen_bits(entry)
         return "".join(char if tcam.WIDTH - 1 - index in bits else "x" for index, char in enumerate(stored))
@@ -167,7 +172,7 @@ def pwl_sources(timeline, resistance=200.0):
     return lines
 
 
-def preload(table, prefix, bits=lambda entry: range(tcam.WIDTH)):
+def preload(table, prefix, bits=every_bit):
     """.ic lines that store each known entry in its cells, for entries that the bench does not write."""
     lines = []
     for entry, stored in enumerate(table):

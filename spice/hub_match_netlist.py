@@ -8,12 +8,14 @@ entries are lumped loads.
 """
 
 import argparse
+import sys
 from pathlib import Path
 
-WIDTH = 16
-ENTRIES = 16
-CRITICAL_ENTRY = 15
-CRITICAL_BIT = 15
+# The array's size and the bench view's critical row and column come from the package that writes the benches'
+# stimulus, so the view and the expected outputs can't disagree on which cells are in transistors.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from hubmatch.sequences import CRITICAL_BIT, CRITICAL_ENTRY  # noqa: E402
+from hubmatch.tcam import ENTRIES, WIDTH  # noqa: E402
 
 # Estimated wire loads of the regular levels, until the macro is drawn. A search line or bitline crosses one row
 # pitch per entry, a MATCH output runs from the latch column to the encoder, and neighbouring matchlines are
@@ -83,7 +85,9 @@ def top():
     out += ["", "* PRIORITY ENCODER"]
     out += wrap(["CLK", "HOLDB"] + bus("MATCH", ENTRIES) + ["VALID"] + bus("ADDR", 4) + ["VDD", "VSS", "hub_match_encoder"],
                 "xencoder")
-    out += ["", "* ESTIMATED WIRE LOADS"]
+    out += ["", "* ESTIMATED WIRE LOADS",
+            f"* Each MATCH output runs {MATCH_WIRE_UM:.0f} um from the latch column to the encoder at "
+            f"{WIRE_FF_PER_UM} fF/um."]
     for entry in range(ENTRIES):
         out.append(f"xwire_match{entry} MATCH{entry} VSS cparasitic c={MATCH_WIRE_UM * WIRE_FF_PER_UM:.2f}f")
     out += [".ends hub_match", ""]
@@ -99,7 +103,10 @@ def array(sliced):
     for entry in range(ENTRIES):
         kind = "entry_slice" if sliced and entry != CRITICAL_ENTRY else "match_core"
         out += wrap(entry_ports(entry) + [kind], f"xentry{entry}")
-    out += ["", "* ESTIMATED WIRE LOADS"]
+    out += ["", "* ESTIMATED WIRE LOADS",
+            f"* Each search line and bitline crosses {ENTRIES} row pitches of {ROW_PITCH_UM:.0f} um at {WIRE_FF_PER_UM} "
+            "fF/um; neighbouring matchlines",
+            f"* couple {NEIGHBOUR_FF} fF across their VSS shield."]
     line_ff = ENTRIES * ROW_PITCH_UM * WIRE_FF_PER_UM
     for bit in range(WIDTH):
         for name in (f"SL{bit}", f"SLB{bit}", f"BL1_{bit}", f"BL1B_{bit}", f"BL0_{bit}", f"BL0B_{bit}"):
@@ -112,7 +119,9 @@ def array(sliced):
 
 def cell_load():
     ports = list(CELL_LOAD_FF)
-    out = [".subckt tcam_load " + " ".join(ports) + " VSS"]
+    out = ["* One cell as a load: a search gate on each search line, two compare drains on ML, four access gates on",
+           "* WL and an access drain on each bitline, all of minimum devices.",
+           ".subckt tcam_load " + " ".join(ports) + " VSS"]
     out += [f"xload_{port.lower()} {port} VSS cparasitic c={value:.2f}f" for port, value in CELL_LOAD_FF.items()]
     return out + [".ends tcam_load"]
 

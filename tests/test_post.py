@@ -104,6 +104,17 @@ def test_a_missing_edge_with_right_decisions_fails():
         post.search(table, expect, SUPPLY)
 
 
+def test_a_wrong_output_at_wake_up_is_counted_and_leaves_no_wake_up_time(capsys):
+    time = np.arange(0.0, 20e-9, STEP)
+    table = {"time": time, f"match{VICTIM}": np.zeros_like(time)}
+    expect = {"samples": [{"signal": f"match{VICTIM}", "ns": 15.0, "bit": 1, "label": "first search after wake-up"}],
+              "power_down_ns": [[1.0, 5.0]], "cycles": [cycle(8.0, 0, 1)]}
+    post.wakeup(table, expect, SUPPLY)
+    printed = capsys.readouterr().out
+    assert "wakeup_wrong_outputs = 1" in printed
+    assert "wakeup_ns =" not in printed
+
+
 # MISSING INPUT
 def test_missing_run_folder_fails(tmp_path, capsys):
     assert post.main(["macro", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
