@@ -136,8 +136,8 @@ def entry_slice():
             out.append(f"XC{bit} " + " ".join(nodes) + " VDD VSS tcam_cell")
         else:
             out.append(f"XL{bit} " + " ".join(nodes) + " VSS tcam_load")
-    out += wrap(["ML", "RML"] + bus("SL") + bus("SLB") + ["RST", "PRE_N", "SHR", "SAE", "HOLD", "HOLDB", "MATCH", "VDDP",
-                                                         "VDD", "VSS", "match_sense"], "XSENSE")
+    out += wrap(["ML", "RML", "RST", "PRE_N", "SHR", "SAE", "HOLD", "HOLDB", "MATCH", "VDDP", "VDD", "VSS", "match_sense"],
+                "XSENSE")
     return out + [".ends entry_slice"]
 
 

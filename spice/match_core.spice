@@ -31,9 +31,6 @@ XC14 ML SL14 SLB14 WL BL1_14 BL1B_14 BL0_14 BL0B_14 VDD VSS tcam_cell
 XC15 ML SL15 SLB15 WL BL1_15 BL1B_15 BL0_15 BL0B_15 VDD VSS tcam_cell
 
 * REPLICA, RESERVOIRS, SWITCHES AND LATCH
-XSENSE ML RML
-+ SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
-+ SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
-+ RST PRE_N SHR SAE HOLD HOLDB MATCH VDDP VDD VSS match_sense
+XSENSE ML RML RST PRE_N SHR SAE HOLD HOLDB MATCH VDDP VDD VSS match_sense
 
 .ends match_core
