@@ -57,16 +57,4 @@ XNRR RML RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u p
 * SENSE
 XSA ML RML SAE HOLD HOLDB MATCH VDDP VDD VSS sense_latch
 
-* ESTIMATED WIRE LOADS
-* Cell pitch 3.6 um along the row and 6 um across it. ML and RML run the 58 um
-* row plus 4 um to the latch on Metal1 between VSS shields (0.12 fF/um). RST,
-* PRE_N, SHR and SAE stay in the sense block: one row pitch of vertical trunk
-* on Metal3 and a short stub each.
-XCWML ML VSS cparasitic c=7.4f
-XCWRML RML VSS cparasitic c=7.4f
-XCWRST RST VSS cparasitic c=0.9f
-XCWPRE PRE_N VSS cparasitic c=0.9f
-XCWSHR SHR VSS cparasitic c=0.9f
-XCWSAE SAE VSS cparasitic c=0.9f
-
 .ends match_sense
