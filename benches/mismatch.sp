@@ -17,9 +17,9 @@ vdd vsupply 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-save clk sae match13 match14 match15 ml14 rml14
+save clk shr sae match13 match14 match15 ml14 rml14 ml15 rml15
 run
-wrdata mismatch.dat v(clk) v(sae) v(match13) v(match14) v(match15) v(ml14) v(rml14)
+wrdata mismatch.dat v(clk) v(shr) v(sae) v(match13) v(match14) v(match15) v(ml14) v(rml14) v(ml15) v(rml15)
 quit
 .endc
 .end

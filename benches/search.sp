@@ -17,9 +17,9 @@ vdd vsupply 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-save clk sae match13 match14 match15 ml14 rml14 vmeter_vdd14#branch vmeter_rst14#branch vmeter_pre_n14#branch vmeter_shr14#branch
+save clk shr sae match13 match14 match15 ml14 rml14 ml15 rml15 vmeter_vdd14#branch vmeter_rst14#branch vmeter_pre_n14#branch vmeter_shr14#branch
 run
-wrdata search.dat v(clk) v(sae) v(match13) v(match14) v(match15) v(ml14) v(rml14) i(vmeter_vdd14) i(vmeter_rst14) i(vmeter_pre_n14) i(vmeter_shr14)
+wrdata search.dat v(clk) v(shr) v(sae) v(match13) v(match14) v(match15) v(ml14) v(rml14) v(ml15) v(rml15) i(vmeter_vdd14) i(vmeter_rst14) i(vmeter_pre_n14) i(vmeter_shr14)
 quit
 .endc
 .end

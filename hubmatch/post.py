@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from . import measure
-from .sequences import VICTIM
+from .sequences import HEAVY, PROBED, VICTIM
 
 ROOT = Path(__file__).resolve().parent.parent
 ENERGY_NETS = {part: f"i(vmeter_{net}{VICTIM})" for part, net in
@@ -52,28 +52,61 @@ def strobe(table, cycle, supply):
     return measure.crossing(table, "sae", supply / 2, cycle["rise_ns"] * 1e-9, before=cycle["fall_ns"] * 1e-9)
 
 
-def margins(table, expect, supply, entry=VICTIM):
-    """ML - RML at SAE where the entry should match, RML - ML where it should miss, in mV."""
-    found = {"match": [], "miss": []}
+def sense_points(table, expect, supply, entry):
+    """At SAE in each search that decides the entry: the margin (ML - RML where it should match, RML - ML where it
+    should miss) and the rise of ML and of RML since the share ended, all in mV."""
+    points = []
     for cycle in search_cycles(expect):
+        if cycle["match"][entry] is None:
+            continue
         at = strobe(table, cycle, supply)
-        difference = measure.value_at(table, f"ml{entry}", at) - measure.value_at(table, f"rml{entry}", at)
+        shared = measure.crossing(table, "shr", supply / 2, cycle["rise_ns"] * 1e-9, rising=False, before=at)
+        line, replica = f"ml{entry}", f"rml{entry}"
+        difference = measure.value_at(table, line, at) - measure.value_at(table, replica, at)
         kind = "match" if cycle["match"][entry] else "miss"
-        found[kind].append((cycle["label"], 1e3 * (difference if kind == "match" else -difference)))
+        points.append({"label": cycle["label"], "kind": kind,
+                       "margin_mv": 1e3 * (difference if kind == "match" else -difference),
+                       "ml_rise_mv": 1e3 * (measure.value_at(table, line, at) - measure.value_at(table, line, shared)),
+                       "rml_rise_mv": 1e3 * (measure.value_at(table, replica, at)
+                                             - measure.value_at(table, replica, shared))})
+    return points
+
+
+def margins(table, expect, supply, entries=PROBED):
+    """Prints every sense point of the entries and returns the margins by kind, each labelled with its entry."""
+    found = {"match": [], "miss": []}
+    for entry in entries:
+        for point in sense_points(table, expect, supply, entry):
+            print(f"entry {entry}, {point['label']}: {point['kind']} margin {point['margin_mv']:.1f} mV, "
+                  f"ML rise {point['ml_rise_mv']:.1f} mV, RML rise {point['rml_rise_mv']:.1f} mV")
+            found[point["kind"]].append((f"entry {entry}, {point['label']}", point["margin_mv"]))
     return found
 
 
-def search_time(table, expect, supply, entry=VICTIM):
-    """CLK rise to the entry's MATCH edge, in every search that changes MATCH; the slowest, in ns."""
+def search_time(table, expect, supply, entries=PROBED):
+    """CLK rise to an entry's MATCH edge, in every search that changes MATCH; the slowest, in ns."""
     times = []
-    for cycle in search_cycles(expect):
-        if cycle["before"][entry] is None or cycle["before"][entry] == cycle["match"][entry]:
-            continue
-        start = measure.crossing(table, "clk", supply / 2, (cycle["rise_ns"] - 1) * 1e-9)
-        end = measure.crossing(table, f"match{entry}", supply / 2, start, rising=bool(cycle["match"][entry]),
-                               before=cycle["fall_ns"] * 1e-9)
-        times.append((cycle["label"], 1e9 * (end - start)))
+    for entry in entries:
+        for cycle in search_cycles(expect):
+            if cycle["before"][entry] is None or cycle["before"][entry] == cycle["match"][entry]:
+                continue
+            start = measure.crossing(table, "clk", supply / 2, (cycle["rise_ns"] - 1) * 1e-9)
+            end = measure.crossing(table, f"match{entry}", supply / 2, start, rising=bool(cycle["match"][entry]),
+                                   before=cycle["fall_ns"] * 1e-9)
+            times.append((f"entry {entry}, {cycle['label']}", 1e9 * (end - start)))
     return measure.worst(times)
+
+
+def print_search_time(table, expect, supply, misses, entries=PROBED):
+    try:
+        label, slowest = search_time(table, expect, supply, entries)
+    except measure.MeasureError as error:
+        if not misses:
+            raise
+        not_given("search_time_ns", f"{error}, and the decisions above are wrong")
+    else:
+        print(f"search_time_ns = {slowest:.4f}")
+        print(f"slowest: {label}")
 
 
 def energy(table, expect, supply):
@@ -100,19 +133,9 @@ def macro(table, expect, supply):
 
 def search(table, expect, supply):
     misses = count_misses(table, expect, supply, "wrong_decisions")
-    try:
-        label, slowest = search_time(table, expect, supply)
-    except measure.MeasureError as error:
-        if not misses:
-            raise
-        not_given("search_time_ns", f"{error}, and the decisions above are wrong")
-    else:
-        print(f"search_time_ns = {slowest:.4f}")
-        print(f"slowest: {label}")
+    print_search_time(table, expect, supply, misses)
     found = margins(table, expect, supply)
     for kind in ("match", "miss"):
-        for label, value in found[kind]:
-            print(f"margin at SAE: {value:.1f} mV, {kind}, {label}")
         print(f"margin_{kind}_mv = {measure.worst(found[kind], larger_is_worse=False)[1]:.2f}")
     parts = energy(table, expect, supply)
     for kind, values in parts.items():
@@ -148,7 +171,14 @@ def mismatch(table, expect, supply):
     print(f"worst_margin_mv = {measure.worst(found['match'] + found['miss'], larger_is_worse=False)[1]:.2f}")
 
 
-BENCHES = {"macro": macro, "search": search, "wakeup": wakeup, "mismatch": mismatch}
+def row(table, expect, supply):
+    misses = count_misses(table, expect, supply, "wrong_decisions")
+    print_search_time(table, expect, supply, misses, entries=(HEAVY,))
+    found = margins(table, expect, supply, entries=(HEAVY,))
+    print(f"worst_margin_mv = {measure.worst(found['match'] + found['miss'], larger_is_worse=False)[1]:.2f}")
+
+
+BENCHES = {"macro": macro, "search": search, "wakeup": wakeup, "mismatch": mismatch, "row": row}
 
 
 def main(argv=None):

@@ -74,15 +74,20 @@ def macro():
 
 # SLICE PATTERNS
 # The slice holds entries 13 to 15 in transistors and entry 14 is the victim. Entry 13 is the victim with its
-# top bit written (0,0), entry 15 the victim with bit 0 flipped, so a full match of the victim is a single miss
-# on both neighbours.
+# top bit written (0,0), and entry 15 cares about bit 0 alone, so a full match of the victim is a single miss on
+# both neighbours. Entry 15 also carries the heaviest cases: a (1,1) key over its 15 don't-care bits turns on
+# both search devices of every one of them and hangs 30 floating inner nodes on its ML.
 VICTIM = 14
-SLICE = {13: "n100101011110000", 14: "1100101011110000", 15: "1100101011110001"}
+HEAVY = 15
+PROBED = (VICTIM, HEAVY)
+SLICE = {13: "n100101011110000", 14: "1100101011110000", 15: "xxxxxxxxxxxxxxx1"}
 FULL = SLICE[VICTIM]
 LAST_ONLY_MISS = "xxxxxxxxxxxxxxx1"
 TOP_ONLY_MISS = "0xxxxxxxxxxxxxxx"
 ONE_BIT_MISS = "1100101011110001"
 TOP_MASKED = "x100101011110000"
+HEAVY_MISS = "***************0"
+HEAVY_MATCH = "***************1"
 HOLD_LOW_NS = 200_000.0
 
 
@@ -91,7 +96,7 @@ def slice_table():
 
 
 def search():
-    """Long CLK-low holds from a cold start, the slowest misses, a miss before a match, and repeats for energy."""
+    """Long CLK-low holds from a cold start, the slowest misses, matches after misses, and repeats for energy."""
     cycles = [Cycle(key=FULL, label="full match after a 200 us hold from a cold start", high_ns=10.0, low_ns=HOLD_LOW_NS),
               Cycle(key=LAST_ONLY_MISS, label="single miss, 15 bits masked, after a 200 us hold", **SHORT),
               Cycle(key=FULL, label="full match after a miss", **SHORT),
@@ -100,6 +105,9 @@ def search():
               Cycle(key=ONE_BIT_MISS, label="energy, single miss", **SHORT),
               Cycle(key=TOP_MASKED, label="(0,0) under a masked bit", **SHORT),
               Cycle(key=TOP_ONLY_MISS, label="single miss on the top bit, 15 bits masked", **SHORT),
+              Cycle(key=HEAVY_MISS, label="heaviest single miss, (1,1) over 15 don't-care bits", **SHORT),
+              Cycle(key=HEAVY_MATCH, label="heaviest match, right after a miss on its care bit", **SHORT),
+              Cycle(key=HEAVY_MATCH, label="heaviest match, twice in a row", **SHORT),
               Cycle(key=MASKED, label="fully masked key", **SHORT)]
     return cycles, slice_table()
 
@@ -115,13 +123,26 @@ def wakeup():
 
 
 def mismatch():
-    """The victim's decisions with live neighbours, short enough for 30 samples."""
+    """The decisions of the victim and the heavy entry with live neighbours, short enough for 30 samples."""
     cycles = [Cycle(key=FULL, label="full match, neighbours single miss", **SHORT),
               Cycle(key=LAST_ONLY_MISS, label="single miss, 15 bits masked", **SHORT),
               Cycle(key=FULL, label="full match after a miss", **SHORT),
               Cycle(key=ONE_BIT_MISS, label="single miss, every bit unmasked", **SHORT),
-              Cycle(key=TOP_ONLY_MISS, label="single miss on the top bit, 15 bits masked", **SHORT)]
+              Cycle(key=TOP_ONLY_MISS, label="single miss on the top bit, 15 bits masked", **SHORT),
+              Cycle(key=HEAVY_MISS, label="heaviest single miss, (1,1) over 15 don't-care bits", **SHORT),
+              Cycle(key=HEAVY_MATCH, label="heaviest match, right after a miss on its care bit", **SHORT)]
     return cycles, slice_table()
+
+
+def row():
+    """The drawn row alone: its heaviest miss and match, in both orders, and a masked key."""
+    cycles = [Cycle(key=HEAVY_MATCH, label="heaviest match", **SHORT),
+              Cycle(key=HEAVY_MISS, label="heaviest single miss, (1,1) over 15 don't-care bits", **SHORT),
+              Cycle(key=HEAVY_MATCH, label="heaviest match, right after a miss on its care bit", **SHORT),
+              Cycle(key=ONE_BIT_MISS, label="match, every bit unmasked", **SHORT),
+              Cycle(key=FULL, label="single miss, 15 search devices on", **SHORT),
+              Cycle(key=MASKED, label="fully masked key", **SHORT)]
+    return cycles, [SLICE[HEAVY] if entry == HEAVY else None for entry in range(tcam.ENTRIES)]
 
 
 @dataclass(frozen=True)
@@ -144,4 +165,5 @@ BENCHES = {
     "search": Bench(search, sorted(SLICE), 0.0, HOLD_LOW_NS, False),
     "wakeup": Bench(wakeup, sorted(SLICE), 50.0, 5.0, True, latched=(VICTIM,)),
     "mismatch": Bench(mismatch, sorted(SLICE), 0.0, 5.0, False),
+    "row": Bench(row, (HEAVY,), 0.0, 5.0, False),
 }

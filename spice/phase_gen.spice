@@ -83,14 +83,13 @@ XN32 EVAL eval_b VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08
 
 * SENSE ENABLE DELAY
 * Each stage discharges a gate load through a minimum two-high NMOS stack to follow the compare path.
-* One stage adds about 0.15 ns at tt and 0.24 ns at slow.
+* One stage adds about 0.15 ns at tt and 0.24 ns at slow. Five stages leave 0.6 ns at slow between
+* the heaviest single miss reaching Vref - 87 mV and SAE.
 XS1 EVAL sense_1 VDDP VSS phase_sense_stage
 XS2 sense_1 sense_2 VDDP VSS phase_sense_stage
 XS3 sense_2 sense_3 VDDP VSS phase_sense_stage
 XS4 sense_3 sense_4 VDDP VSS phase_sense_stage
-XS5 sense_4 sense_5 VDDP VSS phase_sense_stage
-XS6 sense_5 sense_6 VDDP VSS phase_sense_stage
-XS7 sense_6 sense_ready VDDP VSS phase_sense_stage
+XS5 sense_4 sense_ready VDDP VSS phase_sense_stage
 XP33 sense_b sense_ready VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ one gate load
 XP34 sense_b clock VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ as P33
 XN33 sense_b sense_ready sense_stack VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.057p pd=1.88u ps=0.79u $ 2x for the series pair

@@ -81,12 +81,43 @@ def stuck_match_run():
     time = np.arange(0.0, 60e-9, STEP)
     clock = sum(edge(time, at) - edge(time, at + 10e-9) for at in (10e-9, 30e-9, 50e-9))
     strobe = sum(edge(time, at) - edge(time, at + 1e-9) for at in (12e-9, 32e-9, 52e-9))
-    table = {"time": time, "clk": clock, "sae": strobe, f"match{VICTIM}": np.full_like(time, SUPPLY),
+    share = sum(edge(time, at) - edge(time, at + 0.5e-9) for at in (10.5e-9, 30.5e-9, 50.5e-9))
+    table = {"time": time, "clk": clock, "sae": strobe, "shr": share, f"match{VICTIM}": np.full_like(time, SUPPLY),
              f"ml{VICTIM}": np.full_like(time, 0.50), f"rml{VICTIM}": np.full_like(time, 0.45),
              **{name: np.zeros_like(time) for name in post.ENERGY_NETS.values()}}
     cycles = [cycle(10.0, 1, 1, "energy, full match"), cycle(30.0, 1, 0, "energy, single miss"), cycle(50.0, 0, 1)]
     samples = [{"signal": f"match{VICTIM}", "ns": 38.0, "bit": 0, "label": "energy, single miss"}]
     return table, {"cycles": cycles, "samples": samples}
+
+
+def sensed_run(ml_at_sae, rml_at_sae):
+    """One search: ML and RML sit at 0.40 and 0.18 V when the share ends at 11 ns and ramp to the given levels by
+    SAE at 13 ns."""
+    time = np.arange(0.0, 30e-9, STEP)
+    share = edge(time, 10.5e-9) - edge(time, 10.9e-9)
+    strobe = edge(time, 12.95e-9) - edge(time, 15e-9)
+    ramp = np.clip((time - 11e-9) / 2e-9, 0.0, 1.0)
+    table = {"time": time, "shr": share, "sae": strobe,
+             f"ml{VICTIM}": 0.40 + (ml_at_sae - 0.40) * ramp, f"rml{VICTIM}": 0.18 + (rml_at_sae - 0.18) * ramp}
+    return table
+
+
+def test_sense_point_of_a_match():
+    table = sensed_run(0.45, 0.18)
+    expect = {"cycles": [cycle(10.0, 0, 1)]}
+    point, = post.sense_points(table, expect, SUPPLY, VICTIM)
+    assert point["margin_mv"] == pytest.approx(270.0, abs=2.0)
+    assert point["ml_rise_mv"] == pytest.approx(50.0, abs=2.0)
+    assert point["rml_rise_mv"] == pytest.approx(0.0, abs=0.5)
+
+
+def test_sense_point_of_a_miss_takes_the_other_sign():
+    table = sensed_run(0.05, 0.20)
+    expect = {"cycles": [cycle(10.0, 1, 0)]}
+    point, = post.sense_points(table, expect, SUPPLY, VICTIM)
+    assert point["margin_mv"] == pytest.approx(150.0, abs=2.0)
+    assert point["ml_rise_mv"] == pytest.approx(-350.0, abs=5.0)
+    assert point["rml_rise_mv"] == pytest.approx(20.0, abs=1.0)
 
 
 def test_a_wrong_decision_is_counted_and_leaves_no_search_time(capsys):
