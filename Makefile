@@ -15,17 +15,18 @@ LOGIC_NETLISTS := $(LOGIC_MODULES:%=$(LOGIC_DIR)/%.spice)
 hub_match_decoder_PORTS := WLP WA WS
 hub_match_encoder_PORTS := CLK RESET_B MATCH VALID ADDR
 
-.PHONY: all deps netlist stimulus top test check macro clean
+.PHONY: all deps netlist stimulus top test check macro rules clean
 .SECONDARY: $(LOGIC_MODULES:%=$(LOGIC_DIR)/%.json)
 
 all: deps netlist stimulus top
 
 # PYTHON PACKAGES
-# The measurement code imports numpy and the tests run under pytest; both come from PyPI when missing.
-PY_PACKAGES := numpy pytest
+# The measurement code imports numpy, the layout rules script imports klayout and the tests run under pytest.
+# Each comes from PyPI when missing.
+PY_PACKAGES := numpy pytest klayout
 
 deps:
-	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || \
+	@$(PYTHON) -c 'import numpy, pytest, klayout.db' 2>/dev/null || \
 		PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore $(PY_PACKAGES)
 
 netlist: $(LOGIC_NETLISTS)
@@ -65,6 +66,10 @@ check: all test
 
 macro: all
 	signoff sim signoff/hub_match.toml macro --corner tt
+
+# LAYOUT RULES
+rules: deps
+	$(PYTHON) scripts/layout_rules.py build/layout/match_core.gds match_core
 
 clean:
 	rm -rf build
