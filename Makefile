@@ -67,6 +67,11 @@ check: all test
 macro: all
 	signoff sim signoff/hub_match.toml macro --corner tt
 
+# CROSSINGS
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI; the record goes to doc/.
+crossings: all
+	$(PYTHON) scripts/crossings.py
+
 # LAYOUT RULES
 rules: deps
 	$(PYTHON) scripts/layout_rules.py build/layout/match_core.gds match_core
