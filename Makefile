@@ -15,7 +15,7 @@ LOGIC_NETLISTS := $(LOGIC_MODULES:%=$(LOGIC_DIR)/%.spice)
 hub_match_decoder_PORTS := WLP WA WS
 hub_match_encoder_PORTS := CLK RESET_B MATCH VALID ADDR
 
-.PHONY: all deps netlist stimulus top test check macro rules clean
+.PHONY: all deps netlist stimulus top test check macro rules crossings clean
 .SECONDARY: $(LOGIC_MODULES:%=$(LOGIC_DIR)/%.json)
 
 all: deps netlist stimulus top
