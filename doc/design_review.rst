@@ -4,7 +4,8 @@ Design review
 The plan was broken on paper before any circuit existed, by working concrete cases through it and by
 recomputing its budgets. The table keeps every finding with the case that failed, how much it mattered, what
 we changed, and the bench case or test of this project that covers it. R13 to R15 came from a second reading
-of the plan and the specification, after the first one. Bench cases are named by the labels they carry in
+of the plan and the specification, after the first one, and R16 to R21 from a review of the plan after the
+first cut in transistors had missed the matchline energy. Bench cases are named by the labels they carry in
 ``hubmatch/sequences.py``, so a miss printed by a bench points back to its row here.
 
 .. list-table::
@@ -46,10 +47,11 @@ of the plan and the specification, after the first one. Bench cases are named by
      - The replica did not track a match that follows a miss, because a miss leaves inner nodes at 0 V, and
        sixteen search devices dilute the swing by up to 35 %.
      - search_correctness, mismatch
-     - The replica's lower gates are on RST, so RML always carries the worst droop. The SAE delay is set on the
-       slowest miss, one unmasked bit.
-     - search and mismatch benches: "full match after a miss", "single miss, 15 bits masked" and "single miss
-       on the top bit, 15 bits masked".
+     - First cut: the replica's lower gates were on RST. Superseded by R17: the replica has no active stacks and
+       sits at Vref whatever the key, and the SAE delay is set on the heaviest single miss (R18).
+     - search and mismatch benches: "full match after a miss", "single miss, 15 bits masked", "single miss
+       on the top bit, 15 bits masked" and the R18 and R21 cases. Each prints ML - RML at SAE and the rise of
+       ML and RML since the share.
    * - R5
      - The latch offset counted only the input pair, while the NMOS cross pair alone refers 13 to 20 mV to
        the input at minimum size.
@@ -61,9 +63,10 @@ of the plan and the specification, after the first one. Bench cases are named by
    * - R6
      - The energy budget left out the switch gates and the RST, PRE_N and SHR wiring.
      - ml_energy
-     - The reservoir stays at 5 and 2 units. The replica shares one RST device between two mirrored columns.
+     - Superseded by R16 and R17: whole reservoir units from the measured line capacitance, no ballast, and RST
+       only on the two line resets of the sense block.
      - search bench: ml_energy_fj with its reservoir, RST, PRE_N and SHR parts, each from its own meter, for a
-       repeated match and a repeated single miss. The row is over its limit and pending.
+       repeated match and a repeated single miss.
    * - R7
      - Neighbouring matchlines at minimum spacing couple about 0.2 of Cml, so a victim that matches while both
        neighbours miss loses about 80 mV.
@@ -102,7 +105,8 @@ of the plan and the specification, after the first one. Bench cases are named by
      - The locked configuration is of kind models, so the drawn row would never see DRC, LVS or extraction.
      - blocks the drawn-row rows
      - A second locked configuration of kind analog for match_core, locked before the core is drawn.
-     - not built yet: the drawn core is listed in signoff/pending.
+     - signoff/match_core.toml (kind analog) includes the locked row of the drawn core and runs DRC, LVS,
+       extraction and the row bench on the drawn row.
    * - R13
      - WE was not latched. A host may lower WE 6 ns after CLK rises while CLK stays high, so a write cycle
        turned into a search, overwrote MATCH and registered a new VALID and ADDR.
@@ -117,12 +121,57 @@ of the plan and the specification, after the first one. Bench cases are named by
      - function rows
      - HOLD from the header stays high after PD falls until a detector on VDD sees VDDP up, inside tWS. It
        holds the SR reset, the MATCH and WL clamps, RST, PRE_N and the encoder reset.
-     - wakeup bench "write right after wake-up" and macro bench "write right after wake-up". The same case with
-       latch mismatch in both directions is not built yet and is listed in signoff/pending.
+     - wakeup bench "write right after wake-up" and macro bench "write right after wake-up". The mismatch
+       bench powers down after its searches and wakes into a write in each of its 30 samples, so each sample's
+       own latch offset meets the case.
    * - R15
      - RST also drives the replica's lower gates along the whole row. Thirty-two minimum gates and the row wire
        cost about 18 fJ, which breaks the 30 fJ limit with the lines.
      - ml_energy
-     - The replica shares one RST device between two mirrored columns (8 gates, not 32). The row still measures
-       34.9 fJ at tt (schematic, CI run of commit 8d7a25e), so the finding stays open.
-     - search bench ml_energy_fj and its RST part. The row stays in signoff/pending.
+     - First cut: one RST device for two mirrored columns, 34.9 fJ at tt (schematic, CI run of commit 8d7a25e).
+       Closed by R17: the replica has no stacks, so RST reaches two minimum gates.
+     - search bench ml_energy_fj and its RST part.
+   * - R16
+     - The reservoir was fixed at 5 and 2 units whatever the line capacitance. The lines measured about 12 fF,
+       so the first cut added four units to each line to bring Vs down, and the reservoir recharge cost 17.0 fJ.
+     - ml_energy
+     - Three units on ML and one on RML, from the measured line capacitance, and no unit on any line. The
+       share switch on ML is halved to 0.3 um.
+     - search bench ml_energy_fj with its parts at tt, on the schematic and on the extracted row.
+   * - R17
+     - A replica with compare stacks on the search lines needs a row-long RST (12.5 fJ), and its shared inner
+       nodes lift RML up to twice as far as a matching ML.
+     - ml_energy, mismatch
+     - RML carries 32 search-device drains with their gates at VSS and no stack that turns on, so it matches
+       ML's wire and drain loading and sits at Vref. RST stays in the sense block.
+     - search bench prints the rise of ML and RML from the end of the share to SAE for every case, and
+       "heaviest match, twice in a row".
+   * - R18
+     - With RML fixed, the slowest miss is one missing bit under a (1,1) key over 15 stored don't-care bits,
+       with 30 floating inner nodes on ML. An SAE delay set on a lighter miss reads it as a match at 1.08 V
+       with best-case passives.
+     - single-miss invariant
+     - The SAE delay is set on this case at slow and at sf_cold: five stages leave ML below Vref - 87 mV at
+       least 0.5 ns before SAE at slow, sf_cold and fs_cold, 0.38 ns at tt and 0.25 ns at fast (schematic,
+       scratch runs of the search bench at commit 274bd02).
+     - search and mismatch benches: "heaviest single miss, (1,1) over 15 don't-care bits" on entry 15.
+   * - R19
+     - ML, RML and RST ran side by side without shields, so a missing ML or a falling RST pulls RML down by
+       up to 26 mV per fF of coupling, and the schematic, which lumps wires to ground, can't show it.
+     - miss margin on the extracted row
+     - VSS shields between ML, RML and RST in the drawn row, counted in the line capacitance before the unit
+       counts were chosen.
+     - extracted row in the search, mismatch and row benches.
+   * - R20
+     - The locked corners paired slow transistors with worst-case passives only, so the least favourable
+       reservoir ratio (1.08 V with best-case passives) was never simulated.
+     - hides R17 to R19
+     - sf_cold carries best-case passives and fs_cold worst-case ones.
+     - every bench at sf_cold and fs_cold in CI; slow transistors with best-case passives in the crossing runs.
+   * - R21
+     - A replica with its search devices' sources tied to their drains would follow the key's gate lift, but
+       its devices turn on at Vref + Vth, so its lift is 3 to 5 times that of ML, and a heavy match after a
+       miss on its care bit is read as a miss.
+     - full-match invariant
+     - Rejected. The replica's devices stay held off.
+     - search and mismatch benches: "heaviest match, right after a miss on its care bit" on entry 15.

@@ -39,3 +39,28 @@ What we know for the next attempts:
 - One replica shared by two neighbouring entries would halve the replica's reservoir, RST gates and RST wire, at
   the cost of twice the kickback on RML and a drawn unit that spans two rows.
 - The RST wire figure is an estimate. The drawn row will replace it, and it may move the total either way.
+
+Attempt 2 took the first and third of these, after the plan was reviewed again (R16 to R19 in the design
+review). The reservoir is three units on ML and one on RML with no unit on any line, RML carries 32
+search-device drains whose gates sit at VSS instead of active stacks, RST reaches only the two line resets of
+the sense block, and the share switch on ML is cut from 0.6 to 0.3 um. On the schematic, in a scratch run of
+the search bench at commit 274bd02:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Full match at tt (fJ)
+   * - Reservoir recharge from VDD
+     - 10.00
+   * - RST wire and gates
+     - 2.19
+   * - PRE_N
+     - 2.11
+   * - SHR
+     - 2.61
+   * - Total
+     - 16.91
+
+The single miss gives 16.90 fJ. Both margins stayed above 155 mV at every corner in the same runs, so the
+change costs no sense margin. The row names the extracted row, and its figure there is given in the datasheet.
