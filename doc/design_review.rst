@@ -49,8 +49,8 @@ first cut in transistors had missed the matchline energy. Bench cases are named 
      - search_correctness, mismatch
      - First cut: the replica's lower gates were on RST. Superseded by R17: the replica has no active stacks and
        sits at Vref whatever the key, and the SAE delay is set on the heaviest single miss (R18).
-     - search and mismatch benches: "full match after a miss", "single miss, 15 bits masked", "single miss
-       on the top bit, 15 bits masked" and the R18 and R21 cases. Each prints ML - RML at SAE and the rise of
+     - search and mismatch benches: "full match after a miss", "single miss, 15 bits masked" and the R18 and
+       R21 cases. The search bench also has "single miss on the top bit, 15 bits masked". Each prints ML - RML at SAE and the rise of
        ML and RML since the share.
    * - R5
      - The latch offset counted only the input pair, while the NMOS cross pair alone refers 13 to 20 mV to

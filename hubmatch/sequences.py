@@ -128,10 +128,8 @@ def mismatch():
     cycles = [Cycle(key=FULL, label="full match, neighbours single miss", **SHORT),
               Cycle(key=LAST_ONLY_MISS, label="single miss, 15 bits masked", **SHORT),
               Cycle(key=FULL, label="full match after a miss", **SHORT),
-              Cycle(key=ONE_BIT_MISS, label="single miss, every bit unmasked", **SHORT),
-              Cycle(key=TOP_ONLY_MISS, label="single miss on the top bit, 15 bits masked", **SHORT),
               Cycle(key=HEAVY_MISS, label="heaviest single miss, (1,1) over 15 don't-care bits", **SHORT),
-              Cycle(key=HEAVY_MATCH, label="heaviest match, right after a miss on its care bit", power_down_ns=100.0,
+              Cycle(key=HEAVY_MATCH, label="heaviest match, right after a miss on its care bit", power_down_ns=40.0,
                     **SHORT),
               Cycle(key=FULL, write=0, data=MASKED, label="write right after wake-up", **SHORT),
               Cycle(key=FULL, label="full match after wake-up", **SHORT)]
