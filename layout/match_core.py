@@ -86,16 +86,15 @@ RAIL_Y = -1.28
 STACK_TOP = -1.13
 NOT_ACCEPT_Y = STACK_TOP - 0.61
 SEARCH_GATE_Y = STACK_TOP - 1.005
-SL_CONTACT_Y = STACK_TOP - 1.81
 
-# Horizontal lines on Metal3, 0.4 um apart
+# ML and RML are Metal1 lines through the search drains, with a VSS line between them. The gap
+# to the shield is wide because sidewall capacitance on these lines costs search energy.
 ML_Y = STACK_TOP - 1.29
-SHIELD_TOP_Y = ML_Y + 0.6
-SHIELD_MID_Y = ML_Y - 0.6
-RML_Y = ML_Y - 1.2
-SHIELD_EDGE_Y = ML_Y - 1.8
-ROW_BOTTOM = ML_Y - 2.62
-LINE_WIDTH = 0.2
+SL_CONTACT_Y = ML_Y - 0.88
+RML_Y = ML_Y - 3.08
+SHIELD_Y = (ML_Y + RML_Y) / 2
+ROW_BOTTOM = RML_Y - 1.4
+LINE_WIDTH = 0.16
 
 VIA = 0.19
 CONTACT = 0.16
@@ -218,12 +217,8 @@ def draw_cell_half(pen):
     pen.box(GATPOLY, 0.525, STACK_TOP - 0.5, 1.14, STACK_TOP - 0.37)
     pen.poly_contact(TRACK_NOT_ACCEPT, NOT_ACCEPT_Y)
     pen.box(METAL1, TRACK_NOT_ACCEPT - 0.145, NOT_ACCEPT_Y - 0.215, TRACK_NOT_ACCEPT + 0.145, NOT_ACCEPT_Y + 0.105)
-    pen.box(GATPOLY, 1.65, SEARCH_GATE_Y - 0.065, 1.745, SEARCH_GATE_Y + 0.065)
-    pen.box(GATPOLY, 1.615, SL_CONTACT_Y, 1.745, SEARCH_GATE_Y + 0.065)
-    pen.box(GATPOLY, 1.435, SL_CONTACT_Y - 0.15, 1.745, SL_CONTACT_Y + 0.15)
-    pen.centred(CONT, TRACK_SL, SL_CONTACT_Y, CONTACT, CONTACT)
-    pen.centred(METAL1, TRACK_SL, SL_CONTACT_Y, 0.3, 0.32)
-    pen.via1(TRACK_SL, SL_CONTACT_Y)
+    search_drop(pen, SEARCH_GATE_Y, SL_CONTACT_Y)
+    track_stack(pen, TRACK_SL, SL_CONTACT_Y)
     pen.box(METAL1, 1.265, STACK_TOP - 0.87, 1.525, STACK_TOP - 0.5)  # inner node, for Metal1 area
 
     # Metal1: accept column and the crossing to the accept gate
@@ -247,26 +242,33 @@ def draw_cell_half(pen):
 
     # Bitlines
     pen.box(METAL1, TRACK_BL - 0.145, BL_Y - 0.16, TRACK_BL + 0.145, BL_Y + 0.16)
-    pen.via1(TRACK_BL, BL_Y)
+    track_stack(pen, TRACK_BL, BL_Y)
     pen.box(METAL1, TRACK_BLB - 0.145, BL_Y - 0.105, 1.475, BL_Y + 0.105)
-    pen.via1(TRACK_BLB, BL_Y)
-
-    # ML from the search device's drain to the centre
-    pen.box(METAL1, 1.315, ML_Y - 0.13, CENTRE, ML_Y + 0.13)
+    track_stack(pen, TRACK_BLB, BL_Y)
 
     # Vertical tracks
     for x in (TRACK_BL, TRACK_BLB, TRACK_SL):
-        pen.box(METAL2, x - 0.1, ROW_BOTTOM, x + 0.1, ROW_TOP)
+        pen.box(METAL3, x - 0.1, ROW_BOTTOM, x + 0.1, ROW_TOP)
 
 
-def line_drop(pen, y):
-    """Via stack from the search drains' Metal1 up to a line on Metal3; the Metal2 piece meets the
-    minimum Metal2 area between the search line tracks."""
-    pen.centred(VIA1, CENTRE, y, VIA, VIA)
-    pen.centred(METAL1, CENTRE, y, 0.29, 0.21)
-    pen.box(METAL2, CENTRE - 0.105, y - 0.47, CENTRE + 0.105, y + 0.22)
-    pen.centred(VIA2, CENTRE, y, VIA, VIA)
-    pen.centred(METAL3, CENTRE, y, 0.29, 0.2)
+def track_stack(pen, x, y):
+    """Via1 and Via2 from a Metal1 pad up to a vertical track on Metal3; the Metal2 piece is long
+    enough for the minimum Metal2 area."""
+    pen.centred(VIA1, x, y, VIA, VIA)
+    pen.centred(METAL1, x, y, 0.29, 0.21)
+    pen.centred(METAL2, x, y, 0.2, 0.74)
+    pen.centred(VIA2, x, y, VIA, VIA)
+    pen.centred(METAL3, x, y, 0.2, 0.29)
+
+
+def search_drop(pen, gate_y, y):
+    """Gate poly of a search device, taken right of its drain and down to a contact at y, so the
+    drain's line on Metal1 passes between them."""
+    pen.box(GATPOLY, 1.65, gate_y - 0.065, 1.745, gate_y + 0.065)
+    pen.box(GATPOLY, 1.615, y, 1.745, gate_y + 0.065)
+    pen.box(GATPOLY, 1.435, y - 0.15, 1.745, y + 0.15)
+    pen.centred(CONT, TRACK_SL, y, CONTACT, CONTACT)
+    pen.centred(METAL1, TRACK_SL, y, 0.3, 0.32)
 
 
 def draw_cell(layout):
@@ -281,32 +283,18 @@ def draw_cell(layout):
     pen.centred(CONT, CENTRE, WL_Y, CONTACT, CONTACT)
     pen.centred(METAL1, CENTRE, WL_Y, 0.32, 0.3)
 
-    # Supplies: NWell with its tie under the VDD strap, VSS rails at both edges and above the stacks
+    # Supplies: NWell with its tie under the VDD strap, VSS at the top edge and above the stacks
     pen.box(NWELL, 0.0, PULLUP_Y - 0.31, PITCH, 3.45)
     pen.device("ntap1", CENTRE - 0.5, 2.21, w="1u", l="1u")
     pen.box(METAL1, 0.0, 1.7, PITCH, 3.18)
     pen.box(METAL1, 0.0, ROW_TOP - 0.3, PITCH, ROW_TOP)
     pen.box(METAL1, 0.0, RAIL_Y - 0.15, PITCH, RAIL_Y + 0.15)
-    pen.box(METAL1, 0.0, ROW_BOTTOM, PITCH, ROW_BOTTOM + 0.3)
-    pen.device("ptap1", 0.2, ROW_BOTTOM + 0.02, w="0.78u", l="0.78u")
-    pen.box(METAL1, 0.1, ROW_BOTTOM + 0.1, 0.84, ROW_BOTTOM + 0.71)
-
-    # VSS between the rails: Metal2 at the centre to the top and middle rails, Metal1 down the left edge
-    pen.box(METAL2, CENTRE - 0.1, SHIELD_TOP_Y - 0.145, CENTRE + 0.1, ROW_TOP - 0.05)
+    pen.box(METAL2, CENTRE - 0.1, RAIL_Y - 0.145, CENTRE + 0.1, ROW_TOP - 0.05)
     pen.via1(CENTRE, ROW_TOP - 0.15)
     pen.via1(CENTRE, RAIL_Y)
-    pen.box(METAL1, 0.1, ROW_BOTTOM + 0.1, 0.26, RAIL_Y)
 
-    # ML and its shields on Metal3
-    pen.box(METAL3, 0.0, ML_Y - LINE_WIDTH / 2, PITCH, ML_Y + LINE_WIDTH / 2)
-    line_drop(pen, ML_Y)
-    for y in (SHIELD_TOP_Y, SHIELD_MID_Y, SHIELD_EDGE_Y):
-        pen.box(METAL3, 0.0, y - LINE_WIDTH / 2, PITCH, y + LINE_WIDTH / 2)
-    pen.via2(CENTRE, SHIELD_TOP_Y)
-    pen.box(METAL2, TRACK_NOT_ACCEPT - 0.1, SHIELD_MID_Y - 0.1, TRACK_NOT_ACCEPT + 0.1, ROW_BOTTOM + 0.15)
-    pen.via2(TRACK_NOT_ACCEPT, SHIELD_MID_Y)
-    pen.via2(TRACK_NOT_ACCEPT, SHIELD_EDGE_Y)
-    pen.via1(TRACK_NOT_ACCEPT, ROW_BOTTOM + 0.15)
+    # ML
+    pen.box(METAL1, 0.0, ML_Y - LINE_WIDTH / 2, PITCH, ML_Y + LINE_WIDTH / 2)
     return cell
 
 
@@ -321,59 +309,60 @@ def label_cell(pen, bit):
             text = f"{name}_{bit}"
         else:
             text = f"{name}{bit}"
-        pen.label(METAL2, text, x, ROW_TOP - 0.5)
+        pen.label(METAL3, text, x, ROW_TOP - 0.5)
 
 
 # REPLICA LOADING
-REPLICA_TOP = RML_Y + 0.15
-REPLICA_GATE_Y = REPLICA_TOP - 0.435
+REPLICA_TOP = RML_Y + 0.72
+REPLICA_CONTACT_Y = RML_Y - 0.88
 
 
 def draw_replica_half(pen):
-    """One held-off search device on RML, drawn as the cell draws its search device on ML."""
+    """One held-off search device on RML, drawn as the cell draws its search device on ML: drain
+    at the bottom on the line, gate taken down past the line to VSS."""
     mos(pen, "nmos", CELL_COMPARE, 1.245, REPLICA_TOP, 270)
-    pen.box(GATPOLY, 0.525, REPLICA_GATE_Y - 0.065, 1.14, REPLICA_GATE_Y + 0.065)
-    pen.poly_contact(TRACK_NOT_ACCEPT, REPLICA_GATE_Y)
-    pen.box(METAL1, 1.315, RML_Y - 0.13, CENTRE, RML_Y + 0.13)
-    pen.box(METAL1, 1.315, ROW_BOTTOM + 0.2, 1.475, REPLICA_TOP - 0.6)
-    pen.box(METAL1, TRACK_NOT_ACCEPT - 0.08, ROW_BOTTOM + 0.2, TRACK_NOT_ACCEPT + 0.08, REPLICA_GATE_Y)
+    search_drop(pen, REPLICA_TOP - 0.435, REPLICA_CONTACT_Y)
+    pen.box(METAL1, 1.315, REPLICA_TOP - 0.23, 1.475, SHIELD_Y)
+    pen.box(METAL1, TRACK_SL - 0.15, ROW_BOTTOM + 0.2, TRACK_SL + 0.15, REPLICA_CONTACT_Y)
 
 
 def draw_replica(layout):
+    """The 32 replica devices of match_sense spread along the row, with the ML-RML shield, the
+    bottom VSS rail and the substrate ties."""
     cell = layout.create_cell("replica_slice")
     pen = Pen(layout, cell)
     draw_replica_half(pen)
     draw_replica_half(pen.mirrored(CENTRE))
-    pen.via1(TRACK_NOT_ACCEPT, REPLICA_GATE_Y)
-    pen.box(METAL3, 0.0, RML_Y - LINE_WIDTH / 2, PITCH, RML_Y + LINE_WIDTH / 2)
-    line_drop(pen, RML_Y)
+    pen.box(METAL1, 0.0, RML_Y - LINE_WIDTH / 2, PITCH, RML_Y + LINE_WIDTH / 2)
+    pen.box(METAL1, 0.0, SHIELD_Y - LINE_WIDTH / 2, PITCH, SHIELD_Y + LINE_WIDTH / 2)
+    pen.box(METAL1, 0.0, ROW_BOTTOM, PITCH, ROW_BOTTOM + 0.3)
+    pen.device("ptap1", 0.2, ROW_BOTTOM + 0.02, w="0.78u", l="0.78u")
     return cell
 
 
-def build_cell_only():
-    layout = Layout()
-    cell = draw_cell(layout)
-    pen = Pen(layout, cell)
-    label_cell(pen, None)
-    pen.label(METAL3, "ML", 0.3, ML_Y)
-    pen.label(METAL1, "WL", CENTRE, WL_Y)
-    pen.label(METAL1, "VDD", 0.3, 2.5)
-    pen.label(METAL1, "VSS", 0.3, RAIL_Y)
-    return layout, cell
+def draw_row_end(pen):
+    """VSS column left of cell 0 that joins the rails and the shield, which the cells leave apart
+    to keep VSS from crossing ML and RML."""
+    left = -0.6
+    pen.box(METAL1, left, ROW_BOTTOM, left + 0.3, ROW_TOP)
+    for y in (ROW_TOP - 0.15, RAIL_Y, SHIELD_Y, ROW_BOTTOM + 0.15):
+        height = 0.3 if y != SHIELD_Y else LINE_WIDTH
+        pen.box(METAL1, left, y - height / 2, 0.0, y + height / 2)
 
 
-def build_row():
+def build_row(top_name="match_core"):
     layout = Layout()
     cell = draw_cell(layout)
     replica = draw_replica(layout)
-    top = layout.create_cell("match_core")
+    top = layout.create_cell(top_name)
     pen = Pen(layout, top)
     for bit in range(CELLS):
         pen.instance(cell, bit * PITCH, 0.0)
         pen.instance(replica, bit * PITCH, 0.0)
         label_cell(Pen(layout, top, db.DCplxTrans(1, 0, False, bit * PITCH, 0.0)), bit)
-    pen.label(METAL3, "ML", 0.3, ML_Y)
-    pen.label(METAL3, "RML", 0.3, RML_Y)
+    draw_row_end(pen)
+    pen.label(METAL1, "ML", 0.3, ML_Y)
+    pen.label(METAL1, "RML", 0.3, RML_Y)
     pen.label(METAL1, "WL", CENTRE, WL_Y)
     pen.label(METAL1, "VDD", 0.3, 2.5)
     pen.label(METAL1, "VSS", 0.3, RAIL_Y)
@@ -383,12 +372,8 @@ def build_row():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/layout/match_core.gds")
-    parser.add_argument("--cell-only", action="store_true", help="write tcam_cell alone as the top cell")
     args = parser.parse_args()
-    if args.cell_only:
-        layout, top = build_cell_only()
-    else:
-        layout, top = build_row()
+    layout, top = build_row()
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.out)
     print(f"wrote {args.out} with top cell {top.name}")
