@@ -44,6 +44,10 @@ GATE_N = (0.3, 0.13)       # XNG1, XNG2
 OUTPUT_P = (1.0, 0.13)     # XPO
 OUTPUT_N = (0.5, 0.13)     # XNO
 
+INPUT_PAIR_HALF = (INPUT_PAIR[0] / 2, INPUT_PAIR[1])
+LATCH_P_HALF = (LATCH_P[0] / 2, LATCH_P[1])
+LATCH_N_HALF = (LATCH_N[0] / 2, LATCH_N[1])
+
 # LAYERS
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -350,6 +354,504 @@ def draw_row_end(pen):
         pen.box(METAL1, left, y - height / 2, 0.0, y + height / 2)
 
 
+# SENSE BLOCK
+# Local x runs from the row's end. The block has four parts along x: A holds the line switches
+# between ML and RML, the precharge pair under the row's VDD well and the reservoir array above;
+# the StrongARM's input pair and PMOS latch pair sit in a VDDP well island where ML and RML end;
+# the NMOS row and the VDDP PMOS row hold the latch and the SR latch; D holds the output stage
+# in its own VDD well.
+SENSE_X = PITCH * CELLS
+VDD_WELL_END = 4.4
+ISLAND = (6.2, -6.1, 14.6, -3.45)
+PAIR_Y = -4.2
+NMOS_Y = -2.0
+PMOS_Y = 1.3
+OUTPUT_WELL = (27.9, 0.99, 33.0, 3.6)
+
+# Metal3 levels of the latch's buses
+XL_BUS = -3.48
+XR_BUS = -3.07
+OUTX_BUS = -2.66
+OUTM_BUS = -2.25
+TAIL_BUS = -4.85
+OUTM_LOW = -5.3
+OUTX_LOW = -5.71
+GATE_BUSES = (-0.62, -0.21, 0.20, 0.61)
+UPPER_BUSES = (2.2, 2.61)
+VDD_BUS = 3.02
+VDDP_RAIL = (3.2, 3.5)
+NMOS_RAIL = (-2.6, -2.3)
+
+# Metal4 verticals
+SHR_X = 0.955
+RST_X = 1.40
+PRE_N_X = 2.1
+RESERVOIR_X = 3.95
+REFERENCE_X = 4.45
+VDDP_X = 13.55
+OUTX_LINK = 16.9
+OUTM_LINK = 17.35
+QB_LINK = 24.6
+
+# Reservoir array: one line Cr Crr Cr Cr, unit origins UNIT_PITCH apart
+UNIT_PITCH = 3.28
+UNIT_X = 2.0
+UNIT_Y = 0.6
+UNIT_ORDER = ["RESERVOIR", "REFERENCE", "RESERVOIR", "RESERVOIR"]
+
+
+def gap(width):
+    """Poly-to-contact gap of a PCell: its active narrows under the gate below 0.3 um."""
+    return 0.07 if width < 0.3 else 0.04
+
+
+class Chain:
+    """Devices in one line of diffusion, each drain the next one's source, at angle 0."""
+
+    def __init__(self, pen, kind, x, y, sizes):
+        self.pen, self.y = pen, y
+        self.squares, self.gates, self.lengths = [x + 0.15], [], []
+        self.height = max(max(width, 0.3) for width, _ in sizes)
+        for width, length in sizes:
+            mos(pen, kind, (width, length), x, y)
+            step = 0.3 + 2 * gap(width) + length
+            self.gates.append(x + 0.3 + gap(width) + length / 2)
+            self.lengths.append(length)
+            x += step
+            self.squares.append(x + 0.15)
+        self.top = y + self.height
+        self.end = x + 0.3
+
+    def gate_pin(self, index, up):
+        """Poly from gate index to a contact 0.4 um off the chain, then a via; returns the via."""
+        pen, x, half = self.pen, self.gates[index], self.lengths[index] / 2
+        sign = 1 if up else -1
+        edge = self.top if up else self.y
+        pen.box(GATPOLY, x - half, edge, x + half, edge + sign * 0.25)
+        pen.centred(GATPOLY, x, edge + sign * 0.4, 0.3, 0.3)
+        pen.centred(CONT, x, edge + sign * 0.4, CONTACT, CONTACT)
+        pen.box(METAL1, x - 0.105, edge + sign * 0.27, x + 0.105, edge + sign * 0.79)
+        pen.centred(VIA1, x, edge + sign * 0.645, VIA, VIA)
+        pen.box(METAL2, x - 0.1, edge + sign * 0.5, x + 0.1, edge + sign * 0.79)
+        return x, edge + sign * 0.645
+
+    def square_pin(self, index):
+        """Via1 on a source or drain square; returns its centre."""
+        pen, x = self.pen, self.squares[index]
+        y = self.y + 0.15
+        pen.box(METAL1, x - 0.105, y - 0.22, x + 0.105, y + 0.22)
+        pen.centred(VIA1, x, y, VIA, VIA)
+        pen.centred(METAL2, x, y, 0.2, 0.29)
+        return x, y
+
+    def riser(self, index, y_to):
+        """Metal1 from a supply square to a rail at y_to."""
+        x = self.squares[index]
+        self.pen.box(METAL1, x - 0.08, self.y + 0.02, x + 0.08, y_to)
+
+
+def m2_run(pen, x, y1, y2):
+    low, high = min(y1, y2), max(y1, y2)
+    if high - low < 0.45:
+        high = low + 0.45 if y2 >= y1 else high
+        low = high - 0.45 if y2 < y1 else low
+    pen.box(METAL2, x - 0.1, low - 0.145, x + 0.1, high + 0.145)
+
+
+def to_bus(pen, pin, bus_y):
+    """Metal2 from a pin's via straight to a bus on Metal3, with the Via2 there; a short run is
+    lengthened past the pin for the minimum Metal2 area."""
+    x, y = pin
+    low, high = min(y, bus_y) - 0.145, max(y, bus_y) + 0.145
+    if high - low < 0.72:
+        if bus_y > y:
+            high = low + 0.72
+        else:
+            low = high - 0.72
+    pen.box(METAL2, x - 0.1, low, x + 0.1, high)
+    pen.centred(VIA2, x, bus_y, VIA, VIA)
+
+
+def drop(pen, pin, y, top=4):
+    """From a pin's via along Metal2 to y, then Via2 and Via3 to Metal4 there."""
+    to_bus(pen, pin, y)
+    pen.centred(METAL3, pin[0], y, 0.74, 0.2)
+    if top >= 4:
+        pen.centred(VIA3, pin[0], y, VIA, VIA)
+
+
+def bus(pen, y, x1, x2):
+    """Metal3 bus, at least long enough for the minimum Metal3 area."""
+    if x2 - x1 < 0.42:
+        centre = (x1 + x2) / 2
+        x1, x2 = centre - 0.21, centre + 0.21
+    pen.box(METAL3, x1 - 0.15, y - 0.1, x2 + 0.15, y + 0.1)
+
+
+def link(pen, x, y1, y2):
+    """Metal4 between two Metal3 points with Via3 at both ends."""
+    for y in (y1, y2):
+        pen.centred(VIA3, x, y, VIA, VIA)
+        pen.centred(METAL3, x, y, 0.29, 0.2)
+    pen.box(METAL4, x - 0.1, min(y1, y2) - 0.145, x + 0.1, max(y1, y2) + 0.145)
+
+
+def stack(pen, x, y, top, across=False):
+    """Vias from Metal1 at (x, y) up to the layer numbered top (2 to 4), with area-safe pads; the
+    Metal2 pad lies along x when across is set."""
+    pen.centred(VIA1, x, y, VIA, VIA)
+    pen.centred(METAL1, x, y, 0.21, 0.29)
+    if top == 2:
+        pen.centred(METAL2, x, y, 0.2, 0.29)
+    elif across:
+        pen.centred(METAL2, x, y, 0.74, 0.2)
+    else:
+        pen.centred(METAL2, x, y, 0.2, 0.74)
+    if top >= 3:
+        pen.centred(VIA2, x, y, VIA, VIA)
+        pen.centred(METAL3, x, y, 0.74, 0.2) if top > 3 else pen.centred(METAL3, x, y, 0.29, 0.2)
+    if top >= 4:
+        pen.centred(VIA3, x, y, VIA, VIA)
+        pen.centred(METAL4, x, y, 0.2, 0.29)
+
+
+def supply_stack(pen, x, y):
+    """Via1 and Via2 from a supply on Metal1 to its Metal3 bus, the Metal2 lying along the bus."""
+    pen.centred(VIA1, x, y, VIA, VIA)
+    pen.centred(METAL2, x, y, 0.74, 0.2)
+    pen.centred(VIA2, x, y, VIA, VIA)
+
+
+def draw_line_switches(pen):
+    """Reset and share switches as two chains between ML and RML, each with its line's drain on
+    its line; the RST and SHR gates meet in straight poly between the chains, so neither control
+    runs beside ML or RML."""
+    ml_chain_y = ML_Y - 0.56        # pads stay 0.18 um below ML
+    rml_chain_y = RML_Y + 0.26
+    mos(pen, "nmos", SHARE, 0.6, ml_chain_y)
+    mos(pen, "nmos", LINE_RESET, 1.11, ml_chain_y)
+    mos(pen, "nmos", SHARE_REFERENCE, 0.57, rml_chain_y)
+    mos(pen, "nmos", LINE_RESET, 1.14, rml_chain_y)
+    pen.box(METAL1, 1.18, ml_chain_y + 0.2, 1.34, ML_Y)
+    pen.box(METAL1, 1.21, RML_Y, 1.37, rml_chain_y + 0.1)
+
+    # Share gates in one poly line, reset gates with a jog under the shield
+    ml_poly_end = ml_chain_y - 0.105
+    rml_poly_end = rml_chain_y + 0.405
+    pen.box(GATPOLY, 0.94, rml_poly_end - 0.05, 1.07, ml_chain_y - 0.1)
+    pen.box(GATPOLY, 1.48, SHIELD_Y - 0.065, 1.61, ml_poly_end + 0.05)
+    pen.box(GATPOLY, 1.48, SHIELD_Y - 0.065, 1.64, SHIELD_Y + 0.065)
+    pen.box(GATPOLY, 1.51, rml_poly_end - 0.05, 1.64, SHIELD_Y + 0.065)
+    share_y, reset_y = SHIELD_Y + 0.51, SHIELD_Y - 0.49
+    pen.centred(GATPOLY, SHR_X, share_y, 0.3, 0.3)
+    pen.centred(CONT, SHR_X, share_y, CONTACT, CONTACT)
+    pen.centred(GATPOLY, RST_X, reset_y, 0.3, 0.3)
+    pen.centred(CONT, RST_X, reset_y, CONTACT, CONTACT)
+    for x, y in ((SHR_X, share_y), (RST_X, reset_y)):
+        stack(pen, x, y, 4, across=True)
+        pen.centred(METAL1, x, y, 0.23, 0.4)
+        pen.box(METAL4, x - 0.1, ROW_BOTTOM, x + 0.1, ROW_TOP)
+
+    # VSS ends of both chains onto the shield, which runs on to here
+    pen.box(METAL1, 0.0, SHIELD_Y - LINE_WIDTH / 2, 2.3, SHIELD_Y + LINE_WIDTH / 2)
+    pen.box(METAL1, 1.75, SHIELD_Y, 1.91, ml_chain_y + 0.28)
+    pen.box(METAL1, 1.78, rml_chain_y + 0.02, 1.94, SHIELD_Y)
+
+    # Reservoir and reference nodes along Metal2 to their Metal4 lines
+    pen.centred(VIA1, 0.75, ml_chain_y + 0.15, VIA, VIA)
+    pen.box(METAL1, 0.6, ml_chain_y - 0.07, 0.86, ml_chain_y + 0.3)
+    pen.box(METAL2, 0.6, ml_chain_y + 0.05, RESERVOIR_X + 0.15, ml_chain_y + 0.25)
+    pen.centred(VIA1, 0.72, rml_chain_y + 0.12, VIA, VIA)
+    pen.box(METAL1, 0.57, rml_chain_y, 0.87, rml_chain_y + 0.3)
+    pen.box(METAL2, 0.57, rml_chain_y + 0.01, REFERENCE_X + 0.15, rml_chain_y + 0.24)
+    for x, y in ((RESERVOIR_X, ml_chain_y + 0.15), (REFERENCE_X, rml_chain_y + 0.12)):
+        pen.centred(VIA2, x, y, VIA, VIA)
+        pen.centred(METAL3, x, y, 0.74, 0.2)
+        pen.centred(VIA3, x, y, VIA, VIA)
+    return ml_chain_y + 0.15, rml_chain_y + 0.12
+
+
+def draw_precharge(pen):
+    """PMOS pair from VDD to the reservoir and the reference, gates on PRE_N."""
+    chain = Chain(pen, "pmos", 0.6, 1.2, [PRECHARGE, PRECHARGE])
+    pins = [chain.gate_pin(index, up=False) for index in range(2)]
+    for pin in pins:
+        to_bus(pen, pin, 0.2)
+    bus(pen, 0.2, pins[0][0], PRE_N_X)
+    link(pen, PRE_N_X, 0.2, 0.2)
+    pen.box(METAL4, PRE_N_X - 0.1, ROW_BOTTOM, PRE_N_X + 0.1, ROW_TOP)
+    chain.riser(1, 1.9)
+    reservoir, reference = chain.square_pin(0), chain.square_pin(2)
+    pen.box(METAL2, reservoir[0] - 0.1, reservoir[1], reservoir[0] + 0.1, 2.7)
+    pen.box(METAL2, reservoir[0] - 0.1, 2.5, RESERVOIR_X + 0.15, 2.7)
+    pen.box(METAL2, reference[0] - 0.1, reference[1], reference[0] + 0.1, 2.2)
+    pen.box(METAL2, reference[0] - 0.1, 2.0, REFERENCE_X + 0.15, 2.2)
+    for x, y in ((RESERVOIR_X, 2.6), (REFERENCE_X, 2.1)):
+        pen.centred(VIA2, x, y, VIA, VIA)
+        pen.centred(METAL3, x, y, 0.74, 0.2)
+        pen.centred(VIA3, x, y, VIA, VIA)
+
+
+def draw_reservoirs(pen, reservoir_low, reference_low):
+    """The cmim units in one line, each with its TopMetal1 pad and a Metal5 island for the
+    TopVia1 beyond its bottom plate; bottom plates join a VSS strip on Metal5 at the top."""
+    island_y = UNIT_Y + 2.295
+    for index, net in enumerate(UNIT_ORDER):
+        x = UNIT_X + index * UNIT_PITCH
+        pen.device("cmim", x, UNIT_Y, model="cap_cmim", w=f"{UNIT_SIDE}u", l=f"{UNIT_SIDE}u")
+        centre = x + 0.57         # the unit's centre on the 5 nm grid
+        pen.box(TOPMETAL1, centre - 0.82, UNIT_Y + 0.57 - 0.82, centre + 0.82, island_y + 0.63)
+        pen.centred(METAL5, centre, island_y, 0.62, 0.62)
+        pen.centred(TOPVIA1, centre, island_y, 0.42, 0.42)
+        pen.centred(VIA4, centre, island_y, VIA, VIA)
+        pen.centred(METAL4, centre, island_y, 0.2, 0.29)
+        pen.box(METAL5, x - 0.6, UNIT_Y + 1.7, x - 0.3, 4.0)     # bottom plate to the VSS strip
+        if net == "RESERVOIR":
+            pen.box(METAL4, centre - 0.1, island_y, centre + 0.1, 3.5)
+    first = UNIT_X + 0.57
+    last = UNIT_X + (len(UNIT_ORDER) - 1) * UNIT_PITCH + 0.57
+    pen.box(METAL4, first - 0.1, 3.3, last + 0.1, 3.5)
+    pen.box(METAL4, RESERVOIR_X - 0.1, reservoir_low - 0.145, RESERVOIR_X + 0.1, 3.5)
+    reference_unit = UNIT_X + UNIT_ORDER.index("REFERENCE") * UNIT_PITCH + 0.57
+    pen.box(METAL4, REFERENCE_X - 0.1, reference_low - 0.145, REFERENCE_X + 0.1, island_y + 0.1)
+    pen.box(METAL4, REFERENCE_X - 0.1, island_y - 0.1, reference_unit + 0.1, island_y + 0.1)
+
+    # VSS strip on Metal5 and its stack down to the top rail, clear of the SHR trunk
+    pen.box(METAL5, 0.2, 3.6, 13.6, 4.0)
+    x, y = 0.5, ROW_TOP - 0.15
+    for cut in (VIA1, VIA2, VIA3, VIA4):
+        pen.centred(cut, x, y, VIA, VIA)
+    pen.centred(METAL2, x, y, 0.74, 0.2)
+    pen.centred(METAL3, x, y, 0.74, 0.2)
+    pen.box(METAL4, x - 0.14, ROW_TOP - 0.52, x + 0.14, ROW_TOP)
+
+
+def draw_core(pen):
+    """Input pair ABBA between the line ends, the PMOS latch pair ABBA beside it, the tail."""
+    pair = Chain(pen, "pmos", 6.8, PAIR_Y, [INPUT_PAIR_HALF] * 4)
+    for index, line_y in ((0, ML_Y), (3, ML_Y), (1, RML_Y), (2, RML_Y)):
+        x, half = pair.gates[index], INPUT_PAIR_HALF[1] / 2
+        edge = pair.top if line_y > PAIR_Y else pair.y
+        pen.box(GATPOLY, x - half, min(edge, line_y), x + half, max(edge, line_y))
+        pen.centred(GATPOLY, x, line_y, 0.3, 0.3)
+        pen.centred(CONT, x, line_y, CONTACT, CONTACT)
+    pen.box(METAL1, 0.0, ML_Y - LINE_WIDTH / 2, pair.gates[3] + 0.2, ML_Y + LINE_WIDTH / 2)
+    pen.box(METAL1, 0.0, RML_Y - LINE_WIDTH / 2, pair.gates[2] + 0.2, RML_Y + LINE_WIDTH / 2)
+    for index, level in ((0, XL_BUS), (2, XR_BUS), (4, XL_BUS)):
+        to_bus(pen, pair.square_pin(index), level)
+    for index in (1, 3):
+        to_bus(pen, pair.square_pin(index), TAIL_BUS)
+
+    left = Chain(pen, "pmos", 9.5, PAIR_Y, [LATCH_P_HALF])
+    middle = Chain(pen, "pmos", 10.52, PAIR_Y, [LATCH_P_HALF] * 2)
+    right = Chain(pen, "pmos", 12.05, PAIR_Y, [LATCH_P_HALF])
+    for chain, nets in ((left, ["OUTX", "XL"]), (middle, ["XR", "OUTM", "XR"]), (right, ["XL", "OUTX"])):
+        for index, net in enumerate(nets):
+            to_bus(pen, chain.square_pin(index), {"OUTX": OUTX_BUS, "OUTM": OUTM_BUS, "XL": XL_BUS, "XR": XR_BUS}[net])
+    for chain, index, level in ((left, 0, OUTM_LOW), (right, 0, OUTM_LOW), (middle, 0, OUTX_LOW), (middle, 1, OUTX_LOW)):
+        to_bus(pen, chain.gate_pin(index, up=False), level)
+    bus(pen, OUTM_LOW, left.gates[0], right.gates[0] + 0.1)
+    bus(pen, OUTX_LOW, middle.gates[0], middle.gates[1])
+    link(pen, 10.5, OUTM_LOW, OUTM_BUS)
+    link(pen, 11.3, OUTX_LOW, OUTX_BUS)
+
+    # Tail, gate on SAEB above it
+    tail = Chain(pen, "pmos", 13.4, -5.7, [TAIL])
+    pen.box(PSD, 6.62, -6.0, 14.39, PAIR_Y + 0.7)
+    pen.centred(VIA1, tail.squares[1], TAIL_BUS, VIA, VIA)
+    pen.centred(METAL1, tail.squares[1], TAIL_BUS, 0.21, 0.29)
+    pen.centred(METAL2, tail.squares[1], TAIL_BUS, 0.2, 0.74)
+    pen.centred(VIA2, tail.squares[1], TAIL_BUS, VIA, VIA)
+    bus(pen, TAIL_BUS, pair.squares[1], tail.squares[1])
+    saeb = tail.gate_pin(0, up=True)
+    pen.box(METAL2, saeb[0] - 0.1, saeb[1] - 0.145, saeb[0] + 0.1, GATE_BUSES[2] + 0.145)
+    pen.centred(VIA2, saeb[0], GATE_BUSES[2], VIA, VIA)
+    stack(pen, tail.squares[0], -5.3, 4)
+    pen.box(METAL4, VDDP_X - 0.1, -5.3 - 0.145, VDDP_X + 0.1, 3.7)
+    pen.centred(VIA1, VDDP_X, 3.35, VIA, VIA)
+    pen.box(METAL2, VDDP_X - 0.1, 3.0, VDDP_X + 0.1, 3.75)
+    pen.centred(VIA2, VDDP_X, 3.55, VIA, VIA)
+    pen.centred(METAL3, VDDP_X, 3.55, 0.74, 0.2)
+    pen.centred(VIA3, VDDP_X, 3.55, VIA, VIA)
+    pen.box(NWELL, *ISLAND)
+    pen.box(NWELL, ISLAND[0], ISLAND[3] - 0.1, 9.6, 4.0)
+
+
+def draw_latch(pen):
+    """NMOS row with its gates up and drains down, VDDP PMOS row with its gates down and drains up;
+    gates that face each other across the middle channel join straight."""
+    low, high = NMOS_RAIL
+    cross = Chain(pen, "nmos", 14.3, NMOS_Y, [LATCH_N_HALF] * 4)
+    resets_in = Chain(pen, "nmos", 17.0, NMOS_Y, [LATCH_RESET] * 2)
+    resets_out = Chain(pen, "nmos", 18.65, NMOS_Y, [LATCH_RESET] * 2)
+    enable_n = Chain(pen, "nmos", 20.3, NMOS_Y, [ENABLE_N])
+    set_n = Chain(pen, "nmos", 21.32, NMOS_Y, [SR_N_STRONG, SR_N_WEAK, SR_N_WEAK])
+    reset_n = Chain(pen, "nmos", 23.5, NMOS_Y, [SR_N_STRONG, SR_N_WEAK])
+    nand_n = Chain(pen, "nmos", 25.1, NMOS_Y, [GATE_N, GATE_N])
+    output_n = Chain(pen, "nmos", 26.64, NMOS_Y, [OUTPUT_N])
+
+    enable_p = Chain(pen, "pmos", 20.3, PMOS_Y, [ENABLE_P])
+    set_p = Chain(pen, "pmos", 21.32, PMOS_Y, [SR_P] * 3)
+    reset_p1 = Chain(pen, "pmos", 23.5, PMOS_Y, [SR_P])
+    reset_p2 = Chain(pen, "pmos", 24.52, PMOS_Y, [SR_PB2])
+
+    # Supplies
+    for chain, index in ((cross, 1), (cross, 3), (resets_in, 1), (resets_out, 1), (enable_n, 1),
+                         (set_n, 1), (set_n, 3), (reset_n, 0), (reset_n, 2), (nand_n, 2), (output_n, 1)):
+        pen.box(METAL1, chain.squares[index] - 0.08, low, chain.squares[index] + 0.08, chain.y + 0.1)
+    pen.box(METAL1, 14.2, low, 28.2, high)
+    pen.box(METAL1, 27.9, ROW_BOTTOM + 0.2, 28.2, high)
+    for x in (18.6, 25.6):
+        pen.device("ptap1", x, low - 0.82, w="0.78u", l="0.78u")
+        pen.box(METAL1, x + 0.14, low - 0.3, x + 0.64, low + 0.1)
+    for chain, index in ((enable_p, 1), (set_p, 0), (reset_p1, 0)):
+        x = chain.squares[index]
+        pen.box(METAL1, x - 0.08, chain.top - 0.1, x + 0.08, VDDP_RAIL[1])
+    pen.box(METAL1, 6.5, VDDP_RAIL[0], 26.0, VDDP_RAIL[1])
+    pen.device("ntap1", 8.0, 2.4, w="1u", l="1u")
+    pen.box(NWELL, ISLAND[0], 0.85, 26.0, 4.0)
+
+    # Metal1 on the inner node of the NAND, for the minimum area
+    pen.box(METAL1, nand_n.squares[1] - 0.15, NMOS_Y - 0.1, nand_n.squares[1] + 0.15, NMOS_Y + 0.28)
+
+    # XPB1 and XPB2 share B1 on Metal1
+    pen.box(METAL1, reset_p1.squares[1] - 0.08, PMOS_Y, reset_p2.squares[0] + 0.08, PMOS_Y + 0.2)
+
+    # Drains below the NMOS row onto the latch buses
+    below = [(cross, 0, OUTX_BUS), (cross, 2, OUTM_BUS), (cross, 4, OUTX_BUS),
+             (resets_in, 0, XL_BUS), (resets_in, 2, XR_BUS),
+             (resets_out, 0, OUTX_BUS), (resets_out, 2, OUTM_BUS)]
+    for chain, index, level in below:
+        to_bus(pen, chain.square_pin(index), level)
+    bus(pen, XL_BUS, 6.95, resets_in.squares[0])
+    bus(pen, XR_BUS, 8.01, resets_in.squares[2])
+    bus(pen, OUTX_BUS, 9.65, resets_out.squares[0])
+    bus(pen, OUTM_BUS, 10.5, resets_out.squares[2])
+
+    # Gates across the middle channel
+    outm, outx, saeb, qb = GATE_BUSES[0], GATE_BUSES[1], GATE_BUSES[2], GATE_BUSES[2]
+    q_level, matchb, holdb = GATE_BUSES[1], GATE_BUSES[3], GATE_BUSES[2]
+    for chain, index, level in ((cross, 0, outm), (cross, 3, outm), (cross, 1, outx), (cross, 2, outx),
+                                (resets_in, 0, saeb), (resets_in, 1, saeb), (resets_out, 0, saeb),
+                                (resets_out, 1, saeb), (reset_n, 1, q_level), (nand_n, 0, q_level),
+                                (nand_n, 1, holdb), (output_n, 0, matchb)):
+        to_bus(pen, chain.gate_pin(index, up=True), level)
+    to_bus(pen, reset_p2.gate_pin(0, up=False), q_level)
+    bus(pen, outm, cross.gates[0], reset_n.gates[0])
+    bus(pen, outx, cross.gates[1], set_n.gates[0])
+    bus(pen, saeb, 13.805, enable_n.squares[0])
+    link(pen, OUTX_LINK, OUTX_BUS, outx)
+    link(pen, OUTM_LINK, OUTM_BUS, outm)
+
+    def straight(low_chain, low_index, high_chain, high_index, level=None):
+        x1, y1 = low_chain.gate_pin(low_index, up=True)
+        x2, y2 = high_chain.gate_pin(high_index, up=False)
+        pen.box(METAL2, min(x1, x2) - 0.1, y1 - 0.145, max(x1, x2) + 0.1, y2 + 0.145)
+        if level is not None:
+            pen.centred(VIA2, x1, level, VIA, VIA)
+        return x1
+
+    sae_x = straight(enable_n, 0, enable_p, 0)
+    straight(set_n, 0, set_p, 0, outx)
+    hold_x = straight(set_n, 1, set_p, 1)
+    straight(set_n, 2, set_p, 2, qb)
+    straight(reset_n, 0, reset_p1, 0, outm)
+
+    # SAEB: the inverter's drains reach the gate bus on Metal4
+    saeb_low = enable_n.square_pin(0)
+    saeb_high = enable_p.square_pin(0)
+    drop(pen, saeb_low, OUTX_BUS)
+    drop(pen, saeb_high, UPPER_BUSES[0])
+    link(pen, saeb_low[0], OUTX_BUS, UPPER_BUSES[0])
+    pen.centred(VIA3, saeb_low[0], saeb, VIA, VIA)
+    pen.centred(METAL3, saeb_low[0], saeb, 0.29, 0.2)
+
+    # Q and QB: drains of both rows, gates in the channel
+    q_low = [set_n.square_pin(0), set_n.square_pin(2)]
+    q_high = set_p.square_pin(3)
+    for pin in q_low:
+        to_bus(pen, pin, OUTX_BUS)
+    bus(pen, OUTX_BUS, q_low[0][0], q_high[0])
+    to_bus(pen, q_high, UPPER_BUSES[0])
+    bus(pen, UPPER_BUSES[0], q_high[0], q_high[0])
+    link(pen, q_high[0], OUTX_BUS, UPPER_BUSES[0])
+    pen.centred(VIA3, q_high[0], q_level, VIA, VIA)
+    pen.centred(METAL3, q_high[0], q_level, 0.29, 0.2)
+    bus(pen, q_level, q_high[0], OUTPUT_Q_X)
+
+    qb_low = reset_n.square_pin(1)
+    qb_high = reset_p2.square_pin(1)
+    to_bus(pen, qb_low, XR_BUS)
+    to_bus(pen, qb_high, UPPER_BUSES[1])
+    bus(pen, XR_BUS, qb_low[0], QB_LINK)
+    bus(pen, UPPER_BUSES[1], QB_LINK, qb_high[0])
+    link(pen, QB_LINK, XR_BUS, UPPER_BUSES[1])
+    pen.centred(VIA3, QB_LINK, qb, VIA, VIA)
+    pen.centred(METAL3, QB_LINK, qb, 0.29, 0.2)
+    bus(pen, qb, set_n.gates[2], QB_LINK)
+
+    # MATCHB, MATCH and HOLDB reach the output stage
+    drop(pen, nand_n.square_pin(0), OUTM_BUS)
+    link(pen, nand_n.squares[0], OUTM_BUS, matchb)
+    drop(pen, output_n.square_pin(0), OUTM_BUS)
+    link(pen, output_n.squares[0], OUTM_BUS, UPPER_BUSES[0])
+    return {"SAE": sae_x, "HOLD": hold_x, "MATCHB": nand_n.squares[0], "MATCH": output_n.squares[0],
+            "HOLDB": nand_n.gates[1], "MATCHB_GATE": output_n.gates[0]}
+
+
+OUTPUT_Q_X = 28.705
+
+
+def draw_output(pen, ends):
+    """MATCH buffer PMOS on VDD in its own well with its tie."""
+    nand_p = Chain(pen, "pmos", 28.3, PMOS_Y, [GATE_P, GATE_P])
+    output_p = Chain(pen, "pmos", 29.9, PMOS_Y, [OUTPUT_P])
+    q_level, holdb, matchb = GATE_BUSES[1], GATE_BUSES[2], GATE_BUSES[3]
+    to_bus(pen, nand_p.gate_pin(0, up=False), q_level)
+    to_bus(pen, nand_p.gate_pin(1, up=False), holdb)
+    to_bus(pen, output_p.gate_pin(0, up=False), matchb)
+    bus(pen, holdb, ends["HOLDB"], nand_p.gates[1])
+    bus(pen, matchb, ends["MATCHB"], output_p.gates[0])
+
+    drop(pen, nand_p.square_pin(1), UPPER_BUSES[1])
+    link(pen, nand_p.squares[1], matchb, UPPER_BUSES[1])
+    to_bus(pen, output_p.square_pin(1), UPPER_BUSES[0])
+    bus(pen, UPPER_BUSES[0], ends["MATCH"], output_p.squares[1])
+
+    rail_low, rail_high = 2.9, 3.3
+    for chain, index in ((nand_p, 0), (nand_p, 2), (output_p, 0)):
+        x = chain.squares[index]
+        pen.box(METAL1, x - 0.08, chain.top - 0.1, x + 0.08, rail_high)
+    pen.box(METAL1, OUTPUT_WELL[0], rail_low, OUTPUT_WELL[2] - 0.3, rail_high)
+    pen.device("ntap1", 31.5, 2.3, w="1u", l="1u")
+    pen.box(NWELL, *OUTPUT_WELL)
+    supply_stack(pen, 31.0, VDD_BUS)
+    return output_p
+
+
+def draw_sense(layout):
+    cell = layout.create_cell("sense_block")
+    pen = Pen(layout, cell)
+    reservoir_low, reference_low = draw_line_switches(pen)
+    draw_precharge(pen)
+    draw_reservoirs(pen, reservoir_low, reference_low)
+    draw_core(pen)
+    ends = draw_latch(pen)
+    draw_output(pen, ends)
+
+    # Supplies: rails along the block, the row's VDD well and strap continued over the precharge pair
+    right = OUTPUT_WELL[2]
+    pen.box(METAL1, 0.0, ROW_TOP - 0.3, right, ROW_TOP)
+    pen.box(METAL1, 0.0, ROW_BOTTOM, right, ROW_BOTTOM + 0.3)
+    pen.box(METAL1, 0.0, RAIL_Y - 0.15, VDD_WELL_END, RAIL_Y + 0.15)
+    pen.box(NWELL, 0.0, PULLUP_Y - 0.31, VDD_WELL_END, 3.45)
+    pen.box(METAL1, 0.0, 1.8, 2.6, 3.18)
+    supply_stack(pen, 2.45, VDD_BUS)
+    pen.box(METAL3, 2.3, VDD_BUS - 0.1, 31.2, VDD_BUS + 0.1)
+    pen.box(METAL1, 0.0, SHIELD_Y - LINE_WIDTH / 2, 6.5, SHIELD_Y + LINE_WIDTH / 2)
+    return cell, ends
+
+
 def build_row(top_name="match_core"):
     layout = Layout()
     cell = draw_cell(layout)
@@ -361,6 +863,17 @@ def build_row(top_name="match_core"):
         pen.instance(replica, bit * PITCH, 0.0)
         label_cell(Pen(layout, top, db.DCplxTrans(1, 0, False, bit * PITCH, 0.0)), bit)
     draw_row_end(pen)
+    sense, ends = draw_sense(layout)
+    pen.instance(sense, SENSE_X, 0.0)
+    at = Pen(layout, top, db.DCplxTrans(1, 0, False, SENSE_X, 0.0))
+    at.label(METAL4, "RST", RST_X, ROW_BOTTOM + 0.5)
+    at.label(METAL4, "SHR", SHR_X, ROW_BOTTOM + 0.5)
+    at.label(METAL4, "PRE_N", PRE_N_X, ROW_BOTTOM + 0.5)
+    at.label(METAL2, "SAE", ends["SAE"], -0.1)
+    at.label(METAL2, "HOLD", ends["HOLD"], -0.1)
+    at.label(METAL3, "HOLDB", ends["HOLDB"] + 0.5, GATE_BUSES[2])
+    at.label(METAL3, "MATCH", ends["MATCH"] + 0.5, UPPER_BUSES[0])
+    at.label(METAL1, "VDDP", 10.0, sum(VDDP_RAIL) / 2)
     pen.label(METAL1, "ML", 0.3, ML_Y)
     pen.label(METAL1, "RML", 0.3, RML_Y)
     pen.label(METAL1, "WL", CENTRE, WL_Y)

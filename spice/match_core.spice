@@ -33,16 +33,4 @@ XC15 ML SL15 SLB15 WL BL1_15 BL1B_15 BL0_15 BL0B_15 VDD VSS tcam_cell
 * REPLICA, RESERVOIRS, SWITCHES AND LATCH
 XSENSE ML RML RST PRE_N SHR SAE HOLD HOLDB MATCH VDDP VDD VSS match_sense
 
-* ESTIMATED WIRE LOADS
-* Cell pitch 3.6 um along the row and 6 um across it. ML and RML run the 58 um
-* row plus 4 um to the latch on Metal1 between VSS shields (0.12 fF/um). RST,
-* PRE_N, SHR and SAE stay in the sense block: one row pitch of vertical trunk
-* on Metal3 and a short stub each.
-XWML ML VSS cparasitic c=7.4f
-XWRML RML VSS cparasitic c=7.4f
-XWRST RST VSS cparasitic c=0.9f
-XWPRE PRE_N VSS cparasitic c=0.9f
-XWSHR SHR VSS cparasitic c=0.9f
-XWSAE SAE VSS cparasitic c=0.9f
-
 .ends match_core
