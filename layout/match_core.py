@@ -1,6 +1,7 @@
 """Draws the matchline row match_core with the kit's PCells and writes its GDS."""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -362,7 +363,7 @@ def draw_row_end(pen):
 # in its own VDD well.
 SENSE_X = PITCH * CELLS
 VDD_WELL_END = 4.4
-ISLAND = (6.2, -6.1, 14.6, -3.45)
+ISLAND = (6.2, -6.1, 14.6, -3.45)       # VDDP well under the pair and the tail
 PAIR_Y = -4.2
 NMOS_Y = -2.0
 PMOS_Y = 1.3
@@ -383,21 +384,33 @@ VDDP_RAIL = (3.2, 3.5)
 NMOS_RAIL = (-2.6, -2.3)
 
 # Metal4 verticals
-SHR_X = 0.955
-RST_X = 1.40
-PRE_N_X = 2.1
-RESERVOIR_X = 3.95
-REFERENCE_X = 4.45
-VDDP_X = 13.55
+# The three control trunks stand 0.9 um or more apart to keep RST's coupling low.
+SHR_X = 0.3
+PRE_N_X = 3.1
+RESERVOIR_X = 4.95
+REFERENCE_X = 5.45
 OUTX_LINK = 16.9
 OUTM_LINK = 17.35
 QB_LINK = 24.6
 
 # Reservoir array: one line Cr Crr Cr Cr, unit origins UNIT_PITCH apart
 UNIT_PITCH = 3.28
-UNIT_X = 2.0
+UNIT_X = 3.0
 UNIT_Y = 0.6
-UNIT_ORDER = ["RESERVOIR", "REFERENCE", "RESERVOIR", "RESERVOIR"]
+REFERENCE_BUS_Y = -0.4
+PRECHARGE_REFERENCE_Y = 2.1
+
+
+def unit_order(reservoir, reference):
+    """Reference units spread evenly among the reservoir units, e.g. Cr Crr Cr Cr for 3 and 1."""
+    total = reservoir + reference
+    slots = {math.floor((2 * k + 1) * total / (2 * reference) - 1e-9) for k in range(reference)}
+    return ["REFERENCE" if index in slots else "RESERVOIR" for index in range(total)]
+
+
+UNIT_ORDER = unit_order(RESERVOIR_UNITS, REFERENCE_UNITS)
+ARRAY_END = UNIT_X + (len(UNIT_ORDER) - 1) * UNIT_PITCH + 1.745     # right edge of the last plate
+VDDP_X = max(14.06, ARRAY_END + 1.8)
 
 
 def gap(width):
@@ -406,19 +419,27 @@ def gap(width):
 
 
 class Chain:
-    """Devices in one line of diffusion, each drain the next one's source, at angle 0."""
+    """Devices in one line of diffusion, each drain the next one's source, at angle 0.
+
+    Two devices of different square heights place their contacts at different heights, so the
+    chain breaks there: the next device starts 0.21 um on and Metal1 joins the two squares."""
 
     def __init__(self, pen, kind, x, y, sizes):
         self.pen, self.y = pen, y
         self.squares, self.gates, self.lengths = [x + 0.15], [], []
         self.height = max(max(width, 0.3) for width, _ in sizes)
+        previous = None
         for width, length in sizes:
+            if previous is not None and max(previous, 0.3) != max(width, 0.3):
+                pen.box(METAL1, x + 0.07, y + 0.02, x + 0.81 - 0.07, y + 0.28)
+                x += 0.51
             mos(pen, kind, (width, length), x, y)
             step = 0.3 + 2 * gap(width) + length
             self.gates.append(x + 0.3 + gap(width) + length / 2)
             self.lengths.append(length)
             x += step
             self.squares.append(x + 0.15)
+            previous = width
         self.top = y + self.height
         self.end = x + 0.3
 
@@ -509,7 +530,7 @@ def stack(pen, x, y, top, across=False):
         pen.centred(METAL2, x, y, 0.2, 0.74)
     if top >= 3:
         pen.centred(VIA2, x, y, VIA, VIA)
-        pen.centred(METAL3, x, y, 0.74, 0.2) if top > 3 else pen.centred(METAL3, x, y, 0.29, 0.2)
+        pen.centred(METAL3, x, y, 0.74, 0.2)
     if top >= 4:
         pen.centred(VIA3, x, y, VIA, VIA)
         pen.centred(METAL4, x, y, 0.2, 0.29)
@@ -522,53 +543,66 @@ def supply_stack(pen, x, y):
     pen.centred(VIA2, x, y, VIA, VIA)
 
 
+def poly_end(width):
+    """How far a PCell's gate poly reaches past its active."""
+    return 0.18 if width >= 0.3 else 0.105
+
+
 def draw_line_switches(pen):
     """Reset and share switches as two chains between ML and RML, each with its line's drain on
     its line; the RST and SHR gates meet in straight poly between the chains, so neither control
     runs beside ML or RML."""
-    ml_chain_y = ML_Y - 0.56        # pads stay 0.18 um below ML
+    ml_chain_y = ML_Y - 0.26 - max(SHARE[0], 0.3)    # pads stay 0.18 um below ML
     rml_chain_y = RML_Y + 0.26
-    mos(pen, "nmos", SHARE, 0.6, ml_chain_y)
-    mos(pen, "nmos", LINE_RESET, 1.11, ml_chain_y)
-    mos(pen, "nmos", SHARE_REFERENCE, 0.57, rml_chain_y)
-    mos(pen, "nmos", LINE_RESET, 1.14, rml_chain_y)
-    pen.box(METAL1, 1.18, ml_chain_y + 0.2, 1.34, ML_Y)
-    pen.box(METAL1, 1.21, RML_Y, 1.37, rml_chain_y + 0.1)
+    ml_chain = Chain(pen, "nmos", 0.6, ml_chain_y, [SHARE, LINE_RESET])
+    rml_x = ml_chain.gates[0] - 0.3 - gap(SHARE_REFERENCE[0]) - SHARE_REFERENCE[1] / 2
+    rml_chain = Chain(pen, "nmos", rml_x, rml_chain_y, [SHARE_REFERENCE, LINE_RESET])
+    pen.box(METAL1, ml_chain.squares[1] - 0.08, ml_chain_y + 0.2, ml_chain.squares[1] + 0.08, ML_Y)
+    pen.box(METAL1, rml_chain.squares[1] - 0.08, RML_Y, rml_chain.squares[1] + 0.08, rml_chain_y + 0.1)
 
     # Share gates in one poly line, reset gates with a jog under the shield
-    ml_poly_end = ml_chain_y - 0.105
-    rml_poly_end = rml_chain_y + 0.405
-    pen.box(GATPOLY, 0.94, rml_poly_end - 0.05, 1.07, ml_chain_y - 0.1)
-    pen.box(GATPOLY, 1.48, SHIELD_Y - 0.065, 1.61, ml_poly_end + 0.05)
-    pen.box(GATPOLY, 1.48, SHIELD_Y - 0.065, 1.64, SHIELD_Y + 0.065)
-    pen.box(GATPOLY, 1.51, rml_poly_end - 0.05, 1.64, SHIELD_Y + 0.065)
-    share_y, reset_y = SHIELD_Y + 0.51, SHIELD_Y - 0.49
-    pen.centred(GATPOLY, SHR_X, share_y, 0.3, 0.3)
-    pen.centred(CONT, SHR_X, share_y, CONTACT, CONTACT)
-    pen.centred(GATPOLY, RST_X, reset_y, 0.3, 0.3)
-    pen.centred(CONT, RST_X, reset_y, CONTACT, CONTACT)
-    for x, y in ((SHR_X, share_y), (RST_X, reset_y)):
-        stack(pen, x, y, 4, across=True)
+    ml_bottom = ml_chain_y - min(poly_end(SHARE[0]), poly_end(LINE_RESET[0]))
+    rml_top = rml_chain.top + min(poly_end(SHARE_REFERENCE[0]), poly_end(LINE_RESET[0]))
+    half = min(SHARE[1], SHARE_REFERENCE[1]) / 2
+    share_x = ml_chain.gates[0]
+    pen.box(GATPOLY, share_x - half, rml_top - 0.05, share_x + half, ml_bottom + 0.05)
+    reset_ml, reset_rml, half = ml_chain.gates[1], rml_chain.gates[1], LINE_RESET[1] / 2
+    pen.box(GATPOLY, reset_ml - half, SHIELD_Y - 0.065, reset_ml + half, ml_bottom + 0.05)
+    pen.box(GATPOLY, min(reset_ml, reset_rml) - half, SHIELD_Y - 0.065, max(reset_ml, reset_rml) + half,
+            SHIELD_Y + 0.065)
+    pen.box(GATPOLY, reset_rml - half, rml_top - 0.05, reset_rml + half, SHIELD_Y + 0.065)
+    share_y, reset_y = min(SHIELD_Y + 0.51, ml_chain_y - 0.38), SHIELD_Y - 0.49
+    share_contact = share_x - 0.05
+    reset_contact = min(reset_ml, reset_rml) - 0.145
+    for x, y, top in ((share_contact, share_y, 3), (reset_contact, reset_y, 4)):
+        pen.centred(GATPOLY, x, y, 0.3, 0.3)
+        pen.centred(CONT, x, y, CONTACT, CONTACT)
+        stack(pen, x, y, top, across=True)
         pen.centred(METAL1, x, y, 0.23, 0.4)
+    pen.box(METAL3, SHR_X - 0.145, share_y - 0.1, share_contact + 0.37, share_y + 0.1)
+    pen.centred(VIA3, SHR_X, share_y, VIA, VIA)
+    for x in (SHR_X, reset_contact):
         pen.box(METAL4, x - 0.1, ROW_BOTTOM, x + 0.1, ROW_TOP)
 
     # VSS ends of both chains onto the shield, which runs on to here
     pen.box(METAL1, 0.0, SHIELD_Y - LINE_WIDTH / 2, 2.3, SHIELD_Y + LINE_WIDTH / 2)
-    pen.box(METAL1, 1.75, SHIELD_Y, 1.91, ml_chain_y + 0.28)
-    pen.box(METAL1, 1.78, rml_chain_y + 0.02, 1.94, SHIELD_Y)
+    for chain, low, high in ((ml_chain, SHIELD_Y, ml_chain_y + 0.28), (rml_chain, rml_chain_y + 0.02, SHIELD_Y)):
+        pen.box(METAL1, chain.squares[2] - 0.08, low, chain.squares[2] + 0.08, high)
 
     # Reservoir and reference nodes along Metal2 to their Metal4 lines
-    pen.centred(VIA1, 0.75, ml_chain_y + 0.15, VIA, VIA)
-    pen.box(METAL1, 0.6, ml_chain_y - 0.07, 0.86, ml_chain_y + 0.3)
-    pen.box(METAL2, 0.6, ml_chain_y + 0.05, RESERVOIR_X + 0.15, ml_chain_y + 0.25)
-    pen.centred(VIA1, 0.72, rml_chain_y + 0.12, VIA, VIA)
-    pen.box(METAL1, 0.57, rml_chain_y, 0.87, rml_chain_y + 0.3)
-    pen.box(METAL2, 0.57, rml_chain_y + 0.01, REFERENCE_X + 0.15, rml_chain_y + 0.24)
+    x = ml_chain.squares[0]
+    pen.centred(VIA1, x, ml_chain_y + 0.15, VIA, VIA)
+    pen.box(METAL1, x - 0.15, ml_chain_y, x + 0.15, ml_chain_y + max(SHARE[0], 0.3))
+    pen.box(METAL2, x - 0.15, ml_chain_y + 0.05, RESERVOIR_X + 0.15, ml_chain_y + 0.25)
+    x = rml_chain.squares[0]
+    pen.centred(VIA1, x, rml_chain_y + 0.12, VIA, VIA)
+    pen.box(METAL1, x - 0.15, rml_chain_y, x + 0.15, rml_chain_y + 0.3)
+    pen.box(METAL2, x - 0.15, rml_chain_y + 0.01, REFERENCE_X + 0.15, rml_chain_y + 0.24)
     for x, y in ((RESERVOIR_X, ml_chain_y + 0.15), (REFERENCE_X, rml_chain_y + 0.12)):
         pen.centred(VIA2, x, y, VIA, VIA)
         pen.centred(METAL3, x, y, 0.74, 0.2)
         pen.centred(VIA3, x, y, VIA, VIA)
-    return ml_chain_y + 0.15, rml_chain_y + 0.12
+    return ml_chain_y + 0.15, rml_chain_y + 0.12, reset_contact
 
 
 def draw_precharge(pen):
@@ -586,7 +620,7 @@ def draw_precharge(pen):
     pen.box(METAL2, reservoir[0] - 0.1, 2.5, RESERVOIR_X + 0.15, 2.7)
     pen.box(METAL2, reference[0] - 0.1, reference[1], reference[0] + 0.1, 2.2)
     pen.box(METAL2, reference[0] - 0.1, 2.0, REFERENCE_X + 0.15, 2.2)
-    for x, y in ((RESERVOIR_X, 2.6), (REFERENCE_X, 2.1)):
+    for x, y in ((RESERVOIR_X, 2.6), (REFERENCE_X, PRECHARGE_REFERENCE_Y)):
         pen.centred(VIA2, x, y, VIA, VIA)
         pen.centred(METAL3, x, y, 0.74, 0.2)
         pen.centred(VIA3, x, y, VIA, VIA)
@@ -608,17 +642,22 @@ def draw_reservoirs(pen, reservoir_low, reference_low):
         pen.box(METAL5, x - 0.6, UNIT_Y + 1.7, x - 0.3, 4.0)     # bottom plate to the VSS strip
         if net == "RESERVOIR":
             pen.box(METAL4, centre - 0.1, island_y, centre + 0.1, 3.5)
+        else:
+            # to the gap right of the unit and down it to the reference bus below the plates
+            drop_x = x + 2.0
+            pen.box(METAL4, centre - 0.1, island_y - 0.1, drop_x + 0.1, island_y + 0.1)
+            pen.box(METAL4, drop_x - 0.1, REFERENCE_BUS_Y - 0.1, drop_x + 0.1, island_y + 0.1)
+            reference_end = drop_x
     first = UNIT_X + 0.57
     last = UNIT_X + (len(UNIT_ORDER) - 1) * UNIT_PITCH + 0.57
     pen.box(METAL4, first - 0.1, 3.3, last + 0.1, 3.5)
     pen.box(METAL4, RESERVOIR_X - 0.1, reservoir_low - 0.145, RESERVOIR_X + 0.1, 3.5)
-    reference_unit = UNIT_X + UNIT_ORDER.index("REFERENCE") * UNIT_PITCH + 0.57
-    pen.box(METAL4, REFERENCE_X - 0.1, reference_low - 0.145, REFERENCE_X + 0.1, island_y + 0.1)
-    pen.box(METAL4, REFERENCE_X - 0.1, island_y - 0.1, reference_unit + 0.1, island_y + 0.1)
+    pen.box(METAL4, REFERENCE_X - 0.1, reference_low - 0.145, REFERENCE_X + 0.1, PRECHARGE_REFERENCE_Y + 0.145)
+    pen.box(METAL4, REFERENCE_X - 0.1, REFERENCE_BUS_Y - 0.1, reference_end + 0.1, REFERENCE_BUS_Y + 0.1)
 
     # VSS strip on Metal5 and its stack down to the top rail, clear of the SHR trunk
-    pen.box(METAL5, 0.2, 3.6, 13.6, 4.0)
-    x, y = 0.5, ROW_TOP - 0.15
+    pen.box(METAL5, UNIT_X - 0.8, 3.6, ARRAY_END + 1.0, 4.0)
+    x, y = ARRAY_END + 0.7, ROW_TOP - 0.15
     for cut in (VIA1, VIA2, VIA3, VIA4):
         pen.centred(cut, x, y, VIA, VIA)
     pen.centred(METAL2, x, y, 0.74, 0.2)
@@ -657,7 +696,7 @@ def draw_core(pen):
 
     # Tail, gate on SAEB above it
     tail = Chain(pen, "pmos", 13.4, -5.7, [TAIL])
-    pen.box(PSD, 6.62, -6.0, 14.39, PAIR_Y + 0.7)
+    pen.box(PSD, 6.62, PAIR_Y - 0.3, 13.3, max(pair.top, left.top) + 0.3)
     pen.centred(VIA1, tail.squares[1], TAIL_BUS, VIA, VIA)
     pen.centred(METAL1, tail.squares[1], TAIL_BUS, 0.21, 0.29)
     pen.centred(METAL2, tail.squares[1], TAIL_BUS, 0.2, 0.74)
@@ -667,14 +706,18 @@ def draw_core(pen):
     pen.box(METAL2, saeb[0] - 0.1, saeb[1] - 0.145, saeb[0] + 0.1, GATE_BUSES[2] + 0.145)
     pen.centred(VIA2, saeb[0], GATE_BUSES[2], VIA, VIA)
     stack(pen, tail.squares[0], -5.3, 4)
-    pen.box(METAL4, VDDP_X - 0.1, -5.3 - 0.145, VDDP_X + 0.1, 3.7)
+    pen.box(METAL4, tail.squares[0] - 0.1, -5.4, VDDP_X + 0.1, -5.2)
+    pen.box(METAL4, VDDP_X - 0.1, -5.4, VDDP_X + 0.1, 3.7)
     pen.centred(VIA1, VDDP_X, 3.35, VIA, VIA)
     pen.box(METAL2, VDDP_X - 0.1, 3.0, VDDP_X + 0.1, 3.75)
     pen.centred(VIA2, VDDP_X, 3.55, VIA, VIA)
     pen.centred(METAL3, VDDP_X, 3.55, 0.74, 0.2)
     pen.centred(VIA3, VDDP_X, 3.55, VIA, VIA)
-    pen.box(NWELL, *ISLAND)
-    pen.box(NWELL, ISLAND[0], ISLAND[3] - 0.1, 9.6, 4.0)
+    # VDDP well: the pair's strip, the tail, and a column up to the PMOS row's well beside the
+    # line ends, so neither ML nor RML runs over the well
+    pen.box(NWELL, ISLAND[0], PAIR_Y - 0.31, 13.2, ISLAND[3])
+    pen.box(NWELL, 13.0, ISLAND[1], ISLAND[2], ISLAND[3] + 0.06)
+    pen.box(NWELL, 9.4, ISLAND[3] - 0.1, 13.6, 0.95)
 
 
 def draw_latch(pen):
@@ -832,7 +875,7 @@ def draw_output(pen, ends):
 def draw_sense(layout):
     cell = layout.create_cell("sense_block")
     pen = Pen(layout, cell)
-    reservoir_low, reference_low = draw_line_switches(pen)
+    reservoir_low, reference_low, rst_x = draw_line_switches(pen)
     draw_precharge(pen)
     draw_reservoirs(pen, reservoir_low, reference_low)
     draw_core(pen)
@@ -849,6 +892,7 @@ def draw_sense(layout):
     supply_stack(pen, 2.45, VDD_BUS)
     pen.box(METAL3, 2.3, VDD_BUS - 0.1, 31.2, VDD_BUS + 0.1)
     pen.box(METAL1, 0.0, SHIELD_Y - LINE_WIDTH / 2, 6.5, SHIELD_Y + LINE_WIDTH / 2)
+    ends["RST"] = rst_x
     return cell, ends
 
 
@@ -866,7 +910,7 @@ def build_row(top_name="match_core"):
     sense, ends = draw_sense(layout)
     pen.instance(sense, SENSE_X, 0.0)
     at = Pen(layout, top, db.DCplxTrans(1, 0, False, SENSE_X, 0.0))
-    at.label(METAL4, "RST", RST_X, ROW_BOTTOM + 0.5)
+    at.label(METAL4, "RST", ends["RST"], ROW_BOTTOM + 0.5)
     at.label(METAL4, "SHR", SHR_X, ROW_BOTTOM + 0.5)
     at.label(METAL4, "PRE_N", PRE_N_X, ROW_BOTTOM + 0.5)
     at.label(METAL2, "SAE", ends["SAE"], -0.1)
