@@ -15,7 +15,7 @@ LOGIC_NETLISTS := $(LOGIC_MODULES:%=$(LOGIC_DIR)/%.spice)
 hub_match_decoder_PORTS := WLP WA WS
 hub_match_encoder_PORTS := CLK RESET_B MATCH VALID ADDR
 
-.PHONY: all deps netlist stimulus top test check macro clean
+.PHONY: all deps netlist stimulus top layout layout-rules layout-png test check macro clean
 .SECONDARY: $(LOGIC_MODULES:%=$(LOGIC_DIR)/%.json)
 
 all: deps netlist stimulus top
@@ -52,6 +52,25 @@ GENERATED := spice/hub_match.spice spice/match_array.spice benches/array_slice.s
 top:
 	$(PYTHON) spice/hub_match_netlist.py --out build/generated
 	for file in $(GENERATED); do cmp build/generated/$$file $$file || exit 1; done
+
+# DRAWN ROW
+# The kit's PCells load through KLAYOUT_PATH; bytecode goes outside the tree.
+PYTHON_EXE ?= python3
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT_GDS := build/layout/match_core.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/match_core.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) PYTHONPYCACHEPREFIX=/tmp/hubmatch-pycache \
+		$(PYTHON_EXE) layout/match_core.py --out $@
+
+# Latch-up tie distances and wide-metal spacings, which the kit's deck does not check
+layout-rules: $(LAYOUT_GDS)
+	PYTHONPYCACHEPREFIX=/tmp/hubmatch-pycache $(PYTHON_EXE) scripts/layout_rules.py $<
+
+layout-png: $(LAYOUT_GDS)
+	PYTHONPYCACHEPREFIX=/tmp/hubmatch-pycache $(PYTHON_EXE) layout/plot.py --gds $< --out doc/match_core_layout.png
 
 # TESTS AND SIGN-OFF
 test:

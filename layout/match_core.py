@@ -380,7 +380,7 @@ OUTX_LOW = -5.71
 GATE_BUSES = (-0.62, -0.21, 0.20, 0.61)
 UPPER_BUSES = (2.2, 2.61)
 VDD_BUS = 3.02
-VDDP_RAIL = (3.2, 3.5)
+VDDP_RAIL = (3.18, 3.48)
 NMOS_RAIL = (-2.6, -2.3)
 
 # Metal4 verticals
