@@ -53,7 +53,6 @@ LATCH_N_HALF = (LATCH_N[0] / 2, LATCH_N[1])
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
-NSD = (7, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 PSD = (14, 0)
@@ -75,9 +74,9 @@ PITCH = 4.0                # cell pitch along ML
 CELLS = 16
 ROW_TOP = 4.0
 
-# Vertical tracks on Metal2, left half; the right half mirrors them about the cell's centre.
+# Vertical tracks on Metal3, left half; the right half mirrors them about the cell's centre.
 TRACK_BL = 0.255
-TRACK_NOT_ACCEPT = 0.675   # local, from the latch to its compare stack
+TRACK_NOT_ACCEPT = 0.675   # Metal2, from the latch to its compare stack only
 TRACK_BLB = 1.165
 TRACK_SL = 1.585
 CENTRE = PITCH / 2
@@ -112,7 +111,6 @@ class Pen:
         self.layout = layout
         self.cell = cell
         self.trans = trans or db.DCplxTrans()
-        self.variants = layout.variants
 
     def mirrored(self, axis_x):
         return Pen(self.layout, self.cell, db.DCplxTrans(1, 180, True, 2 * axis_x, 0) * self.trans)
@@ -139,36 +137,16 @@ class Pen:
         self.cell.insert(db.DCellInstArray(child.cell_index(), self.trans * db.DCplxTrans(1, angle, mirror, x, y)))
 
     # VIAS
-    def via1(self, x, y, vertical=True):
-        """Via1 with Metal1 and Metal2 pads; vertical puts the Metal2 endcaps above and below."""
+    def via1(self, x, y):
+        """Via1 with its Metal1 endcaps along x and its Metal2 endcaps along y."""
         self.centred(VIA1, x, y, VIA, VIA)
         self.centred(METAL1, x, y, 0.29, 0.21)
-        if vertical:
-            self.centred(METAL2, x, y, 0.2, 0.29)
-        else:
-            self.centred(METAL2, x, y, 0.29, 0.2)
+        self.centred(METAL2, x, y, 0.2, 0.29)
 
-    def via2(self, x, y, vertical=True):
-        self.centred(VIA2, x, y, VIA, VIA)
-        if vertical:
-            self.centred(METAL2, x, y, 0.2, 0.29)
-        else:
-            self.centred(METAL2, x, y, 0.29, 0.2)
-        self.centred(METAL3, x, y, 0.29, 0.2)
-
-    def via3(self, x, y):
-        self.centred(VIA3, x, y, VIA, VIA)
-        self.centred(METAL3, x, y, 0.29, 0.2)
-        self.centred(METAL4, x, y, 0.2, 0.29)
-
-    def poly_contact(self, x, y, metal_across=True):
-        """Contact on a 0.3 um poly pad; the Metal1 endcaps run across (x) or along (y)."""
+    def poly_contact(self, x, y):
         self.centred(GATPOLY, x, y, 0.3, 0.3)
         self.centred(CONT, x, y, CONTACT, CONTACT)
-        if metal_across:
-            self.centred(METAL1, x, y, 0.26, 0.16)
-        else:
-            self.centred(METAL1, x, y, 0.16, 0.26)
+        self.centred(METAL1, x, y, 0.26, 0.16)
 
 
 class Layout(db.Layout):
@@ -304,17 +282,11 @@ def draw_cell(layout):
 
 
 def label_cell(pen, bit):
-    """Port names of one cell on its own metal."""
-    names = [("BL1", TRACK_BL), ("BL1B", TRACK_BLB), ("SL", TRACK_SL),
-             ("BL0", PITCH - TRACK_BL), ("BL0B", PITCH - TRACK_BLB), ("SLB", PITCH - TRACK_SL)]
+    """Port names of cell bit on its tracks."""
+    names = [("BL1_", TRACK_BL), ("BL1B_", TRACK_BLB), ("SL", TRACK_SL),
+             ("BL0_", PITCH - TRACK_BL), ("BL0B_", PITCH - TRACK_BLB), ("SLB", PITCH - TRACK_SL)]
     for name, x in names:
-        if bit is None:
-            text = name
-        elif name.startswith("BL"):
-            text = f"{name}_{bit}"
-        else:
-            text = f"{name}{bit}"
-        pen.label(METAL3, text, x, ROW_TOP - 0.5)
+        pen.label(METAL3, f"{name}{bit}", x, ROW_TOP - 0.5)
 
 
 # REPLICA LOADING
@@ -356,11 +328,9 @@ def draw_row_end(pen):
 
 
 # SENSE BLOCK
-# Local x runs from the row's end. The block has four parts along x: A holds the line switches
-# between ML and RML, the precharge pair under the row's VDD well and the reservoir array above;
-# the StrongARM's input pair and PMOS latch pair sit in a VDDP well island where ML and RML end;
-# the NMOS row and the VDDP PMOS row hold the latch and the SR latch; D holds the output stage
-# in its own VDD well.
+# Local x runs from the row's end: line switches and precharge pair, the reservoir array above
+# them, the StrongARM's input and PMOS latch pairs where ML and RML end, the NMOS and VDDP PMOS
+# rows of the latches, and the output stage in its own VDD well.
 SENSE_X = PITCH * CELLS
 VDD_WELL_END = 4.4
 ISLAND = (6.2, -6.1, 14.6, -3.45)       # VDDP well under the pair and the tail
@@ -389,11 +359,13 @@ SHR_X = 0.3
 PRE_N_X = 3.1
 RESERVOIR_X = 4.95
 REFERENCE_X = 5.45
+OUTM_PAIR_LINK = 10.5
+OUTX_PAIR_LINK = 11.3
 OUTX_LINK = 16.9
 OUTM_LINK = 17.35
 QB_LINK = 24.6
 
-# Reservoir array: one line Cr Crr Cr Cr, unit origins UNIT_PITCH apart
+# Reservoir array in one line, unit origins UNIT_PITCH apart
 UNIT_PITCH = 3.28
 UNIT_X = 3.0
 UNIT_Y = 0.6
@@ -414,7 +386,7 @@ VDDP_X = max(14.06, ARRAY_END + 1.8)
 
 
 def gap(width):
-    """Poly-to-contact gap of a PCell: its active narrows under the gate below 0.3 um."""
+    """Gate-to-square gap of a PCell; below 0.3 um its active narrows under the gate."""
     return 0.07 if width < 0.3 else 0.04
 
 
@@ -441,7 +413,6 @@ class Chain:
             self.squares.append(x + 0.15)
             previous = width
         self.top = y + self.height
-        self.end = x + 0.3
 
     def gate_pin(self, index, up):
         """Poly from gate index to a contact 0.4 um off the chain, then a via; returns the via."""
@@ -471,14 +442,6 @@ class Chain:
         self.pen.box(METAL1, x - 0.08, self.y + 0.02, x + 0.08, y_to)
 
 
-def m2_run(pen, x, y1, y2):
-    low, high = min(y1, y2), max(y1, y2)
-    if high - low < 0.45:
-        high = low + 0.45 if y2 >= y1 else high
-        low = high - 0.45 if y2 < y1 else low
-    pen.box(METAL2, x - 0.1, low - 0.145, x + 0.1, high + 0.145)
-
-
 def to_bus(pen, pin, bus_y):
     """Metal2 from a pin's via straight to a bus on Metal3, with the Via2 there; a short run is
     lengthened past the pin for the minimum Metal2 area."""
@@ -493,12 +456,11 @@ def to_bus(pen, pin, bus_y):
     pen.centred(VIA2, x, bus_y, VIA, VIA)
 
 
-def drop(pen, pin, y, top=4):
+def drop(pen, pin, y):
     """From a pin's via along Metal2 to y, then Via2 and Via3 to Metal4 there."""
     to_bus(pen, pin, y)
     pen.centred(METAL3, pin[0], y, 0.74, 0.2)
-    if top >= 4:
-        pen.centred(VIA3, pin[0], y, VIA, VIA)
+    pen.centred(VIA3, pin[0], y, VIA, VIA)
 
 
 def bus(pen, y, x1, x2):
@@ -655,7 +617,7 @@ def draw_reservoirs(pen, reservoir_low, reference_low):
     pen.box(METAL4, REFERENCE_X - 0.1, reference_low - 0.145, REFERENCE_X + 0.1, PRECHARGE_REFERENCE_Y + 0.145)
     pen.box(METAL4, REFERENCE_X - 0.1, REFERENCE_BUS_Y - 0.1, reference_end + 0.1, REFERENCE_BUS_Y + 0.1)
 
-    # VSS strip on Metal5 and its stack down to the top rail, clear of the SHR trunk
+    # VSS strip on Metal5 and its stack down to the top rail past the array
     pen.box(METAL5, UNIT_X - 0.8, 3.6, ARRAY_END + 1.0, 4.0)
     x, y = ARRAY_END + 0.7, ROW_TOP - 0.15
     for cut in (VIA1, VIA2, VIA3, VIA4):
@@ -691,8 +653,8 @@ def draw_core(pen):
         to_bus(pen, chain.gate_pin(index, up=False), level)
     bus(pen, OUTM_LOW, left.gates[0], right.gates[0] + 0.1)
     bus(pen, OUTX_LOW, middle.gates[0], middle.gates[1])
-    link(pen, 10.5, OUTM_LOW, OUTM_BUS)
-    link(pen, 11.3, OUTX_LOW, OUTX_BUS)
+    link(pen, OUTM_PAIR_LINK, OUTM_LOW, OUTM_BUS)
+    link(pen, OUTX_PAIR_LINK, OUTX_LOW, OUTX_BUS)
 
     # Tail, gate on SAEB above it
     tail = Chain(pen, "pmos", 13.4, -5.7, [TAIL])
@@ -718,9 +680,11 @@ def draw_core(pen):
     pen.box(NWELL, ISLAND[0], PAIR_Y - 0.31, 13.2, ISLAND[3])
     pen.box(NWELL, 13.0, ISLAND[1], ISLAND[2], ISLAND[3] + 0.06)
     pen.box(NWELL, 9.4, ISLAND[3] - 0.1, 13.6, 0.95)
+    return {"XL": pair.squares[0], "XR": pair.squares[2], "OUTX": left.squares[0], "OUTM": OUTM_PAIR_LINK,
+            "SAEB": saeb[0]}
 
 
-def draw_latch(pen):
+def draw_latch(pen, starts):
     """NMOS row with its gates up and drains down, VDDP PMOS row with its gates down and drains up;
     gates that face each other across the middle channel join straight."""
     low, high = NMOS_RAIL
@@ -766,10 +730,10 @@ def draw_latch(pen):
              (resets_out, 0, OUTX_BUS), (resets_out, 2, OUTM_BUS)]
     for chain, index, level in below:
         to_bus(pen, chain.square_pin(index), level)
-    bus(pen, XL_BUS, 6.95, resets_in.squares[0])
-    bus(pen, XR_BUS, 8.01, resets_in.squares[2])
-    bus(pen, OUTX_BUS, 9.65, resets_out.squares[0])
-    bus(pen, OUTM_BUS, 10.5, resets_out.squares[2])
+    bus(pen, XL_BUS, starts["XL"], resets_in.squares[0])
+    bus(pen, XR_BUS, starts["XR"], resets_in.squares[2])
+    bus(pen, OUTX_BUS, starts["OUTX"], resets_out.squares[0])
+    bus(pen, OUTM_BUS, starts["OUTM"], resets_out.squares[2])
 
     # Gates across the middle channel
     outm, outx, saeb, qb = GATE_BUSES[0], GATE_BUSES[1], GATE_BUSES[2], GATE_BUSES[2]
@@ -782,7 +746,7 @@ def draw_latch(pen):
     to_bus(pen, reset_p2.gate_pin(0, up=False), q_level)
     bus(pen, outm, cross.gates[0], reset_n.gates[0])
     bus(pen, outx, cross.gates[1], set_n.gates[0])
-    bus(pen, saeb, 13.805, enable_n.squares[0])
+    bus(pen, saeb, starts["SAEB"], enable_n.squares[0])
     link(pen, OUTX_LINK, OUTX_BUS, outx)
     link(pen, OUTM_LINK, OUTM_BUS, outm)
 
@@ -839,7 +803,7 @@ def draw_latch(pen):
     drop(pen, output_n.square_pin(0), OUTM_BUS)
     link(pen, output_n.squares[0], OUTM_BUS, UPPER_BUSES[0])
     return {"SAE": sae_x, "HOLD": hold_x, "MATCHB": nand_n.squares[0], "MATCH": output_n.squares[0],
-            "HOLDB": nand_n.gates[1], "MATCHB_GATE": output_n.gates[0]}
+            "HOLDB": nand_n.gates[1]}
 
 
 OUTPUT_Q_X = 28.705
@@ -869,7 +833,6 @@ def draw_output(pen, ends):
     pen.device("ntap1", 31.5, 2.3, w="1u", l="1u")
     pen.box(NWELL, *OUTPUT_WELL)
     supply_stack(pen, 31.0, VDD_BUS)
-    return output_p
 
 
 def draw_sense(layout):
@@ -878,11 +841,12 @@ def draw_sense(layout):
     reservoir_low, reference_low, rst_x = draw_line_switches(pen)
     draw_precharge(pen)
     draw_reservoirs(pen, reservoir_low, reference_low)
-    draw_core(pen)
-    ends = draw_latch(pen)
+    starts = draw_core(pen)
+    ends = draw_latch(pen, starts)
     draw_output(pen, ends)
 
-    # Supplies: rails along the block, the row's VDD well and strap continued over the precharge pair
+    # Rails along the block, the row's VDD well and strap over the precharge pair, the shield
+    # on to the input pair
     right = OUTPUT_WELL[2]
     pen.box(METAL1, 0.0, ROW_TOP - 0.3, right, ROW_TOP)
     pen.box(METAL1, 0.0, ROW_BOTTOM, right, ROW_BOTTOM + 0.3)
@@ -896,11 +860,11 @@ def draw_sense(layout):
     return cell, ends
 
 
-def build_row(top_name="match_core"):
+def build_row():
     layout = Layout()
     cell = draw_cell(layout)
     replica = draw_replica(layout)
-    top = layout.create_cell(top_name)
+    top = layout.create_cell("match_core")
     pen = Pen(layout, top)
     for bit in range(CELLS):
         pen.instance(cell, bit * PITCH, 0.0)
