@@ -74,11 +74,13 @@ PITCH = 4.0                # cell pitch along ML
 CELLS = 16
 ROW_TOP = 4.0
 
-# Vertical tracks on Metal3, left half; the right half mirrors them about the cell's centre.
+# Vertical tracks, left half; the right half mirrors them about the cell's centre. Bitlines run
+# on Metal3; the search lines run on Metal4, 2 um apart, because they swing every search.
 TRACK_BL = 0.255
 TRACK_NOT_ACCEPT = 0.675   # Metal2, from the latch to its compare stack only
 TRACK_BLB = 1.165
-TRACK_SL = 1.585
+TRACK_SL = 1.0
+SL_CONTACT_X = 1.585
 CENTRE = PITCH / 2
 
 # Rows of the cell from the top; the pull-downs sit at y = 0
@@ -201,7 +203,10 @@ def draw_cell_half(pen):
     pen.poly_contact(TRACK_NOT_ACCEPT, NOT_ACCEPT_Y)
     pen.box(METAL1, TRACK_NOT_ACCEPT - 0.145, NOT_ACCEPT_Y - 0.215, TRACK_NOT_ACCEPT + 0.145, NOT_ACCEPT_Y + 0.105)
     search_drop(pen, SEARCH_GATE_Y, SL_CONTACT_Y)
-    track_stack(pen, TRACK_SL, SL_CONTACT_Y)
+    track_stack(pen, SL_CONTACT_X, SL_CONTACT_Y)
+    pen.centred(METAL3, SL_CONTACT_X, SL_CONTACT_Y, 0.2, 0.74)
+    pen.centred(VIA3, SL_CONTACT_X, SL_CONTACT_Y, VIA, VIA)
+    pen.box(METAL4, TRACK_SL - 0.1, SL_CONTACT_Y - 0.1, SL_CONTACT_X + 0.145, SL_CONTACT_Y + 0.1)
     pen.box(METAL1, 1.265, STACK_TOP - 0.87, 1.525, STACK_TOP - 0.5)  # inner node, for Metal1 area
 
     # Metal1: accept column and the crossing to the accept gate
@@ -230,8 +235,9 @@ def draw_cell_half(pen):
     track_stack(pen, TRACK_BLB, BL_Y)
 
     # Vertical tracks
-    for x in (TRACK_BL, TRACK_BLB, TRACK_SL):
+    for x in (TRACK_BL, TRACK_BLB):
         pen.box(METAL3, x - 0.1, ROW_BOTTOM, x + 0.1, ROW_TOP)
+    pen.box(METAL4, TRACK_SL - 0.1, ROW_BOTTOM, TRACK_SL + 0.1, ROW_TOP)
 
 
 def track_stack(pen, x, y):
@@ -250,8 +256,8 @@ def search_drop(pen, gate_y, y):
     pen.box(GATPOLY, 1.65, gate_y - 0.065, 1.745, gate_y + 0.065)
     pen.box(GATPOLY, 1.615, y, 1.745, gate_y + 0.065)
     pen.box(GATPOLY, 1.435, y - 0.15, 1.745, y + 0.15)
-    pen.centred(CONT, TRACK_SL, y, CONTACT, CONTACT)
-    pen.centred(METAL1, TRACK_SL, y, 0.3, 0.32)
+    pen.centred(CONT, SL_CONTACT_X, y, CONTACT, CONTACT)
+    pen.centred(METAL1, SL_CONTACT_X, y, 0.3, 0.32)
 
 
 def draw_cell(layout):
@@ -283,10 +289,11 @@ def draw_cell(layout):
 
 def label_cell(pen, bit):
     """Port names of cell bit on its tracks."""
-    names = [("BL1_", TRACK_BL), ("BL1B_", TRACK_BLB), ("SL", TRACK_SL),
-             ("BL0_", PITCH - TRACK_BL), ("BL0B_", PITCH - TRACK_BLB), ("SLB", PITCH - TRACK_SL)]
-    for name, x in names:
-        pen.label(METAL3, f"{name}{bit}", x, ROW_TOP - 0.5)
+    names = [("BL1_", TRACK_BL, METAL3), ("BL1B_", TRACK_BLB, METAL3), ("SL", TRACK_SL, METAL4),
+             ("BL0_", PITCH - TRACK_BL, METAL3), ("BL0B_", PITCH - TRACK_BLB, METAL3),
+             ("SLB", PITCH - TRACK_SL, METAL4)]
+    for name, x, metal in names:
+        pen.label(metal, f"{name}{bit}", x, ROW_TOP - 0.5)
 
 
 # REPLICA LOADING
@@ -300,7 +307,7 @@ def draw_replica_half(pen):
     mos(pen, "nmos", CELL_COMPARE, 1.245, REPLICA_TOP, 270)
     search_drop(pen, REPLICA_TOP - 0.435, REPLICA_CONTACT_Y)
     pen.box(METAL1, 1.315, REPLICA_TOP - 0.23, 1.475, SHIELD_Y)
-    pen.box(METAL1, TRACK_SL - 0.15, ROW_BOTTOM + 0.2, TRACK_SL + 0.15, REPLICA_CONTACT_Y)
+    pen.box(METAL1, SL_CONTACT_X - 0.15, ROW_BOTTOM + 0.2, SL_CONTACT_X + 0.15, REPLICA_CONTACT_Y)
 
 
 def draw_replica(layout):
