@@ -15,10 +15,10 @@ LOGIC_NETLISTS := $(LOGIC_MODULES:%=$(LOGIC_DIR)/%.spice)
 hub_match_decoder_PORTS := WLP WA WS
 hub_match_encoder_PORTS := CLK RESET_B MATCH VALID ADDR
 
-.PHONY: all deps netlist stimulus top test check macro rules crossings clean
+.PHONY: all deps netlist stimulus top layout layout-png test check macro rules crossings clean
 .SECONDARY: $(LOGIC_MODULES:%=$(LOGIC_DIR)/%.json)
 
-all: deps netlist stimulus top
+all: deps netlist stimulus top layout
 
 # PYTHON PACKAGES
 # The measurement code imports numpy, the layout rules script imports klayout and the tests run under pytest.
@@ -54,15 +54,32 @@ top:
 	$(PYTHON) spice/hub_match_netlist.py --out build/generated
 	for file in $(GENERATED); do cmp build/generated/$$file $$file || exit 1; done
 
+# DRAWN ROW
+# The kit's PCells load through KLAYOUT_PATH; bytecode goes outside the tree.
+PYTHON_EXE ?= python3
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT_GDS := build/layout/match_core.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/match_core.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) PYTHONPYCACHEPREFIX=/tmp/hubmatch-pycache \
+		$(PYTHON_EXE) layout/match_core.py --out $@
+
+layout-png: $(LAYOUT_GDS)
+	PYTHONPYCACHEPREFIX=/tmp/hubmatch-pycache $(PYTHON_EXE) layout/plot.py --gds $< --out doc/match_core_layout.png
+
 # TESTS AND SIGN-OFF
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: all test
-	signoff run signoff/hub_match.toml | tee build/signoff.log
+check: all test rules
+	signoff run signoff/match_core.toml | tee build/signoff_match_core.log
+	signoff run signoff/hub_match.toml | tee build/signoff_hub_match.log
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	tail -n 1 build/signoff_match_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	tail -n 1 build/signoff_hub_match.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 macro: all
 	signoff sim signoff/hub_match.toml macro --corner tt
@@ -73,8 +90,9 @@ crossings: all
 	$(PYTHON) scripts/crossings.py
 
 # LAYOUT RULES
-rules: deps
-	$(PYTHON) scripts/layout_rules.py build/layout/match_core.gds match_core
+# LU.b and the wide-metal spacings, measured by the project's own script besides the kit's deck.
+rules: deps $(LAYOUT_GDS)
+	$(PYTHON) scripts/layout_rules.py $(LAYOUT_GDS) match_core
 
 clean:
 	rm -rf build

@@ -1,0 +1,911 @@
+"""Draws the matchline row match_core with the kit's PCells and writes its GDS."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
+sys.path.append(str(TECH / "python"))
+sys.path.append(str(TECH / "python/pycell4klayout-api/source/python"))
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# DEVICE SIZES (um)
+# The cell is final. The sense block's sizes follow spice/match_sense.spice and spice/sense_latch.spice.
+CELL_PULLUP = (0.15, 0.3)
+CELL_PULLDOWN = (0.15, 0.13)
+CELL_ACCESS = (0.2, 0.13)
+CELL_COMPARE = (0.15, 0.13)
+
+RESERVOIR_UNITS = 3        # Cr
+REFERENCE_UNITS = 1        # Crr
+UNIT_SIDE = 1.145          # smallest cmim
+
+PRECHARGE = (0.15, 0.13)   # XPP, XPPR
+SHARE = (0.3, 0.13)        # XNS
+SHARE_REFERENCE = (0.15, 0.13)  # XNSR
+LINE_RESET = (0.15, 0.13)  # XNR, XNRR
+
+ENABLE_P = (0.6, 0.13)     # XPE
+ENABLE_N = (0.3, 0.13)     # XNE
+TAIL = (2.0, 0.13)         # XPT
+INPUT_PAIR = (0.8, 0.15)   # XPIP, XPIN, each drawn as two halves
+LATCH_P = (0.8, 0.13)      # XPCL, XPCR, each drawn as two halves
+LATCH_N = (1.0, 0.16)      # XNCL, XNCR, each drawn as two halves
+LATCH_RESET = (0.15, 0.13)  # XRXL, XRXR, XROX, XROM
+SR_P = (0.6, 0.13)         # XPQ1, XPQ2, XPQ3, XPB1
+SR_PB2 = (0.3, 0.13)       # XPB2
+SR_N_STRONG = (0.3, 0.13)  # XNQ1, XNB1
+SR_N_WEAK = (0.15, 0.13)   # XNQ2, XNQ3, XNB2
+GATE_P = (0.3, 0.13)       # XPG1, XPG2
+GATE_N = (0.3, 0.13)       # XNG1, XNG2
+OUTPUT_P = (1.0, 0.13)     # XPO
+OUTPUT_N = (0.5, 0.13)     # XNO
+
+INPUT_PAIR_HALF = (INPUT_PAIR[0] / 2, INPUT_PAIR[1])
+LATCH_P_HALF = (LATCH_P[0] / 2, LATCH_P[1])
+LATCH_N_HALF = (LATCH_N[0] / 2, LATCH_N[1])
+
+# LAYERS
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25), METAL5: (67, 25),
+        TOPMETAL1: (126, 25)}
+
+# ROW GEOMETRY (um)
+PITCH = 4.0                # cell pitch along ML
+CELLS = 16
+ROW_TOP = 4.0
+
+# Vertical tracks, left half; the right half mirrors them about the cell's centre. Bitlines run
+# on Metal3; the search lines run on Metal4, 2 um apart, because they swing every search.
+TRACK_BL = 0.255
+TRACK_NOT_ACCEPT = 0.675   # Metal2, from the latch to its compare stack only
+TRACK_BLB = 1.165
+TRACK_SL = 1.0
+SL_CONTACT_X = 1.585
+CENTRE = PITCH / 2
+
+# Rows of the cell from the top; the pull-downs sit at y = 0
+PULLUP_Y = 1.17
+ACCESS_TOP = -0.04
+WL_Y = ACCESS_TOP - 0.435
+BL_Y = ACCESS_TOP - 0.72
+RAIL_Y = -1.28
+STACK_TOP = -1.13
+NOT_ACCEPT_Y = STACK_TOP - 0.61
+SEARCH_GATE_Y = STACK_TOP - 1.005
+
+# ML and RML are Metal1 lines through the search drains, with a VSS line between them. The gap
+# to the shield is wide because sidewall capacitance on these lines costs search energy.
+ML_Y = STACK_TOP - 1.29
+SL_CONTACT_Y = ML_Y - 0.88
+RML_Y = ML_Y - 3.08
+SHIELD_Y = (ML_Y + RML_Y) / 2
+ROW_BOTTOM = RML_Y - 1.4
+LINE_WIDTH = 0.16
+
+VIA = 0.19
+CONTACT = 0.16
+
+
+class Pen:
+    """Draws boxes, vias and devices into one cell through a transformation."""
+
+    def __init__(self, layout, cell, trans=None):
+        self.layout = layout
+        self.cell = cell
+        self.trans = trans or db.DCplxTrans()
+
+    def mirrored(self, axis_x):
+        return Pen(self.layout, self.cell, db.DCplxTrans(1, 180, True, 2 * axis_x, 0) * self.trans)
+
+    def layer(self, spec):
+        return self.layout.layer(*spec)
+
+    def box(self, spec, x1, y1, x2, y2):
+        shape = self.trans * db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.layer(spec)).insert(shape)
+
+    def centred(self, spec, x, y, width, height):
+        self.box(spec, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def label(self, spec, text, x, y):
+        point = self.trans * db.DPoint(x, y)
+        self.cell.shapes(self.layer(TEXT[spec])).insert(db.DText(text, db.DTrans(point.x, point.y)))
+
+    def device(self, kind, x, y, angle=0, **params):
+        variant = self.layout.pcell(kind, **params)
+        self.cell.insert(db.DCellInstArray(variant.cell_index(), self.trans * db.DCplxTrans(1, angle, False, x, y)))
+
+    def instance(self, child, x, y, angle=0, mirror=False):
+        self.cell.insert(db.DCellInstArray(child.cell_index(), self.trans * db.DCplxTrans(1, angle, mirror, x, y)))
+
+    # VIAS
+    def via1(self, x, y):
+        """Via1 with its Metal1 endcaps along x and its Metal2 endcaps along y."""
+        self.centred(VIA1, x, y, VIA, VIA)
+        self.centred(METAL1, x, y, 0.29, 0.21)
+        self.centred(METAL2, x, y, 0.2, 0.29)
+
+    def poly_contact(self, x, y):
+        self.centred(GATPOLY, x, y, 0.3, 0.3)
+        self.centred(CONT, x, y, CONTACT, CONTACT)
+        self.centred(METAL1, x, y, 0.26, 0.16)
+
+
+class Layout(db.Layout):
+    def __init__(self):
+        super().__init__()
+        self.dbu = 0.001
+        self.technology_name = "sg13g2"
+        self.variants = {}
+
+    def pcell(self, kind, **params):
+        key = (kind, tuple(sorted(params.items())))
+        if key not in self.variants:
+            self.variants[key] = self.create_cell(kind, "SG13_dev", params)
+        return self.variants[key]
+
+
+def mos(pen, kind, size, x, y, angle=0):
+    """One nmos or pmos PCell; at angle 0 its source square has its lower left corner at (x, y),
+    at 270 its source square hangs below (x, y) and the channel runs downwards."""
+    width, length = size
+    pen.device(kind, x, y, angle, model=f"sg13_lv_{kind}", w=f"{width:g}u", l=f"{length:g}u", ng=1)
+
+
+# TCAM CELL
+def draw_cell_half(pen):
+    """One stored bit with its compare stack, left of the cell's centre."""
+    # Latch: pull-downs, pull-ups, access devices
+    mos(pen, "nmos", CELL_PULLDOWN, 0.105, 0.0)             # accept, gate not-accept, source VSS
+    mos(pen, "nmos", CELL_PULLDOWN, 0.675, 0.0)             # not-accept, gate accept
+    mos(pen, "pmos", CELL_PULLUP, 0.105, PULLUP_Y)
+    mos(pen, "pmos", CELL_PULLUP, 0.845, PULLUP_Y)
+    mos(pen, "nmos", CELL_ACCESS, 0.105, ACCESS_TOP, 270)   # BL to accept
+    mos(pen, "nmos", CELL_ACCESS, 1.245, ACCESS_TOP, 270)   # BLB to not-accept
+    pen.box(ACTIV, 0.105, ACCESS_TOP, 0.405, 0.0)
+    pen.box(ACTIV, 1.245, ACCESS_TOP, 1.545, 0.0)
+
+    # Compare stack: VSS, not-accept gate, inner node, search gate, ML
+    mos(pen, "nmos", CELL_COMPARE, 1.245, STACK_TOP, 270)
+    mos(pen, "nmos", CELL_COMPARE, 1.245, STACK_TOP - 0.57, 270)
+
+    # Gate poly: not-accept gate with its contact in the gap, accept gate likewise
+    pullup_poly = PULLUP_Y - 0.105
+    pen.box(GATPOLY, 0.475, 0.405, 0.605, pullup_poly)
+    pen.box(GATPOLY, 0.475, 0.39, 0.825, 0.69)
+    pen.box(GATPOLY, 1.045, 0.405, 1.175, 0.78)
+    pen.box(GATPOLY, 1.045, 0.78, 1.345, 1.08)
+    pen.box(CONT, 0.595, 0.46, 0.755, 0.62)
+    pen.box(CONT, 1.115, 0.85, 1.275, 1.01)
+
+    # Stack gates: not-accept to the left, search line below the stack
+    pen.box(GATPOLY, 0.525, STACK_TOP - 0.5, 1.14, STACK_TOP - 0.37)
+    pen.poly_contact(TRACK_NOT_ACCEPT, NOT_ACCEPT_Y)
+    pen.box(METAL1, TRACK_NOT_ACCEPT - 0.145, NOT_ACCEPT_Y - 0.215, TRACK_NOT_ACCEPT + 0.145, NOT_ACCEPT_Y + 0.105)
+    search_drop(pen, SEARCH_GATE_Y, SL_CONTACT_Y)
+    track_stack(pen, SL_CONTACT_X, SL_CONTACT_Y)
+    pen.centred(METAL3, SL_CONTACT_X, SL_CONTACT_Y, 0.2, 0.74)
+    pen.centred(VIA3, SL_CONTACT_X, SL_CONTACT_Y, VIA, VIA)
+    pen.box(METAL4, TRACK_SL - 0.1, SL_CONTACT_Y - 0.1, SL_CONTACT_X + 0.145, SL_CONTACT_Y + 0.1)
+    pen.box(METAL1, 1.265, STACK_TOP - 0.87, 1.525, STACK_TOP - 0.5)  # inner node, for Metal1 area
+
+    # Metal1: accept column and the crossing to the accept gate
+    pullup_pad = PULLUP_Y + 0.28
+    pen.box(METAL1, 0.175, ACCESS_TOP - 0.23, 0.335, pullup_pad)
+    pen.box(METAL1, 0.175, 0.85, 1.325, 1.01)
+
+    # Metal1: not-accept from the pull-down and access device, over to the pull-up and its gate
+    pen.box(METAL1, 1.315, ACCESS_TOP - 0.23, 1.475, 0.62)
+    pen.box(METAL1, 0.53, 0.46, 1.815, 0.62)
+    pen.box(METAL1, 1.655, 0.46, 1.815, pullup_pad)
+    pen.box(METAL1, 0.53, 0.46, 0.82, 0.67)
+    pen.box(VIA1, TRACK_NOT_ACCEPT - VIA / 2, 0.47, TRACK_NOT_ACCEPT + VIA / 2, 0.66)
+    pen.box(METAL2, TRACK_NOT_ACCEPT - 0.1, NOT_ACCEPT_Y - 0.145, TRACK_NOT_ACCEPT + 0.1, 0.71)
+    pen.via1(TRACK_NOT_ACCEPT, NOT_ACCEPT_Y)
+
+    # Metal1: VSS from the pull-downs to the rail, VDD from the pull-ups to the strap
+    pen.box(METAL1, 0.6, RAIL_Y, 0.76, 0.28)
+    pen.box(METAL1, 0.6, 0.02, 0.905, 0.28)
+    pen.box(METAL1, 0.915, pullup_pad, 1.075, 1.7)
+
+    # Bitlines
+    pen.box(METAL1, TRACK_BL - 0.145, BL_Y - 0.16, TRACK_BL + 0.145, BL_Y + 0.16)
+    track_stack(pen, TRACK_BL, BL_Y)
+    pen.box(METAL1, TRACK_BLB - 0.145, BL_Y - 0.105, 1.475, BL_Y + 0.105)
+    track_stack(pen, TRACK_BLB, BL_Y)
+
+    # Vertical tracks
+    for x in (TRACK_BL, TRACK_BLB):
+        pen.box(METAL3, x - 0.1, ROW_BOTTOM, x + 0.1, ROW_TOP)
+    pen.box(METAL4, TRACK_SL - 0.1, ROW_BOTTOM, TRACK_SL + 0.1, ROW_TOP)
+
+
+def track_stack(pen, x, y):
+    """Via1 and Via2 from a Metal1 pad up to a vertical track on Metal3; the Metal2 piece is long
+    enough for the minimum Metal2 area."""
+    pen.centred(VIA1, x, y, VIA, VIA)
+    pen.centred(METAL1, x, y, 0.29, 0.21)
+    pen.centred(METAL2, x, y, 0.2, 0.74)
+    pen.centred(VIA2, x, y, VIA, VIA)
+    pen.centred(METAL3, x, y, 0.2, 0.29)
+
+
+def search_drop(pen, gate_y, y):
+    """Gate poly of a search device, taken right of its drain and down to a contact at y, so the
+    drain's line on Metal1 passes between them."""
+    pen.box(GATPOLY, 1.65, gate_y - 0.065, 1.745, gate_y + 0.065)
+    pen.box(GATPOLY, 1.615, y, 1.745, gate_y + 0.065)
+    pen.box(GATPOLY, 1.435, y - 0.15, 1.745, y + 0.15)
+    pen.centred(CONT, SL_CONTACT_X, y, CONTACT, CONTACT)
+    pen.centred(METAL1, SL_CONTACT_X, y, 0.3, 0.32)
+
+
+def draw_cell(layout):
+    cell = layout.create_cell("tcam_cell")
+    pen = Pen(layout, cell)
+    draw_cell_half(pen)
+    draw_cell_half(pen.mirrored(CENTRE))
+
+    # Word line poly and its strap contact
+    pen.box(GATPOLY, 0.0, WL_Y - 0.065, PITCH, WL_Y + 0.065)
+    pen.centred(GATPOLY, CENTRE, WL_Y, 0.3, 0.3)
+    pen.centred(CONT, CENTRE, WL_Y, CONTACT, CONTACT)
+    pen.centred(METAL1, CENTRE, WL_Y, 0.32, 0.3)
+
+    # Supplies: NWell with its tie under the VDD strap, VSS at the top edge and above the stacks
+    pen.box(NWELL, 0.0, PULLUP_Y - 0.31, PITCH, 3.45)
+    pen.device("ntap1", CENTRE - 0.5, 2.21, w="1u", l="1u")
+    pen.box(METAL1, 0.0, 1.7, PITCH, 3.18)
+    pen.box(METAL1, 0.0, ROW_TOP - 0.3, PITCH, ROW_TOP)
+    pen.box(METAL1, 0.0, RAIL_Y - 0.15, PITCH, RAIL_Y + 0.15)
+    pen.box(METAL2, CENTRE - 0.1, RAIL_Y - 0.145, CENTRE + 0.1, ROW_TOP - 0.05)
+    pen.via1(CENTRE, ROW_TOP - 0.15)
+    pen.via1(CENTRE, RAIL_Y)
+
+    # ML
+    pen.box(METAL1, 0.0, ML_Y - LINE_WIDTH / 2, PITCH, ML_Y + LINE_WIDTH / 2)
+    return cell
+
+
+def label_cell(pen, bit):
+    """Port names of cell bit on its tracks."""
+    names = [("BL1_", TRACK_BL, METAL3), ("BL1B_", TRACK_BLB, METAL3), ("SL", TRACK_SL, METAL4),
+             ("BL0_", PITCH - TRACK_BL, METAL3), ("BL0B_", PITCH - TRACK_BLB, METAL3),
+             ("SLB", PITCH - TRACK_SL, METAL4)]
+    for name, x, metal in names:
+        pen.label(metal, f"{name}{bit}", x, ROW_TOP - 0.5)
+
+
+# REPLICA LOADING
+REPLICA_TOP = RML_Y + 0.72
+REPLICA_CONTACT_Y = RML_Y - 0.88
+
+
+def draw_replica_half(pen):
+    """One held-off search device on RML, drawn as the cell draws its search device on ML: drain
+    at the bottom on the line, gate taken down past the line to VSS."""
+    mos(pen, "nmos", CELL_COMPARE, 1.245, REPLICA_TOP, 270)
+    search_drop(pen, REPLICA_TOP - 0.435, REPLICA_CONTACT_Y)
+    pen.box(METAL1, 1.315, REPLICA_TOP - 0.23, 1.475, SHIELD_Y)
+    pen.box(METAL1, SL_CONTACT_X - 0.15, ROW_BOTTOM + 0.2, SL_CONTACT_X + 0.15, REPLICA_CONTACT_Y)
+
+
+def draw_replica(layout):
+    """The 32 replica devices of match_sense spread along the row, with the ML-RML shield, the
+    bottom VSS rail and the substrate ties."""
+    cell = layout.create_cell("replica_slice")
+    pen = Pen(layout, cell)
+    draw_replica_half(pen)
+    draw_replica_half(pen.mirrored(CENTRE))
+    pen.box(METAL1, 0.0, RML_Y - LINE_WIDTH / 2, PITCH, RML_Y + LINE_WIDTH / 2)
+    pen.box(METAL1, 0.0, SHIELD_Y - LINE_WIDTH / 2, PITCH, SHIELD_Y + LINE_WIDTH / 2)
+    pen.box(METAL1, 0.0, ROW_BOTTOM, PITCH, ROW_BOTTOM + 0.3)
+    pen.device("ptap1", 0.2, ROW_BOTTOM + 0.02, w="0.78u", l="0.78u")
+    return cell
+
+
+def draw_row_end(pen):
+    """VSS column left of cell 0 that joins the rails and the shield, which the cells leave apart
+    to keep VSS from crossing ML and RML."""
+    left = -0.6
+    pen.box(METAL1, left, ROW_BOTTOM, left + 0.3, ROW_TOP)
+    for y in (ROW_TOP - 0.15, RAIL_Y, SHIELD_Y, ROW_BOTTOM + 0.15):
+        height = 0.3 if y != SHIELD_Y else LINE_WIDTH
+        pen.box(METAL1, left, y - height / 2, 0.0, y + height / 2)
+
+
+# SENSE BLOCK
+# Local x runs from the row's end: line switches and precharge pair, the reservoir array above
+# them, the StrongARM's input and PMOS latch pairs where ML and RML end, the NMOS and VDDP PMOS
+# rows of the latches, and the output stage in its own VDD well.
+SENSE_X = PITCH * CELLS
+VDD_WELL_END = 4.4
+ISLAND = (6.2, -6.1, 14.6, -3.45)       # VDDP well under the pair and the tail
+PAIR_Y = -4.2
+NMOS_Y = -2.0
+PMOS_Y = 1.3
+OUTPUT_WELL = (27.9, 0.99, 33.0, 3.6)
+
+# Metal3 levels of the latch's buses
+XL_BUS = -3.48
+XR_BUS = -3.07
+OUTX_BUS = -2.66
+OUTM_BUS = -2.25
+TAIL_BUS = -4.85
+OUTM_LOW = -5.3
+OUTX_LOW = -5.71
+GATE_BUSES = (-0.62, -0.21, 0.20, 0.61)
+UPPER_BUSES = (2.2, 2.61)
+VDD_BUS = 3.02
+VDDP_RAIL = (3.18, 3.48)
+NMOS_RAIL = (-2.6, -2.3)
+
+# Metal4 verticals
+# The three control trunks stand 0.9 um or more apart to keep RST's coupling low.
+SHR_X = 0.3
+PRE_N_X = 3.1
+RESERVOIR_X = 4.95
+REFERENCE_X = 5.45
+OUTM_PAIR_LINK = 10.5
+OUTX_PAIR_LINK = 11.3
+OUTX_LINK = 16.9
+OUTM_LINK = 17.35
+QB_LINK = 24.6
+
+# Reservoir array in one line, unit origins UNIT_PITCH apart
+UNIT_PITCH = 3.28
+UNIT_X = 3.0
+UNIT_Y = 0.6
+REFERENCE_BUS_Y = -0.4
+PRECHARGE_REFERENCE_Y = 2.1
+
+
+def unit_order(reservoir, reference):
+    """Reference units spread evenly among the reservoir units, e.g. Cr Crr Cr Cr for 3 and 1."""
+    total = reservoir + reference
+    slots = {math.floor((2 * k + 1) * total / (2 * reference) - 1e-9) for k in range(reference)}
+    return ["REFERENCE" if index in slots else "RESERVOIR" for index in range(total)]
+
+
+UNIT_ORDER = unit_order(RESERVOIR_UNITS, REFERENCE_UNITS)
+ARRAY_END = UNIT_X + (len(UNIT_ORDER) - 1) * UNIT_PITCH + 1.745     # right edge of the last plate
+VDDP_X = max(14.06, ARRAY_END + 1.8)
+
+
+def gap(width):
+    """Gate-to-square gap of a PCell; below 0.3 um its active narrows under the gate."""
+    return 0.07 if width < 0.3 else 0.04
+
+
+class Chain:
+    """Devices in one line of diffusion, each drain the next one's source, at angle 0.
+
+    Two devices of different square heights place their contacts at different heights, so the
+    chain breaks there: the next device starts 0.21 um on and Metal1 joins the two squares."""
+
+    def __init__(self, pen, kind, x, y, sizes):
+        self.pen, self.y = pen, y
+        self.squares, self.gates, self.lengths = [x + 0.15], [], []
+        self.height = max(max(width, 0.3) for width, _ in sizes)
+        previous = None
+        for width, length in sizes:
+            if previous is not None and max(previous, 0.3) != max(width, 0.3):
+                pen.box(METAL1, x + 0.07, y + 0.02, x + 0.81 - 0.07, y + 0.28)
+                x += 0.51
+            mos(pen, kind, (width, length), x, y)
+            step = 0.3 + 2 * gap(width) + length
+            self.gates.append(x + 0.3 + gap(width) + length / 2)
+            self.lengths.append(length)
+            x += step
+            self.squares.append(x + 0.15)
+            previous = width
+        self.top = y + self.height
+
+    def gate_pin(self, index, up):
+        """Poly from gate index to a contact 0.4 um off the chain, then a via; returns the via."""
+        pen, x, half = self.pen, self.gates[index], self.lengths[index] / 2
+        sign = 1 if up else -1
+        edge = self.top if up else self.y
+        pen.box(GATPOLY, x - half, edge, x + half, edge + sign * 0.25)
+        pen.centred(GATPOLY, x, edge + sign * 0.4, 0.3, 0.3)
+        pen.centred(CONT, x, edge + sign * 0.4, CONTACT, CONTACT)
+        pen.box(METAL1, x - 0.105, edge + sign * 0.27, x + 0.105, edge + sign * 0.79)
+        pen.centred(VIA1, x, edge + sign * 0.645, VIA, VIA)
+        pen.box(METAL2, x - 0.1, edge + sign * 0.5, x + 0.1, edge + sign * 0.79)
+        return x, edge + sign * 0.645
+
+    def square_pin(self, index):
+        """Via1 on a source or drain square; returns its centre."""
+        pen, x = self.pen, self.squares[index]
+        y = self.y + 0.15
+        pen.box(METAL1, x - 0.105, y - 0.22, x + 0.105, y + 0.22)
+        pen.centred(VIA1, x, y, VIA, VIA)
+        pen.centred(METAL2, x, y, 0.2, 0.29)
+        return x, y
+
+    def riser(self, index, y_to):
+        """Metal1 from a supply square to a rail at y_to."""
+        x = self.squares[index]
+        self.pen.box(METAL1, x - 0.08, self.y + 0.02, x + 0.08, y_to)
+
+
+def to_bus(pen, pin, bus_y):
+    """Metal2 from a pin's via straight to a bus on Metal3, with the Via2 there; a short run is
+    lengthened past the pin for the minimum Metal2 area."""
+    x, y = pin
+    low, high = min(y, bus_y) - 0.145, max(y, bus_y) + 0.145
+    if high - low < 0.72:
+        if bus_y > y:
+            high = low + 0.72
+        else:
+            low = high - 0.72
+    pen.box(METAL2, x - 0.1, low, x + 0.1, high)
+    pen.centred(VIA2, x, bus_y, VIA, VIA)
+
+
+def drop(pen, pin, y):
+    """From a pin's via along Metal2 to y, then Via2 and Via3 to Metal4 there."""
+    to_bus(pen, pin, y)
+    pen.centred(METAL3, pin[0], y, 0.74, 0.2)
+    pen.centred(VIA3, pin[0], y, VIA, VIA)
+
+
+def bus(pen, y, x1, x2):
+    """Metal3 bus, at least long enough for the minimum Metal3 area."""
+    if x2 - x1 < 0.42:
+        centre = (x1 + x2) / 2
+        x1, x2 = centre - 0.21, centre + 0.21
+    pen.box(METAL3, x1 - 0.15, y - 0.1, x2 + 0.15, y + 0.1)
+
+
+def link(pen, x, y1, y2):
+    """Metal4 between two Metal3 points with Via3 at both ends."""
+    for y in (y1, y2):
+        pen.centred(VIA3, x, y, VIA, VIA)
+        pen.centred(METAL3, x, y, 0.29, 0.2)
+    pen.box(METAL4, x - 0.1, min(y1, y2) - 0.145, x + 0.1, max(y1, y2) + 0.145)
+
+
+def stack(pen, x, y, top, across=False):
+    """Vias from Metal1 at (x, y) up to the layer numbered top (2 to 4), with area-safe pads; the
+    Metal2 pad lies along x when across is set."""
+    pen.centred(VIA1, x, y, VIA, VIA)
+    pen.centred(METAL1, x, y, 0.21, 0.29)
+    if top == 2:
+        pen.centred(METAL2, x, y, 0.2, 0.29)
+    elif across:
+        pen.centred(METAL2, x, y, 0.74, 0.2)
+    else:
+        pen.centred(METAL2, x, y, 0.2, 0.74)
+    if top >= 3:
+        pen.centred(VIA2, x, y, VIA, VIA)
+        pen.centred(METAL3, x, y, 0.74, 0.2)
+    if top >= 4:
+        pen.centred(VIA3, x, y, VIA, VIA)
+        pen.centred(METAL4, x, y, 0.2, 0.29)
+
+
+def supply_stack(pen, x, y):
+    """Via1 and Via2 from a supply on Metal1 to its Metal3 bus, the Metal2 lying along the bus."""
+    pen.centred(VIA1, x, y, VIA, VIA)
+    pen.centred(METAL2, x, y, 0.74, 0.2)
+    pen.centred(VIA2, x, y, VIA, VIA)
+
+
+def poly_end(width):
+    """How far a PCell's gate poly reaches past its active."""
+    return 0.18 if width >= 0.3 else 0.105
+
+
+def draw_line_switches(pen):
+    """Reset and share switches as two chains between ML and RML, each with its line's drain on
+    its line; the RST and SHR gates meet in straight poly between the chains, so neither control
+    runs beside ML or RML."""
+    ml_chain_y = ML_Y - 0.26 - max(SHARE[0], 0.3)    # pads stay 0.18 um below ML
+    rml_chain_y = RML_Y + 0.26
+    ml_chain = Chain(pen, "nmos", 0.6, ml_chain_y, [SHARE, LINE_RESET])
+    rml_x = ml_chain.gates[0] - 0.3 - gap(SHARE_REFERENCE[0]) - SHARE_REFERENCE[1] / 2
+    rml_chain = Chain(pen, "nmos", rml_x, rml_chain_y, [SHARE_REFERENCE, LINE_RESET])
+    pen.box(METAL1, ml_chain.squares[1] - 0.08, ml_chain_y + 0.2, ml_chain.squares[1] + 0.08, ML_Y)
+    pen.box(METAL1, rml_chain.squares[1] - 0.08, RML_Y, rml_chain.squares[1] + 0.08, rml_chain_y + 0.1)
+
+    # Share gates in one poly line, reset gates with a jog under the shield
+    ml_bottom = ml_chain_y - min(poly_end(SHARE[0]), poly_end(LINE_RESET[0]))
+    rml_top = rml_chain.top + min(poly_end(SHARE_REFERENCE[0]), poly_end(LINE_RESET[0]))
+    half = min(SHARE[1], SHARE_REFERENCE[1]) / 2
+    share_x = ml_chain.gates[0]
+    pen.box(GATPOLY, share_x - half, rml_top - 0.05, share_x + half, ml_bottom + 0.05)
+    reset_ml, reset_rml, half = ml_chain.gates[1], rml_chain.gates[1], LINE_RESET[1] / 2
+    pen.box(GATPOLY, reset_ml - half, SHIELD_Y - 0.065, reset_ml + half, ml_bottom + 0.05)
+    pen.box(GATPOLY, min(reset_ml, reset_rml) - half, SHIELD_Y - 0.065, max(reset_ml, reset_rml) + half,
+            SHIELD_Y + 0.065)
+    pen.box(GATPOLY, reset_rml - half, rml_top - 0.05, reset_rml + half, SHIELD_Y + 0.065)
+    share_y, reset_y = min(SHIELD_Y + 0.51, ml_chain_y - 0.38), SHIELD_Y - 0.49
+    share_contact = share_x - 0.05
+    reset_contact = min(reset_ml, reset_rml) - 0.145
+    for x, y, top in ((share_contact, share_y, 3), (reset_contact, reset_y, 4)):
+        pen.centred(GATPOLY, x, y, 0.3, 0.3)
+        pen.centred(CONT, x, y, CONTACT, CONTACT)
+        stack(pen, x, y, top, across=True)
+        pen.centred(METAL1, x, y, 0.23, 0.4)
+    pen.box(METAL3, SHR_X - 0.145, share_y - 0.1, share_contact + 0.37, share_y + 0.1)
+    pen.centred(VIA3, SHR_X, share_y, VIA, VIA)
+    for x in (SHR_X, reset_contact):
+        pen.box(METAL4, x - 0.1, ROW_BOTTOM, x + 0.1, ROW_TOP)
+
+    # VSS ends of both chains onto the shield, which runs on to here
+    pen.box(METAL1, 0.0, SHIELD_Y - LINE_WIDTH / 2, 2.3, SHIELD_Y + LINE_WIDTH / 2)
+    for chain, low, high in ((ml_chain, SHIELD_Y, ml_chain_y + 0.28), (rml_chain, rml_chain_y + 0.02, SHIELD_Y)):
+        pen.box(METAL1, chain.squares[2] - 0.08, low, chain.squares[2] + 0.08, high)
+
+    # Reservoir and reference nodes along Metal2 to their Metal4 lines
+    x = ml_chain.squares[0]
+    pen.centred(VIA1, x, ml_chain_y + 0.15, VIA, VIA)
+    pen.box(METAL1, x - 0.15, ml_chain_y, x + 0.15, ml_chain_y + max(SHARE[0], 0.3))
+    pen.box(METAL2, x - 0.15, ml_chain_y + 0.05, RESERVOIR_X + 0.15, ml_chain_y + 0.25)
+    x = rml_chain.squares[0]
+    pen.centred(VIA1, x, rml_chain_y + 0.12, VIA, VIA)
+    pen.box(METAL1, x - 0.15, rml_chain_y, x + 0.15, rml_chain_y + 0.3)
+    pen.box(METAL2, x - 0.15, rml_chain_y + 0.01, REFERENCE_X + 0.15, rml_chain_y + 0.24)
+    for x, y in ((RESERVOIR_X, ml_chain_y + 0.15), (REFERENCE_X, rml_chain_y + 0.12)):
+        pen.centred(VIA2, x, y, VIA, VIA)
+        pen.centred(METAL3, x, y, 0.74, 0.2)
+        pen.centred(VIA3, x, y, VIA, VIA)
+    return ml_chain_y + 0.15, rml_chain_y + 0.12, reset_contact
+
+
+def draw_precharge(pen):
+    """PMOS pair from VDD to the reservoir and the reference, gates on PRE_N."""
+    chain = Chain(pen, "pmos", 0.6, 1.2, [PRECHARGE, PRECHARGE])
+    pins = [chain.gate_pin(index, up=False) for index in range(2)]
+    for pin in pins:
+        to_bus(pen, pin, 0.2)
+    bus(pen, 0.2, pins[0][0], PRE_N_X)
+    link(pen, PRE_N_X, 0.2, 0.2)
+    pen.box(METAL4, PRE_N_X - 0.1, ROW_BOTTOM, PRE_N_X + 0.1, ROW_TOP)
+    chain.riser(1, 1.9)
+    reservoir, reference = chain.square_pin(0), chain.square_pin(2)
+    pen.box(METAL2, reservoir[0] - 0.1, reservoir[1], reservoir[0] + 0.1, 2.7)
+    pen.box(METAL2, reservoir[0] - 0.1, 2.5, RESERVOIR_X + 0.15, 2.7)
+    pen.box(METAL2, reference[0] - 0.1, reference[1], reference[0] + 0.1, 2.2)
+    pen.box(METAL2, reference[0] - 0.1, 2.0, REFERENCE_X + 0.15, 2.2)
+    for x, y in ((RESERVOIR_X, 2.6), (REFERENCE_X, PRECHARGE_REFERENCE_Y)):
+        pen.centred(VIA2, x, y, VIA, VIA)
+        pen.centred(METAL3, x, y, 0.74, 0.2)
+        pen.centred(VIA3, x, y, VIA, VIA)
+
+
+def draw_reservoirs(pen, reservoir_low, reference_low):
+    """The cmim units in one line, each with its TopMetal1 pad and a Metal5 island for the
+    TopVia1 beyond its bottom plate; bottom plates join a VSS strip on Metal5 at the top."""
+    island_y = UNIT_Y + 2.295
+    for index, net in enumerate(UNIT_ORDER):
+        x = UNIT_X + index * UNIT_PITCH
+        pen.device("cmim", x, UNIT_Y, model="cap_cmim", w=f"{UNIT_SIDE}u", l=f"{UNIT_SIDE}u")
+        centre = x + 0.57         # the unit's centre on the 5 nm grid
+        pen.box(TOPMETAL1, centre - 0.82, UNIT_Y + 0.57 - 0.82, centre + 0.82, island_y + 0.63)
+        pen.centred(METAL5, centre, island_y, 0.62, 0.62)
+        pen.centred(TOPVIA1, centre, island_y, 0.42, 0.42)
+        pen.centred(VIA4, centre, island_y, VIA, VIA)
+        pen.centred(METAL4, centre, island_y, 0.2, 0.29)
+        pen.box(METAL5, x - 0.6, UNIT_Y + 1.7, x - 0.3, 4.0)     # bottom plate to the VSS strip
+        if net == "RESERVOIR":
+            pen.box(METAL4, centre - 0.1, island_y, centre + 0.1, 3.5)
+        else:
+            # to the gap right of the unit and down it to the reference bus below the plates
+            drop_x = x + 2.0
+            pen.box(METAL4, centre - 0.1, island_y - 0.1, drop_x + 0.1, island_y + 0.1)
+            pen.box(METAL4, drop_x - 0.1, REFERENCE_BUS_Y - 0.1, drop_x + 0.1, island_y + 0.1)
+            reference_end = drop_x
+    first = UNIT_X + 0.57
+    last = UNIT_X + (len(UNIT_ORDER) - 1) * UNIT_PITCH + 0.57
+    pen.box(METAL4, first - 0.1, 3.3, last + 0.1, 3.5)
+    pen.box(METAL4, RESERVOIR_X - 0.1, reservoir_low - 0.145, RESERVOIR_X + 0.1, 3.5)
+    pen.box(METAL4, REFERENCE_X - 0.1, reference_low - 0.145, REFERENCE_X + 0.1, PRECHARGE_REFERENCE_Y + 0.145)
+    pen.box(METAL4, REFERENCE_X - 0.1, REFERENCE_BUS_Y - 0.1, reference_end + 0.1, REFERENCE_BUS_Y + 0.1)
+
+    # VSS strip on Metal5 and its stack down to the top rail past the array
+    pen.box(METAL5, UNIT_X - 0.8, 3.6, ARRAY_END + 1.0, 4.0)
+    x, y = ARRAY_END + 0.7, ROW_TOP - 0.15
+    for cut in (VIA1, VIA2, VIA3, VIA4):
+        pen.centred(cut, x, y, VIA, VIA)
+    pen.centred(METAL2, x, y, 0.74, 0.2)
+    pen.centred(METAL3, x, y, 0.74, 0.2)
+    pen.box(METAL4, x - 0.14, ROW_TOP - 0.52, x + 0.14, ROW_TOP)
+
+
+def draw_core(pen):
+    """Input pair ABBA between the line ends, the PMOS latch pair ABBA beside it, the tail."""
+    pair = Chain(pen, "pmos", 6.8, PAIR_Y, [INPUT_PAIR_HALF] * 4)
+    for index, line_y in ((0, ML_Y), (3, ML_Y), (1, RML_Y), (2, RML_Y)):
+        x, half = pair.gates[index], INPUT_PAIR_HALF[1] / 2
+        edge = pair.top if line_y > PAIR_Y else pair.y
+        pen.box(GATPOLY, x - half, min(edge, line_y), x + half, max(edge, line_y))
+        pen.centred(GATPOLY, x, line_y, 0.3, 0.3)
+        pen.centred(CONT, x, line_y, CONTACT, CONTACT)
+    pen.box(METAL1, 0.0, ML_Y - LINE_WIDTH / 2, pair.gates[3] + 0.2, ML_Y + LINE_WIDTH / 2)
+    pen.box(METAL1, 0.0, RML_Y - LINE_WIDTH / 2, pair.gates[2] + 0.2, RML_Y + LINE_WIDTH / 2)
+    for index, level in ((0, XL_BUS), (2, XR_BUS), (4, XL_BUS)):
+        to_bus(pen, pair.square_pin(index), level)
+    for index in (1, 3):
+        to_bus(pen, pair.square_pin(index), TAIL_BUS)
+
+    left = Chain(pen, "pmos", 9.5, PAIR_Y, [LATCH_P_HALF])
+    middle = Chain(pen, "pmos", 10.52, PAIR_Y, [LATCH_P_HALF] * 2)
+    right = Chain(pen, "pmos", 12.05, PAIR_Y, [LATCH_P_HALF])
+    for chain, nets in ((left, ["OUTX", "XL"]), (middle, ["XR", "OUTM", "XR"]), (right, ["XL", "OUTX"])):
+        for index, net in enumerate(nets):
+            to_bus(pen, chain.square_pin(index), {"OUTX": OUTX_BUS, "OUTM": OUTM_BUS, "XL": XL_BUS, "XR": XR_BUS}[net])
+    for chain, index, level in ((left, 0, OUTM_LOW), (right, 0, OUTM_LOW), (middle, 0, OUTX_LOW), (middle, 1, OUTX_LOW)):
+        to_bus(pen, chain.gate_pin(index, up=False), level)
+    bus(pen, OUTM_LOW, left.gates[0], right.gates[0] + 0.1)
+    bus(pen, OUTX_LOW, middle.gates[0], middle.gates[1])
+    link(pen, OUTM_PAIR_LINK, OUTM_LOW, OUTM_BUS)
+    link(pen, OUTX_PAIR_LINK, OUTX_LOW, OUTX_BUS)
+
+    # Tail, gate on SAEB above it
+    tail = Chain(pen, "pmos", 13.4, -5.7, [TAIL])
+    pen.box(PSD, 6.62, PAIR_Y - 0.3, 13.3, max(pair.top, left.top) + 0.3)
+    pen.centred(VIA1, tail.squares[1], TAIL_BUS, VIA, VIA)
+    pen.centred(METAL1, tail.squares[1], TAIL_BUS, 0.21, 0.29)
+    pen.centred(METAL2, tail.squares[1], TAIL_BUS, 0.2, 0.74)
+    pen.centred(VIA2, tail.squares[1], TAIL_BUS, VIA, VIA)
+    bus(pen, TAIL_BUS, pair.squares[1], tail.squares[1])
+    saeb = tail.gate_pin(0, up=True)
+    pen.box(METAL2, saeb[0] - 0.1, saeb[1] - 0.145, saeb[0] + 0.1, GATE_BUSES[2] + 0.145)
+    pen.centred(VIA2, saeb[0], GATE_BUSES[2], VIA, VIA)
+    stack(pen, tail.squares[0], -5.3, 4)
+    pen.box(METAL4, tail.squares[0] - 0.1, -5.4, VDDP_X + 0.1, -5.2)
+    pen.box(METAL4, VDDP_X - 0.1, -5.4, VDDP_X + 0.1, 3.7)
+    pen.centred(VIA1, VDDP_X, 3.35, VIA, VIA)
+    pen.box(METAL2, VDDP_X - 0.1, 3.0, VDDP_X + 0.1, 3.75)
+    pen.centred(VIA2, VDDP_X, 3.55, VIA, VIA)
+    pen.centred(METAL3, VDDP_X, 3.55, 0.74, 0.2)
+    pen.centred(VIA3, VDDP_X, 3.55, VIA, VIA)
+    # VDDP well: the pair's strip, the tail, and a column up to the PMOS row's well beside the
+    # line ends, so neither ML nor RML runs over the well
+    pen.box(NWELL, ISLAND[0], PAIR_Y - 0.31, 13.2, ISLAND[3])
+    pen.box(NWELL, 13.0, ISLAND[1], ISLAND[2], ISLAND[3] + 0.06)
+    pen.box(NWELL, 9.4, ISLAND[3] - 0.1, 13.6, 0.95)
+    return {"XL": pair.squares[0], "XR": pair.squares[2], "OUTX": left.squares[0], "OUTM": OUTM_PAIR_LINK,
+            "SAEB": saeb[0]}
+
+
+def draw_latch(pen, starts):
+    """NMOS row with its gates up and drains down, VDDP PMOS row with its gates down and drains up;
+    gates that face each other across the middle channel join straight."""
+    low, high = NMOS_RAIL
+    cross = Chain(pen, "nmos", 14.3, NMOS_Y, [LATCH_N_HALF] * 4)
+    resets_in = Chain(pen, "nmos", 17.0, NMOS_Y, [LATCH_RESET] * 2)
+    resets_out = Chain(pen, "nmos", 18.65, NMOS_Y, [LATCH_RESET] * 2)
+    enable_n = Chain(pen, "nmos", 20.3, NMOS_Y, [ENABLE_N])
+    set_n = Chain(pen, "nmos", 21.32, NMOS_Y, [SR_N_STRONG, SR_N_WEAK, SR_N_WEAK])
+    reset_n = Chain(pen, "nmos", 23.5, NMOS_Y, [SR_N_STRONG, SR_N_WEAK])
+    nand_n = Chain(pen, "nmos", 25.1, NMOS_Y, [GATE_N, GATE_N])
+    output_n = Chain(pen, "nmos", 26.64, NMOS_Y, [OUTPUT_N])
+
+    enable_p = Chain(pen, "pmos", 20.3, PMOS_Y, [ENABLE_P])
+    set_p = Chain(pen, "pmos", 21.32, PMOS_Y, [SR_P] * 3)
+    reset_p1 = Chain(pen, "pmos", 23.5, PMOS_Y, [SR_P])
+    reset_p2 = Chain(pen, "pmos", 24.52, PMOS_Y, [SR_PB2])
+
+    # Supplies
+    for chain, index in ((cross, 1), (cross, 3), (resets_in, 1), (resets_out, 1), (enable_n, 1),
+                         (set_n, 1), (set_n, 3), (reset_n, 0), (reset_n, 2), (nand_n, 2), (output_n, 1)):
+        pen.box(METAL1, chain.squares[index] - 0.08, low, chain.squares[index] + 0.08, chain.y + 0.1)
+    pen.box(METAL1, 14.2, low, 28.2, high)
+    pen.box(METAL1, 27.9, ROW_BOTTOM + 0.2, 28.2, high)
+    for x in (18.6, 25.6):
+        pen.device("ptap1", x, low - 0.82, w="0.78u", l="0.78u")
+        pen.box(METAL1, x + 0.14, low - 0.3, x + 0.64, low + 0.1)
+    for chain, index in ((enable_p, 1), (set_p, 0), (reset_p1, 0)):
+        x = chain.squares[index]
+        pen.box(METAL1, x - 0.08, chain.top - 0.1, x + 0.08, VDDP_RAIL[1])
+    pen.box(METAL1, 6.5, VDDP_RAIL[0], 26.0, VDDP_RAIL[1])
+    pen.device("ntap1", 8.0, 2.4, w="1u", l="1u")
+    pen.box(NWELL, ISLAND[0], 0.85, 26.0, 4.0)
+
+    # Metal1 on the inner node of the NAND, for the minimum area
+    pen.box(METAL1, nand_n.squares[1] - 0.15, NMOS_Y - 0.1, nand_n.squares[1] + 0.15, NMOS_Y + 0.28)
+
+    # XPB1 and XPB2 share B1 on Metal1
+    pen.box(METAL1, reset_p1.squares[1] - 0.08, PMOS_Y, reset_p2.squares[0] + 0.08, PMOS_Y + 0.2)
+
+    # Drains below the NMOS row onto the latch buses
+    below = [(cross, 0, OUTX_BUS), (cross, 2, OUTM_BUS), (cross, 4, OUTX_BUS),
+             (resets_in, 0, XL_BUS), (resets_in, 2, XR_BUS),
+             (resets_out, 0, OUTX_BUS), (resets_out, 2, OUTM_BUS)]
+    for chain, index, level in below:
+        to_bus(pen, chain.square_pin(index), level)
+    bus(pen, XL_BUS, starts["XL"], resets_in.squares[0])
+    bus(pen, XR_BUS, starts["XR"], resets_in.squares[2])
+    bus(pen, OUTX_BUS, starts["OUTX"], resets_out.squares[0])
+    bus(pen, OUTM_BUS, starts["OUTM"], resets_out.squares[2])
+
+    # Gates across the middle channel
+    outm, outx, saeb, qb = GATE_BUSES[0], GATE_BUSES[1], GATE_BUSES[2], GATE_BUSES[2]
+    q_level, matchb, holdb = GATE_BUSES[1], GATE_BUSES[3], GATE_BUSES[2]
+    for chain, index, level in ((cross, 0, outm), (cross, 3, outm), (cross, 1, outx), (cross, 2, outx),
+                                (resets_in, 0, saeb), (resets_in, 1, saeb), (resets_out, 0, saeb),
+                                (resets_out, 1, saeb), (reset_n, 1, q_level), (nand_n, 0, q_level),
+                                (nand_n, 1, holdb), (output_n, 0, matchb)):
+        to_bus(pen, chain.gate_pin(index, up=True), level)
+    to_bus(pen, reset_p2.gate_pin(0, up=False), q_level)
+    bus(pen, outm, cross.gates[0], reset_n.gates[0])
+    bus(pen, outx, cross.gates[1], set_n.gates[0])
+    bus(pen, saeb, starts["SAEB"], enable_n.squares[0])
+    link(pen, OUTX_LINK, OUTX_BUS, outx)
+    link(pen, OUTM_LINK, OUTM_BUS, outm)
+
+    def straight(low_chain, low_index, high_chain, high_index, level=None):
+        x1, y1 = low_chain.gate_pin(low_index, up=True)
+        x2, y2 = high_chain.gate_pin(high_index, up=False)
+        pen.box(METAL2, min(x1, x2) - 0.1, y1 - 0.145, max(x1, x2) + 0.1, y2 + 0.145)
+        if level is not None:
+            pen.centred(VIA2, x1, level, VIA, VIA)
+        return x1
+
+    sae_x = straight(enable_n, 0, enable_p, 0)
+    straight(set_n, 0, set_p, 0, outx)
+    hold_x = straight(set_n, 1, set_p, 1)
+    straight(set_n, 2, set_p, 2, qb)
+    straight(reset_n, 0, reset_p1, 0, outm)
+
+    # SAEB: the inverter's drains reach the gate bus on Metal4
+    saeb_low = enable_n.square_pin(0)
+    saeb_high = enable_p.square_pin(0)
+    drop(pen, saeb_low, OUTX_BUS)
+    drop(pen, saeb_high, UPPER_BUSES[0])
+    link(pen, saeb_low[0], OUTX_BUS, UPPER_BUSES[0])
+    pen.centred(VIA3, saeb_low[0], saeb, VIA, VIA)
+    pen.centred(METAL3, saeb_low[0], saeb, 0.29, 0.2)
+
+    # Q and QB: drains of both rows, gates in the channel
+    q_low = [set_n.square_pin(0), set_n.square_pin(2)]
+    q_high = set_p.square_pin(3)
+    for pin in q_low:
+        to_bus(pen, pin, OUTX_BUS)
+    bus(pen, OUTX_BUS, q_low[0][0], q_high[0])
+    to_bus(pen, q_high, UPPER_BUSES[0])
+    bus(pen, UPPER_BUSES[0], q_high[0], q_high[0])
+    link(pen, q_high[0], OUTX_BUS, UPPER_BUSES[0])
+    pen.centred(VIA3, q_high[0], q_level, VIA, VIA)
+    pen.centred(METAL3, q_high[0], q_level, 0.29, 0.2)
+    bus(pen, q_level, q_high[0], OUTPUT_Q_X)
+
+    qb_low = reset_n.square_pin(1)
+    qb_high = reset_p2.square_pin(1)
+    to_bus(pen, qb_low, XR_BUS)
+    to_bus(pen, qb_high, UPPER_BUSES[1])
+    bus(pen, XR_BUS, qb_low[0], QB_LINK)
+    bus(pen, UPPER_BUSES[1], QB_LINK, qb_high[0])
+    link(pen, QB_LINK, XR_BUS, UPPER_BUSES[1])
+    pen.centred(VIA3, QB_LINK, qb, VIA, VIA)
+    pen.centred(METAL3, QB_LINK, qb, 0.29, 0.2)
+    bus(pen, qb, set_n.gates[2], QB_LINK)
+
+    # MATCHB, MATCH and HOLDB reach the output stage
+    drop(pen, nand_n.square_pin(0), OUTM_BUS)
+    link(pen, nand_n.squares[0], OUTM_BUS, matchb)
+    drop(pen, output_n.square_pin(0), OUTM_BUS)
+    link(pen, output_n.squares[0], OUTM_BUS, UPPER_BUSES[0])
+    return {"SAE": sae_x, "HOLD": hold_x, "MATCHB": nand_n.squares[0], "MATCH": output_n.squares[0],
+            "HOLDB": nand_n.gates[1]}
+
+
+OUTPUT_Q_X = 28.705
+
+
+def draw_output(pen, ends):
+    """MATCH buffer PMOS on VDD in its own well with its tie."""
+    nand_p = Chain(pen, "pmos", 28.3, PMOS_Y, [GATE_P, GATE_P])
+    output_p = Chain(pen, "pmos", 29.9, PMOS_Y, [OUTPUT_P])
+    q_level, holdb, matchb = GATE_BUSES[1], GATE_BUSES[2], GATE_BUSES[3]
+    to_bus(pen, nand_p.gate_pin(0, up=False), q_level)
+    to_bus(pen, nand_p.gate_pin(1, up=False), holdb)
+    to_bus(pen, output_p.gate_pin(0, up=False), matchb)
+    bus(pen, holdb, ends["HOLDB"], nand_p.gates[1])
+    bus(pen, matchb, ends["MATCHB"], output_p.gates[0])
+
+    drop(pen, nand_p.square_pin(1), UPPER_BUSES[1])
+    link(pen, nand_p.squares[1], matchb, UPPER_BUSES[1])
+    to_bus(pen, output_p.square_pin(1), UPPER_BUSES[0])
+    bus(pen, UPPER_BUSES[0], ends["MATCH"], output_p.squares[1])
+
+    rail_low, rail_high = 2.9, 3.3
+    for chain, index in ((nand_p, 0), (nand_p, 2), (output_p, 0)):
+        x = chain.squares[index]
+        pen.box(METAL1, x - 0.08, chain.top - 0.1, x + 0.08, rail_high)
+    pen.box(METAL1, OUTPUT_WELL[0], rail_low, OUTPUT_WELL[2] - 0.3, rail_high)
+    pen.device("ntap1", 31.5, 2.3, w="1u", l="1u")
+    pen.box(NWELL, *OUTPUT_WELL)
+    supply_stack(pen, 31.0, VDD_BUS)
+
+
+def draw_sense(layout):
+    cell = layout.create_cell("sense_block")
+    pen = Pen(layout, cell)
+    reservoir_low, reference_low, rst_x = draw_line_switches(pen)
+    draw_precharge(pen)
+    draw_reservoirs(pen, reservoir_low, reference_low)
+    starts = draw_core(pen)
+    ends = draw_latch(pen, starts)
+    draw_output(pen, ends)
+
+    # Rails along the block, the row's VDD well and strap over the precharge pair, the shield
+    # on to the input pair
+    right = OUTPUT_WELL[2]
+    pen.box(METAL1, 0.0, ROW_TOP - 0.3, right, ROW_TOP)
+    pen.box(METAL1, 0.0, ROW_BOTTOM, right, ROW_BOTTOM + 0.3)
+    pen.box(METAL1, 0.0, RAIL_Y - 0.15, VDD_WELL_END, RAIL_Y + 0.15)
+    pen.box(NWELL, 0.0, PULLUP_Y - 0.31, VDD_WELL_END, 3.45)
+    pen.box(METAL1, 0.0, 1.8, 2.6, 3.18)
+    supply_stack(pen, 2.45, VDD_BUS)
+    pen.box(METAL3, 2.3, VDD_BUS - 0.1, 31.2, VDD_BUS + 0.1)
+    pen.box(METAL1, 0.0, SHIELD_Y - LINE_WIDTH / 2, 6.5, SHIELD_Y + LINE_WIDTH / 2)
+    ends["RST"] = rst_x
+    return cell, ends
+
+
+def build_row():
+    layout = Layout()
+    cell = draw_cell(layout)
+    replica = draw_replica(layout)
+    top = layout.create_cell("match_core")
+    pen = Pen(layout, top)
+    for bit in range(CELLS):
+        pen.instance(cell, bit * PITCH, 0.0)
+        pen.instance(replica, bit * PITCH, 0.0)
+        label_cell(Pen(layout, top, db.DCplxTrans(1, 0, False, bit * PITCH, 0.0)), bit)
+    draw_row_end(pen)
+    sense, ends = draw_sense(layout)
+    pen.instance(sense, SENSE_X, 0.0)
+    at = Pen(layout, top, db.DCplxTrans(1, 0, False, SENSE_X, 0.0))
+    at.label(METAL4, "RST", ends["RST"], ROW_BOTTOM + 0.5)
+    at.label(METAL4, "SHR", SHR_X, ROW_BOTTOM + 0.5)
+    at.label(METAL4, "PRE_N", PRE_N_X, ROW_BOTTOM + 0.5)
+    at.label(METAL2, "SAE", ends["SAE"], -0.1)
+    at.label(METAL2, "HOLD", ends["HOLD"], -0.1)
+    at.label(METAL3, "HOLDB", ends["HOLDB"] + 0.5, GATE_BUSES[2])
+    at.label(METAL3, "MATCH", ends["MATCH"] + 0.5, UPPER_BUSES[0])
+    at.label(METAL1, "VDDP", 10.0, sum(VDDP_RAIL) / 2)
+    pen.label(METAL1, "ML", 0.3, ML_Y)
+    pen.label(METAL1, "RML", 0.3, RML_Y)
+    pen.label(METAL1, "WL", CENTRE, WL_Y)
+    pen.label(METAL1, "VDD", 0.3, 2.5)
+    pen.label(METAL1, "VSS", 0.3, RAIL_Y)
+    return layout, top
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/layout/match_core.gds")
+    args = parser.parse_args()
+    layout, top = build_row()
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(args.out)
+    print(f"wrote {args.out} with top cell {top.name}")
+
+
+if __name__ == "__main__":
+    main()
