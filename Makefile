@@ -15,7 +15,7 @@ LOGIC_NETLISTS := $(LOGIC_MODULES:%=$(LOGIC_DIR)/%.spice)
 hub_match_decoder_PORTS := WLP WA WS
 hub_match_encoder_PORTS := CLK RESET_B MATCH VALID ADDR
 
-.PHONY: all deps netlist stimulus top test check macro rules clean
+.PHONY: all deps netlist stimulus top test check macro rules latch-offset clean
 .SECONDARY: $(LOGIC_MODULES:%=$(LOGIC_DIR)/%.json)
 
 all: deps netlist stimulus top
@@ -70,6 +70,19 @@ macro: all
 # LAYOUT RULES
 rules: deps
 	$(PYTHON) scripts/layout_rules.py build/layout/match_core.gds match_core
+
+# LATCH OFFSET
+# Not part of check: the 30 samples at slow take about 20 minutes on two cores.
+LATCH_SAMPLES := 30
+LATCH_RUNS := build/latch_offset
+
+latch-offset:
+	mkdir -p build
+	signoff sim signoff/hub_match.toml latch_offset --corner slow --samples $(LATCH_SAMPLES) -j 2 --out $(LATCH_RUNS) \
+		> build/latch_offset.log || { cat build/latch_offset.log; exit 1; }
+	cat build/latch_offset.log
+	PYTHONPYCACHEPREFIX=/tmp/pycache $(PYTHON) -m hubmatch.latch_offset build/latch_offset.log \
+		$(LATCH_RUNS)/spec/latch_offset --samples $(LATCH_SAMPLES) --out doc/latch_offset.rst
 
 clean:
 	rm -rf build

@@ -85,6 +85,10 @@ Two commands do all the set-up and running:
 Both build first, and the build installs numpy and pytest from PyPI where they are missing. `.ci/run` also
 installs make and patch from Debian where they are missing, and then runs `make check`.
 
+`make latch-offset` measures the offset of one sense latch at slow over 30 mismatch samples, with each device
+group alone mismatched and with all of them, and writes the figures to the page Offset of the sense latch in doc/.
+It takes about 20 minutes on two cores and is not part of CI.
+
 The project needs these tools on PATH: ngspice 45, Yosys with read_slang, Python 3 with numpy and pytest (and
 matplotlib, only to draw the datasheet plot with `python3 -m hubmatch.plots`), and
 `signoff`, the sign-off command of this machine. `signoff run` prints its verdict on its last line, and only
