@@ -1,0 +1,132 @@
+Offset of the sense latch
+=========================
+
+The sense latch is a StrongARM with a PMOS input pair, a PMOS and an NMOS cross pair, and no trim. Its
+input-referred offset was budgeted per device group in the design review (finding R5), and is measured here on one
+latch by itself.
+
+The figures come from the schematic, in the run of 2026-12-25 on commit 63a8df7, at the corner slow (ss, 1.08 V, 85
+C, res wcs, cap wcs, hbt wcs) over 30 fixed-seed mismatch samples. ``make latch-offset`` repeats the run and writes
+this page again.
+
+Method
+------
+
+The bench (latch_offset) holds the latch, the 4.5 fF route of MATCH and the three encoder gates that MATCH drives.
+SAE and HOLD are driven with 100 ps edges and the inputs are held at fixed levels, each through 200 ohm. The
+supplies VDDP and VDD are both at the corner's supply. In every run the input difference is bisected in 11 steps
+over +-80 mV, and the run fails where either end of that range decides the wrong way. The offset is the difference
+INP - INN at which MATCH turns from low to high, so a positive offset needs ML that much above RML to read a match.
+
+Each sample is measured with every device mismatched (all), with one group alone mismatched, with none, and with
+all once more at the end. We check that none is alike in every sample and that the repeat equals all in every
+sample, so the mismatch of a sample holds across the resets of its run and leaves a group that is switched off. The
+kit draws no value for a device held nominal, so a group alone takes other draws than the same group within all.
+The groups are therefore compared with all through their sigmas, never sample by sample.
+
+Note that the inputs are held by the bench, so the kickback onto ML and RML is not in these figures. It is budgeted
+on its own at 15 mV. The hand estimates below are those of the latch schematic, and the two cross pairs' estimates
+stand before the gain of the input pair divides them.
+
+Results
+-------
+
+Offset at an input common mode of 300 mV, in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Mismatched
+     - Mean
+     - Sigma
+     - Worst
+     - Hand estimate of sigma
+   * - all
+     - every device of the latch
+     - 0.18
+     - 11.66
+     - 25.90 (sample 24)
+     - 13.5
+   * - input
+     - input pair XPIP, XPIN
+     - -0.39
+     - 10.72
+     - -20.90 (sample 24)
+     - 6.4
+   * - cross_p
+     - PMOS cross pair XPCL, XPCR
+     - -0.29
+     - 6.07
+     - -12.62 (sample 23)
+     - 6.8
+   * - cross_n
+     - NMOS cross pair XNCL, XNCR
+     - -1.81
+     - 5.01
+     - -10.98 (sample 30)
+     - 9.8
+   * - rest
+     - tail, enable, resets, SR latch and output
+     - -0.46
+     - 1.33
+     - 2.70 (sample 8)
+     -
+   * - none
+     - none
+     - -0.82
+     - 0.00
+     - -0.82 (sample 1)
+     -
+   * - again
+     - every device, measured again last
+     - 0.18
+     - 11.66
+     - 25.90 (sample 24)
+     -
+
+Sigma of each case at each common mode, with the mean and the worst sample of all, in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 250 mV
+     - 300 mV
+     - 450 mV
+   * - sigma of all
+     - 13.01
+     - 11.66
+     - 9.54
+   * - sigma of input
+     - 10.75
+     - 10.72
+     - 10.76
+   * - sigma of cross_p
+     - 7.75
+     - 6.07
+     - 2.47
+   * - sigma of cross_n
+     - 5.70
+     - 5.01
+     - 3.76
+   * - sigma of rest
+     - 1.58
+     - 1.33
+     - 0.73
+   * - groups in quadrature
+     - 14.51
+     - 13.37
+     - 11.69
+   * - mean of all
+     - -0.18
+     - 0.18
+     - 1.12
+   * - worst of all
+     - 27.30 (sample 24)
+     - 25.90 (sample 24)
+     - 23.24 (sample 24)
+
+The largest sigma of all is 13.01 mV (at 250 mV), within the limit of 16 mV. With it the sense margins need 4.5
+sigma plus 15 mV of kickback, 73.5 mV, against the 87 mV that they are designed for. The worst sample at 300 mV is
+sample 24 with 25.90 mV.
