@@ -7,9 +7,10 @@ XNE SAEB SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps
 
 * STRONGARM
 * A lower INN draws more current in the right branch, so OUTM rises and
-* sets the latch when INP (ML) is above INN (RML). The three pairs give 6.4,
-* 6.8 and 9.8 mV sigma, 13.5 mV in quadrature before the input gain divides
-* the two latch pairs.
+* sets the latch when INP (ML) is above INN (RML). At slow and 0.3 V common
+* mode the input pair alone gives 10.7 mV sigma, the PMOS and NMOS cross pairs
+* 6.1 and 5.0 mV, and the whole latch 11.7 mV (30 samples, schematic, the
+* record of the latch offset runs).
 XPT TAIL SAEB VDDP VDDP sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u mm_ok={mismatch_rest} $ 87 mV reaches mid-rail in 0.36 ns at slow
 XPIP XL INP TAIL VDDP sg13_lv_pmos w=0.8u l=0.15u ad=0.272p as=0.272p pd=2.28u ps=2.28u mm_ok={mismatch_input} $ W*L 0.12 um2 for 6.4 mV
 XPIN XR INN TAIL VDDP sg13_lv_pmos w=0.8u l=0.15u ad=0.272p as=0.272p pd=2.28u ps=2.28u mm_ok={mismatch_input} $ as XPIP
