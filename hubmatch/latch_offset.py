@@ -185,7 +185,7 @@ def render(table, samples, corner, conditions, stamp):
         "sample.",
         "",
         "Note that the inputs are held by the bench, so the kickback onto ML and RML is not in these figures. It is "
-        "budgeted on its own at 15 mV. The hand estimates below are those of the latch schematic, and the two cross "
+        "budgeted on its own at 15 mV. The hand estimates below are those of the design review's first budget (finding R5), and the two cross "
         "pairs' estimates stand before the gain of the input pair divides them.",
         "",
         "Results",
