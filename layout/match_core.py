@@ -207,7 +207,7 @@ def draw_cell_half(pen):
     pen.centred(METAL3, SL_CONTACT_X, SL_CONTACT_Y, 0.2, 0.74)
     pen.centred(VIA3, SL_CONTACT_X, SL_CONTACT_Y, VIA, VIA)
     pen.box(METAL4, TRACK_SL - 0.1, SL_CONTACT_Y - 0.1, SL_CONTACT_X + 0.145, SL_CONTACT_Y + 0.1)
-    pen.box(METAL1, 1.265, STACK_TOP - 0.87, 1.525, STACK_TOP - 0.5)  # inner node, for Metal1 area
+    pen.box(METAL1, 1.225, STACK_TOP - 0.76, 1.565, STACK_TOP - 0.48)  # inner node, for Metal1 area
 
     # Metal1: accept column and the crossing to the accept gate
     pullup_pad = PULLUP_Y + 0.28
