@@ -364,8 +364,6 @@ NMOS_RAIL = (-2.6, -2.3)
 # The three control trunks stand 0.9 um or more apart to keep RST's coupling low.
 SHR_X = 0.3
 PRE_N_X = 3.1
-RESERVOIR_X = 4.95
-REFERENCE_X = 5.45
 OUTM_PAIR_LINK = 10.5
 OUTX_PAIR_LINK = 11.3
 OUTX_LINK = 16.9
@@ -377,7 +375,8 @@ UNIT_PITCH = 3.28
 UNIT_X = 3.0
 UNIT_Y = 0.6
 REFERENCE_BUS_Y = -0.4
-PRECHARGE_REFERENCE_Y = 2.1
+DROP_OFFSET = 2.3          # from a unit's origin into the gap after its plate
+RESERVOIR_BUS = (3.45, 3.65)
 
 
 def unit_order(reservoir, reference):
@@ -389,6 +388,13 @@ def unit_order(reservoir, reference):
 
 UNIT_ORDER = unit_order(RESERVOIR_UNITS, REFERENCE_UNITS)
 ARRAY_END = UNIT_X + (len(UNIT_ORDER) - 1) * UNIT_PITCH + 1.745     # right edge of the last plate
+
+# The reservoir and reference nodes come down in different gaps of the array, so that they
+# never run side by side: coupling between them would upset the ratio that sets Vs and Vref.
+RESERVOIR_X = UNIT_X + 2.2
+REFERENCE_X = UNIT_X + UNIT_ORDER.index("REFERENCE") * UNIT_PITCH + DROP_OFFSET
+REFERENCE_LOW_Y = ROW_BOTTOM + 0.7
+REFERENCE_JOG_X = RESERVOIR_X + 0.4
 VDDP_X = max(14.06, ARRAY_END + 1.8)
 
 
@@ -566,12 +572,14 @@ def draw_line_switches(pen):
     x = rml_chain.squares[0]
     pen.centred(VIA1, x, rml_chain_y + 0.12, VIA, VIA)
     pen.box(METAL1, x - 0.15, rml_chain_y, x + 0.15, rml_chain_y + 0.3)
-    pen.box(METAL2, x - 0.15, rml_chain_y + 0.01, REFERENCE_X + 0.15, rml_chain_y + 0.24)
-    for x, y in ((RESERVOIR_X, ml_chain_y + 0.15), (REFERENCE_X, rml_chain_y + 0.12)):
+    pen.box(METAL2, x - 0.15, rml_chain_y + 0.01, REFERENCE_JOG_X + 0.1, rml_chain_y + 0.24)
+    pen.box(METAL2, REFERENCE_JOG_X - 0.1, REFERENCE_LOW_Y - 0.1, REFERENCE_JOG_X + 0.1, rml_chain_y + 0.24)
+    pen.box(METAL2, REFERENCE_JOG_X - 0.1, REFERENCE_LOW_Y - 0.1, REFERENCE_X + 0.15, REFERENCE_LOW_Y + 0.1)
+    for x, y in ((RESERVOIR_X, ml_chain_y + 0.15), (REFERENCE_X, REFERENCE_LOW_Y)):
         pen.centred(VIA2, x, y, VIA, VIA)
         pen.centred(METAL3, x, y, 0.74, 0.2)
         pen.centred(VIA3, x, y, VIA, VIA)
-    return ml_chain_y + 0.15, rml_chain_y + 0.12, reset_contact
+    return ml_chain_y + 0.15, REFERENCE_LOW_Y, reset_contact
 
 
 def draw_precharge(pen):
@@ -587,12 +595,13 @@ def draw_precharge(pen):
     reservoir, reference = chain.square_pin(0), chain.square_pin(2)
     pen.box(METAL2, reservoir[0] - 0.1, reservoir[1], reservoir[0] + 0.1, 2.7)
     pen.box(METAL2, reservoir[0] - 0.1, 2.5, RESERVOIR_X + 0.15, 2.7)
-    pen.box(METAL2, reference[0] - 0.1, reference[1], reference[0] + 0.1, 2.2)
-    pen.box(METAL2, reference[0] - 0.1, 2.0, REFERENCE_X + 0.15, 2.2)
-    for x, y in ((RESERVOIR_X, 2.6), (REFERENCE_X, PRECHARGE_REFERENCE_Y)):
-        pen.centred(VIA2, x, y, VIA, VIA)
-        pen.centred(METAL3, x, y, 0.74, 0.2)
-        pen.centred(VIA3, x, y, VIA, VIA)
+    pen.centred(VIA2, RESERVOIR_X, 2.6, VIA, VIA)
+    pen.centred(METAL3, RESERVOIR_X, 2.6, 0.74, 0.2)
+    pen.centred(VIA3, RESERVOIR_X, 2.6, VIA, VIA)
+    pen.box(METAL2, reference[0] - 0.1, reference[1] - 0.37, reference[0] + 0.1, reference[1] + 0.37)
+    pen.centred(VIA2, reference[0], reference[1], VIA, VIA)
+    pen.box(METAL3, reference[0] - 0.15, reference[1] - 0.1, REFERENCE_X + 0.15, reference[1] + 0.1)
+    pen.centred(VIA3, REFERENCE_X, reference[1], VIA, VIA)
 
 
 def draw_reservoirs(pen, reservoir_low, reference_low):
@@ -610,18 +619,18 @@ def draw_reservoirs(pen, reservoir_low, reference_low):
         pen.centred(METAL4, centre, island_y, 0.2, 0.29)
         pen.box(METAL5, x - 0.6, UNIT_Y + 1.7, x - 0.3, 4.0)     # bottom plate to the VSS strip
         if net == "RESERVOIR":
-            pen.box(METAL4, centre - 0.1, island_y, centre + 0.1, 3.5)
+            pen.box(METAL4, centre - 0.1, island_y, centre + 0.1, RESERVOIR_BUS[1])
         else:
-            # to the gap right of the unit and down it to the reference bus below the plates
-            drop_x = x + 2.0
+            # to the gap right of the unit and down it
+            drop_x = x + DROP_OFFSET
             pen.box(METAL4, centre - 0.1, island_y - 0.1, drop_x + 0.1, island_y + 0.1)
             pen.box(METAL4, drop_x - 0.1, REFERENCE_BUS_Y - 0.1, drop_x + 0.1, island_y + 0.1)
             reference_end = drop_x
     first = UNIT_X + 0.57
     last = UNIT_X + (len(UNIT_ORDER) - 1) * UNIT_PITCH + 0.57
-    pen.box(METAL4, first - 0.1, 3.3, last + 0.1, 3.5)
-    pen.box(METAL4, RESERVOIR_X - 0.1, reservoir_low - 0.145, RESERVOIR_X + 0.1, 3.5)
-    pen.box(METAL4, REFERENCE_X - 0.1, reference_low - 0.145, REFERENCE_X + 0.1, PRECHARGE_REFERENCE_Y + 0.145)
+    pen.box(METAL4, first - 0.1, RESERVOIR_BUS[0], last + 0.1, RESERVOIR_BUS[1])
+    pen.box(METAL4, RESERVOIR_X - 0.1, reservoir_low - 0.145, RESERVOIR_X + 0.1, RESERVOIR_BUS[1])
+    pen.box(METAL4, REFERENCE_X - 0.1, reference_low - 0.145, REFERENCE_X + 0.1, REFERENCE_BUS_Y + 0.1)
     pen.box(METAL4, REFERENCE_X - 0.1, REFERENCE_BUS_Y - 0.1, reference_end + 0.1, REFERENCE_BUS_Y + 0.1)
 
     # VSS strip on Metal5 and its stack down to the top rail past the array
