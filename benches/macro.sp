@@ -5,6 +5,7 @@ HUB-MATCH macro bench: the macro writes, searches, powers down and wakes, with t
 .include ../spice/match_sense.spice
 .include ../spice/match_core.spice
 .include ../spice/search_driver.spice
+.include ../spice/phase_sense_stage.spice
 .include ../spice/phase_gen.spice
 .include ../spice/power_header.spice
 .include ../spice/wordline_driver.spice

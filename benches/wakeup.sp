@@ -5,6 +5,7 @@ HUB-MATCH wake-up bench: the slice with its header, phase generator and priority
 .include ../spice/match_sense.spice
 .include ../spice/match_core.spice
 .include ../spice/search_driver.spice
+.include ../spice/phase_sense_stage.spice
 .include ../spice/phase_gen.spice
 .include ../spice/power_header.spice
 .include ../build/logic/hub_match_encoder.spice
