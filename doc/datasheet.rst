@@ -60,6 +60,9 @@ Pins
 Every input is set up 0.5 ns before CLK rises and held 6 ns after it. CLK is high for at least 6 ns and low for
 at least 3 ns, with no maximum on either.
 
+W1 and W0 reach the bitlines only in a write cycle. The write drivers are enabled by the latched WE, so in a
+search every bitline stays at VSS, and a change of the data pins charges no bitline.
+
 Search cycle
 ------------
 

@@ -64,6 +64,7 @@ def macro():
                Cycle(key=MASKED, write=15, data=FIRST_WRITE, label="back-to-back write", **SHORT),
                Cycle(key=FIRST_WRITE, write=14, data=SECOND_WRITE, label="back-to-back write", **SHORT),
                Cycle(key=FIRST_WRITE, label="full match of the first of two writes", **SHORT),
+               Cycle(key=SECOND_WRITE, data=FIRST_WRITE, label="every write-data pin changes in a search", **SHORT),
                Cycle(key=ONLY_LAST, label="search before power-down", power_down_ns=100.0, **SHORT),
                Cycle(key=NONE, write=15, data=MACRO_TABLE[15], label="write right after wake-up", **SHORT),
                Cycle(key=BOTH_ENDS, label="first search after wake-up", **SHORT),

@@ -20,7 +20,8 @@ SAMPLE_BEFORE_NS = 0.2
 
 @dataclasses.dataclass
 class Cycle:
-    """One CLK cycle. write: entry to write, or None for a search. key: the SLP/SLN pins in this cycle."""
+    """One CLK cycle. write: entry to write, or None for a search. key: the SLP/SLN pins in this cycle. data: the
+    W1/W0 pins, which a search may carry too while WE stays low; without it they keep their last levels."""
 
     key: str = "x" * tcam.WIDTH
     write: int = None
@@ -48,7 +49,7 @@ def _pin_names():
 
 
 def _levels(cycle, state):
-    """Input levels that a cycle puts on the pins, keeping the write port as it was in searches."""
+    """Input levels that a cycle puts on the pins. A search keeps WA, and W1/W0 unless it carries data."""
     levels = {"WE": int(cycle.write is not None)}
     for bit, (positive, negative) in enumerate(tcam.key_lines(cycle.key)):
         levels[f"SLP{bit}"], levels[f"SLN{bit}"] = positive, negative
@@ -57,6 +58,7 @@ def _levels(cycle, state):
             raise ValueError(f"entry {cycle.write} is out of range")
         for bit in range(4):
             levels[f"WA{bit}"] = cycle.write >> bit & 1
+    if cycle.data is not None:
         for bit, (one, zero) in enumerate(tcam.stored_lines(cycle.data)):
             levels[f"W1_{bit}"], levels[f"W0_{bit}"] = one, zero
     return {name: levels.get(name, state[name]) for name in state}

@@ -1,4 +1,4 @@
-.subckt phase_gen CLK WE HOLD HOLDB RST PRE_N SHR EVAL SAE WLP VDDP VDD VSS
+.subckt phase_gen CLK WE HOLD HOLDB RST PRE_N SHR EVAL SAE WLP WRITE_EN VDDP VDD VSS
 
 * CLOCK BUFFER
 XP1 clock_b CLK VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ drives the RST gate and the clock inverter
@@ -64,12 +64,18 @@ XP24 input_top WE VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.057p as=0.204p pd=0
 XP25 write_b latch_hold input_top VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.057p pd=1.88u ps=0.79u $ as P24
 XN24 write_b latch_open input_bottom VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.0285p pd=1.28u ps=0.49u $ as P24
 XN25 input_bottom WE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.0285p as=0.102p pd=0.49u ps=1.28u $ as P24
-XP26 write write_b VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ two gate loads
+XP26 write write_b VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ write pulse gate, keeper and WRITE_EN buffer
 XN26 write write_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as P26
 XP27 keep_top write VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u ad=0.0285p as=0.102p pd=0.49u ps=1.28u $ min keeper
 XP28 write_b latch_open keep_top VDDP sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.0285p pd=1.28u ps=0.49u $ min keeper
 XN27 write_b latch_hold keep_bottom VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0142p pd=0.98u ps=0.34u $ min keeper
 XN28 keep_bottom write VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0142p as=0.051p pd=0.34u ps=0.98u $ min keeper
+
+* WRITE ENABLE BUFFER
+XP47 write_buffer_b write VDDP VDDP sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives the WRITE_EN inverter
+XN47 write_buffer_b write VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as P47
+XP48 WRITE_EN write_buffer_b VDDP VDDP sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 32 write driver enables and the row wire, 140 fF
+XN48 WRITE_EN write_buffer_b VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as P48
 
 * EVAL
 XP29 eval_b clock VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ one gate load

@@ -60,3 +60,30 @@ def test_power_down_at_start_begins_after_time_zero():
     timeline = stimulus.build([stimulus.Cycle()], [None] * 16, [0], 20.0)
     assert timeline.pins["PD"][0] == (0.0, 0)
     assert timeline.pins["PD"][1] == (1.0, 1)
+
+
+def test_search_with_data_moves_only_the_data_pins():
+    cycles = [stimulus.Cycle(key="1" * 16, write=2, data="1" * 16), stimulus.Cycle(key="1" * 16, data="0" * 16),
+              stimulus.Cycle(key="1" * 16)]
+    timeline = stimulus.build(cycles, [None] * 16, [2], 20.0)
+    written, searched = pin_changes(timeline, "WE")
+    for bit in range(16):
+        assert pin_changes(timeline, f"W1_{bit}") == [written, searched]
+        assert pin_changes(timeline, f"W0_{bit}") == [searched]
+    # the search that carried data leaves entry 2 as written, so the key of ones still matches it
+    last = [(signal, bit) for _, signal, bit, label in timeline.samples if label == "cycle 2"]
+    assert ("MATCH2", 1) in last
+
+
+def test_macro_search_changes_every_data_pin():
+    cycles, table = sequences.macro()
+    timeline = stimulus.build(cycles, table, range(tcam.ENTRIES), 20.0)
+    label = "every write-data pin changes in a search"
+    number = [cycle.label for cycle in cycles].index(label)
+    assert cycles[number].write is None and cycles[number - 1].write is None
+    cycle = timeline.cycles[number]
+    launch = timeline.cycles[number - 1]["rise_ns"] + stimulus.HOLD_NS
+    for bit in range(16):
+        for name in (f"W1_{bit}", f"W0_{bit}"):
+            assert launch in pin_changes(timeline, name), name
+    assert not [at for at in pin_changes(timeline, "WE") if launch - 1e-9 <= at < cycle["fall_ns"]]

@@ -40,10 +40,10 @@ This is a first cut in transistors, simulated on the schematic. Nothing is drawn
 | match_core | spice/match_core.spice | one entry: 16 tcam_cell on ML and its match_sense |
 | sense_latch | spice/sense_latch.spice | StrongARM with a PMOS input pair, NOR SR latch held low by HOLD, MATCH buffer on VDD |
 | search_driver | spice/search_driver.spice | NAND2 of the key bit and EVAL, then an inverter onto one search line |
-| phase_gen | spice/phase_gen.spice | CLK buffer, WE latch, RST and PRE_N on VDD, SHR pulse, EVAL, SAE delay, write pulse |
+| phase_gen | spice/phase_gen.spice | CLK buffer, WE latch and its buffered copy WRITE_EN, RST and PRE_N on VDD, SHR pulse, EVAL, SAE delay, write pulse |
 | power_header | spice/power_header.spice | PMOS header VDD to VDDP, decap, discharge, VDDP detector and HOLD |
 | wordline_driver | spice/wordline_driver.spice | word line driver on VDDP with an NMOS clamp on HOLD |
-| write_driver | spice/write_driver.spice | bitline pair driver for one stored bit |
+| write_driver | spice/write_driver.spice | bitline pair driver for one stored bit, both lines held at VSS while WRITE_EN is low |
 | hub_match_decoder, hub_match_encoder | rtl/*.sv | write decoder and registered priority encoder, mapped to sg13g2_stdcell by `make netlist` |
 | match_array, hub_match | spice/match_array.spice, spice/hub_match.spice | the array and the macro, typed out by spice/hub_match_netlist.py |
 
