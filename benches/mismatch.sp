@@ -5,6 +5,7 @@ HUB-MATCH mismatch bench: decisions of entry 14 with live neighbours, one sample
 .include ../spice/match_sense.spice
 .include ../spice/match_core.spice
 .include ../spice/search_driver.spice
+.include ../spice/phase_sense_stage.spice
 .include ../spice/phase_gen.spice
 .include ../spice/power_header.spice
 .include slice.spice

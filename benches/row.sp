@@ -5,6 +5,7 @@ HUB-MATCH row bench: one matchline row with its search drivers, phase generator 
 .include ../spice/match_sense.spice
 .include ../spice/match_core.spice
 .include ../spice/search_driver.spice
+.include ../spice/phase_sense_stage.spice
 .include ../spice/phase_gen.spice
 .include ../spice/power_header.spice
 .include ../build/stimulus/row.spice

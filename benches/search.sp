@@ -5,6 +5,7 @@ HUB-MATCH search bench: entry 14 between two live neighbours, with 200 us CLK-lo
 .include ../spice/match_sense.spice
 .include ../spice/match_core.spice
 .include ../spice/search_driver.spice
+.include ../spice/phase_sense_stage.spice
 .include ../spice/phase_gen.spice
 .include ../spice/power_header.spice
 .include slice.spice
