@@ -48,7 +48,8 @@ stimulus:
 
 # TOP LEVEL
 # The regular levels are typed out by their script and committed; this fails when they differ from it.
-GENERATED := spice/hub_match.spice spice/match_array.spice benches/array_slice.spice benches/slice.spice
+GENERATED := spice/hub_match.spice spice/match_array.spice benches/array_slice.spice benches/slice.spice \
+	benches/row_view.spice
 
 top:
 	$(PYTHON) spice/hub_match_netlist.py --out build/generated

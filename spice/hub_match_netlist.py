@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Types out the macro's regular levels: hub_match.spice (the top), match_array.spice (16 entries), the view of
 the array that the macro bench simulates, benches/array_slice.spice, and the slice that the search, wakeup and
-mismatch benches hold, benches/slice.spice.
+mismatch benches hold, benches/slice.spice, and the row view of the drawn row's bench, benches/row_view.spice.
 
 The macro bench view keeps entry 15, the row farthest from the search drivers, in transistors, and of every other
 entry the cell in column 15, the column farthest from the latch, with its whole sense path. The other cells of
@@ -16,14 +16,14 @@ from pathlib import Path
 # The array's size and the bench view's critical row and column come from the package that writes the benches'
 # stimulus, so the view and the expected outputs can't disagree on which cells are in transistors.
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from hubmatch.sequences import CRITICAL_BIT, CRITICAL_ENTRY, SLICE, VICTIM  # noqa: E402
+from hubmatch.sequences import CRITICAL_BIT, CRITICAL_ENTRY, HEAVY, SLICE, VICTIM  # noqa: E402
 from hubmatch.tcam import ENTRIES, WIDTH  # noqa: E402
 
-# Estimated wire loads of the regular levels, until the macro is drawn. A search line or bitline crosses one row
-# pitch per entry, a MATCH output runs from the latch column to the encoder, and neighbouring matchlines are
-# shielded by VSS.
-ROW_PITCH_UM = 6.0
-CELL_PITCH_UM = 3.6
+# Estimated wire loads of the regular levels, until the array is drawn. A search line or bitline crosses one drawn
+# row per entry (1.7 fF each in the drawn row's extraction), a MATCH output runs from the latch column to the
+# encoder, and neighbouring matchlines are shielded by VSS.
+COLUMN_FF_PER_ROW = 1.7
+CELL_PITCH_UM = 4.0
 WIRE_FF_PER_UM = 0.15
 MATCH_WIRE_UM = 30.0
 NEIGHBOUR_FF = 0.3
@@ -38,9 +38,9 @@ MINIMUM_WIDTH_UM = 0.15
 CELL_LOAD_FF = {"ML": 0.3, "SL": MINIMUM_GATE_FF, "SLB": MINIMUM_GATE_FF, "WL": 1.2,
                 "BL1": 0.17, "BL1B": 0.17, "BL0": 0.17, "BL0B": 0.17}
 
-# Estimated wires of one row, the figures of match_core's own estimate. The bench views keep them where an entry
-# stands as match_sense alone, which stays a schematic after the row is drawn.
-ROW_WIRE_FF = {"ML": 7.4, "RML": 7.4, "RST": 0.9, "PRE_N": 0.9, "SHR": 0.9, "SAE": 0.9}
+# Wires of one row, from the drawn row's extraction. The bench views put them where an entry stands as match_sense
+# alone, which stays a schematic.
+ROW_WIRE_FF = {"ML": 9.6, "RML": 8.9, "RST": 1.9, "PRE_N": 1.9, "SHR": 2.1, "SAE": 0.7}
 
 # Gate width that one entry's sense block hangs on each row control net, all at minimum length: the two line
 # resets, the two reservoir precharge devices, the share switches of ML and RML, and the latch enable inverter.
@@ -70,8 +70,8 @@ def wrap(words, first):
     return lines + [line]
 
 
-def search_line_wire_ff():
-    return ENTRIES * ROW_PITCH_UM * WIRE_FF_PER_UM
+def column_wire_ff(rows=ENTRIES):
+    return rows * COLUMN_FF_PER_ROW
 
 
 def match_wire_ff():
@@ -146,10 +146,10 @@ def array(sliced):
         kind = "entry_slice" if sliced and entry != CRITICAL_ENTRY else "match_core"
         out += wrap(entry_ports(entry) + [kind], f"xentry{entry}")
     out += ["", "* ESTIMATED WIRE LOADS",
-            f"* Each search line and bitline crosses {ENTRIES} row pitches of {ROW_PITCH_UM:.0f} um at {WIRE_FF_PER_UM} "
-            "fF/um; neighbouring matchlines",
-            f"* couple {NEIGHBOUR_FF} fF across their VSS shield."]
-    line_ff = search_line_wire_ff()
+            f"* Each search line and bitline crosses {ENTRIES} rows at {COLUMN_FF_PER_ROW} fF a row; neighbouring "
+            "matchlines",
+            f"* couple {NEIGHBOUR_FF} fF across their VSS shields."]
+    line_ff = column_wire_ff()
     for bit in range(WIDTH):
         for name in (f"SL{bit}", f"SLB{bit}", f"BL1_{bit}", f"BL1B_{bit}", f"BL0_{bit}", f"BL0B_{bit}"):
             out.append(f"xwire_{name.lower()} {name} VSS cparasitic c={line_ff:.2f}f")
@@ -185,15 +185,15 @@ def entry_slice():
     return out + [".ends entry_slice"]
 
 
-def slice_view():
-    """Entries of SLICE in transistors with their own search drivers, phase generator and header, the rest as loads."""
-    live = sorted(SLICE)
-    absent = [entry for entry in range(ENTRIES) if entry not in SLICE]
+def view(live, metered=None):
+    """The live entries in transistors with their own search drivers, phase generator and header, the rest as loads.
+    The metered entry reaches RST, PRE_N, SHR and VDD through zero-volt meters."""
+    absent = [entry for entry in range(ENTRIES) if entry not in live]
     write_en_load_ff = 2 * WIDTH * gate_ff(WRITE_EN_GATE_UM) + write_en_wire_ff()
     out = [HEADER, "", "* SUPPLY AND PHASES",
            "xheader pd vddp hold holdb vsupply 0 power_header",
            "xphase clk we hold holdb rst pre_n shr eval sae wlp write_en vddp vsupply 0 phase_gen",
-           "* The slice has no decoder and no write drivers, so WLP and WRITE_EN see estimates of their loads.",
+           "* The view has no decoder and no write drivers, so WLP and WRITE_EN see estimates of their loads.",
            f"xwlp_load wlp 0 cparasitic c={WLP_LOAD_FF:.2f}f",
            f"xwrite_en_load write_en 0 cparasitic c={write_en_load_ff:.2f}f", "", "* SEARCH LINES"]
     for bit in range(WIDTH):
@@ -201,27 +201,32 @@ def slice_view():
                 f"xsearch_n{bit} sln{bit} eval slb{bit} vddp 0 search_driver"]
 
     out += ["", "* LIVE ENTRIES",
-            "* Word line and bitlines sit at VSS, as in a search with the write port idle; the data comes from .ic.",
-            f"* Entry {VICTIM} reaches RST, PRE_N, SHR and VDD through zero-volt meters, so its own share of each can be "
-            "measured."]
-    metered = ("rst", "pre_n", "shr")
+            "* Word line and bitlines sit at VSS, as in a search with the write port idle; the data comes from .ic."]
+    if metered is not None:
+        out.append(f"* Entry {metered} reaches RST, PRE_N, SHR and VDD through zero-volt meters, so its own share of "
+                   "each can be measured.")
+    controls = ("rst", "pre_n", "shr")
     for entry in live:
-        own = entry == VICTIM
+        own = entry == metered
         supply = f"vdd{entry}" if own else "vsupply"
-        controls = [f"{net}{entry}" if own else net for net in metered] + ["sae", "hold", "holdb", f"match{entry}"]
+        nets = [f"{net}{entry}" if own else net for net in controls] + ["sae", "hold", "holdb", f"match{entry}"]
         nodes = ["vddp", supply, "0", f"ml{entry}", f"rml{entry}"] + bus("sl") + bus("slb") + ["0"] * (1 + 4 * WIDTH)
-        out += wrap(nodes + controls + ["match_core"], f"xentry{entry}")
-    out.append(f"vmeter_vdd{VICTIM} vsupply vdd{VICTIM} 0")
-    out += [f"vmeter_{net}{VICTIM} {net} {net}{VICTIM} 0" for net in metered]
-    out.append(f"* Neighbouring matchlines couple across their VSS shield; each MATCH runs {MATCH_WIRE_UM:.0f} um to the "
-               "encoder.")
-    out += [f"xcouple_ml{entry} ml{entry} ml{entry + 1} cparasitic c={NEIGHBOUR_FF:.2f}f" for entry in live[:-1]]
+        out += wrap(nodes + nets + ["match_core"], f"xentry{entry}")
+    if metered is not None:
+        out.append(f"vmeter_vdd{metered} vsupply vdd{metered} 0")
+        out += [f"vmeter_{net}{metered} {net} {net}{metered} 0" for net in controls]
+    out.append(f"* Neighbouring matchlines couple across their VSS shields; each MATCH runs {MATCH_WIRE_UM:.0f} um to "
+               "the encoder.")
+    out += [f"xcouple_ml{entry} ml{entry} ml{entry + 1} cparasitic c={NEIGHBOUR_FF:.2f}f"
+            for entry in live[:-1] if entry + 1 in live]
     out += [f"xmatch_load{entry} match{entry} 0 cparasitic c={match_wire_ff():.2f}f" for entry in live]
 
-    out += ["", f"* ENTRIES {absent[0]} TO {absent[-1]} AS LOADS",
-            "* Per entry: one minimum search gate on each search line, and on each row control net the sense block's",
-            "* gates and the row's estimated wire. The search lines also carry their wire across every row pitch."]
-    line_ff = len(absent) * MINIMUM_GATE_FF + search_line_wire_ff()
+    contiguous = absent == list(range(absent[0], absent[-1] + 1))
+    named = f"{absent[0]} TO {absent[-1]}" if contiguous else ", ".join(map(str, absent))
+    out += ["", f"* ENTRIES {named} AS LOADS",
+            "* Per entry: one minimum search gate on each search line with the line's wire across the row, and on each",
+            "* row control net the sense block's gates and the row's wire."]
+    line_ff = len(absent) * MINIMUM_GATE_FF + column_wire_ff(len(absent))
     for bit in range(WIDTH):
         out += [f"xload_sl{bit} sl{bit} 0 cparasitic c={line_ff:.2f}f",
                 f"xload_slb{bit} slb{bit} 0 cparasitic c={line_ff:.2f}f"]
@@ -232,7 +237,8 @@ def slice_view():
 
 
 OUTPUTS = {"spice/hub_match.spice": top, "spice/match_array.spice": lambda: array(False),
-           "benches/array_slice.spice": lambda: array(True), "benches/slice.spice": slice_view}
+           "benches/array_slice.spice": lambda: array(True),
+           "benches/slice.spice": lambda: view(sorted(SLICE), VICTIM), "benches/row_view.spice": lambda: view([HEAVY])}
 
 
 def main():
