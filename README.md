@@ -7,11 +7,13 @@ and the index of the lowest matching entry.
 
 The design is aimed at matchline energy. Each matchline (ML) is precharged by charge sharing from a cap_cmim
 reservoir to a low swing that a capacitor ratio sets, and each entry has its own clocked latch that compares ML
-with a replica matchline (RML) charged the same way to a lower level. The replica's compare stacks sit on the same
-search lines as the entry's cells, with their inner nodes reset every cycle, so RML always carries the worst droop
-of a matching line.
+with a replica matchline (RML) charged the same way to a lower level. RML carries the same wire and the same 32
+search-device drains as ML, with their gates held off, so it tracks ML's capacitance over process and cap corners
+and sits at its reference level whatever the key.
 
-This is a first cut in transistors, simulated on the schematic. Nothing is drawn yet.
+One entry, the matchline row match_core, is drawn by a klayout.db script (layout/match_core.py) and checked with
+the kit's DRC deck and netgen LVS. Every bench that holds match_core simulates its extracted netlist; the other
+blocks are simulated on their schematics.
 
 ## Block diagram
 
@@ -36,16 +38,16 @@ This is a first cut in transistors, simulated on the schematic. Nothing is drawn
 | Block | File | Contents |
 |---|---|---|
 | tcam_cell | spice/tcam_cell.spice | two 6T bits and two compare stacks, search device on the ML side |
-| match_sense | spice/match_sense.spice | replica RML with its compare stacks, reservoirs of 5 and 2 cmim units, line ballast, precharge, share and reset switches, sense_latch |
-| match_core | spice/match_core.spice | one entry: 16 tcam_cell on ML and its match_sense |
+| match_sense | spice/match_sense.spice | replica RML with 32 held-off drains, reservoirs of 3 and 1 cmim units, precharge, share and reset switches, sense_latch |
+| match_core | spice/match_core.spice, layout/match_core.py | one entry: 16 tcam_cell on ML and its match_sense; the drawn unit |
 | sense_latch | spice/sense_latch.spice | StrongARM with a PMOS input pair, NOR SR latch held low by HOLD, MATCH buffer on VDD |
 | search_driver | spice/search_driver.spice | NAND2 of the key bit and EVAL, then an inverter onto one search line |
-| phase_gen | spice/phase_gen.spice | CLK buffer, WE latch and its buffered copy WRITE_EN, RST and PRE_N on VDD, SHR pulse, EVAL, SAE delay, write pulse |
+| phase_gen | spice/phase_gen.spice, spice/phase_sense_stage.spice | CLK buffer, WE latch and its buffered copy WRITE_EN, RST and PRE_N on VDD, SHR pulse, EVAL, SAE delay, write pulse |
 | power_header | spice/power_header.spice | PMOS header VDD to VDDP, decap, discharge, VDDP detector and HOLD |
 | wordline_driver | spice/wordline_driver.spice | word line driver on VDDP with an NMOS clamp on HOLD |
 | write_driver | spice/write_driver.spice | bitline pair driver for one stored bit, both lines held at VSS while WRITE_EN is low |
 | hub_match_decoder, hub_match_encoder | rtl/*.sv | write decoder and registered priority encoder, mapped to sg13g2_stdcell by `make netlist` |
-| match_array, hub_match | spice/match_array.spice, spice/hub_match.spice | the array and the macro, typed out by spice/hub_match_netlist.py |
+| match_array, hub_match | spice/match_array.spice, spice/hub_match.spice | the array and the macro, typed out by spice/hub_match_netlist.py with the benches' array views |
 
 ## Results
 
@@ -82,15 +84,22 @@ Two commands do all the set-up and running:
 | Main job: build, then the macro bench at typical | `make macro` |
 | Tests: build, the Python tests, then the whole sign-off (what `.ci/run` runs) | `make check` |
 
-Both build first, and the build installs numpy and pytest from PyPI where they are missing. `.ci/run` also
-installs make and patch from Debian where they are missing, and then runs `make check`.
+Both build first, and the build installs numpy, pytest and klayout from PyPI where they are missing and draws the
+row into build/layout/match_core.gds. `make check` then runs the Python tests, the project's own measurement of
+the kit's rules LU.b and wide-metal spacing on the drawn row (`make rules`), and `signoff run` on both
+configurations, signoff/match_core.toml (the drawn row: DRC, LVS, extraction and its row bench) and
+signoff/hub_match.toml (every row of the specification). `.ci/run` also installs make and patch from Debian where
+they are missing, and then runs `make check`.
 
 `make latch-offset` measures the offset of one sense latch at slow over 30 mismatch samples, with each device
 group alone mismatched and with all of them, and writes the figures to the page Offset of the sense latch in doc/.
-It takes about 20 minutes on two cores and is not part of CI.
+It takes about 20 minutes on two cores and is not part of CI. `make crossings` runs the shortest bench of each block
+at four crossings of the specification's ranges that the locked corners leave out, and records what signoff
+printed, failures too, on the page Runs at the crossings in doc/. `make layout-png` draws the picture of the row.
 
-The project needs these tools on PATH: ngspice 45, Yosys with read_slang, Python 3 with numpy and pytest (and
-matplotlib, only to draw the datasheet plot with `python3 -m hubmatch.plots`), and
+The project needs these tools on PATH: ngspice 45, Yosys with read_slang, KLayout's Python module in $PYTHON_EXE
+with the kit's PCells under $PDK_ROOT, Magic and netgen (which signoff runs), Python 3 with numpy, pytest and
+klayout (and matplotlib, only to draw the datasheet plot with `python3 -m hubmatch.plots`), and
 `signoff`, the sign-off command of this machine. `signoff run` prints its verdict on its last line, and only
 SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
@@ -99,9 +108,11 @@ SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the 
 | Folder | What |
 |---|---|
 | spice/ | the blocks, one subcircuit a file |
+| layout/ | the drawing script of the row and its picture script |
 | rtl/ | the logic in SystemVerilog |
 | benches/ | the ngspice decks that signoff runs, and the array views they hold |
 | hubmatch/ | the Python that writes the bench stimulus and measures the figures |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| scripts/ | the logic's synthesis, the rule measurement on the drawn row, and the crossing runs |
 | tests/ | the tests of the Python, their cases, and the planted faults |
-| doc/ | the datasheet and its plot, the design review, the time of the CI run, and the notes on design failures |
+| doc/ | the datasheet and its plots, the design review, the time of the CI run, the latch offset and crossing records, and the notes on design failures |
