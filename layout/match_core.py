@@ -361,9 +361,10 @@ VDDP_RAIL = (3.18, 3.48)
 NMOS_RAIL = (-2.6, -2.3)
 
 # Metal4 verticals
-# The three control trunks stand 0.9 um or more apart to keep RST's coupling low.
+# The three control trunks stand 1.6 um or more apart to keep RST's coupling low.
 SHR_X = 0.3
-PRE_N_X = 3.1
+RST_X = 3.6
+PRE_N_X = 5.21             # in the gap between the first two bottom plates
 OUTM_PAIR_LINK = 10.5
 OUTX_PAIR_LINK = 11.3
 OUTX_LINK = 16.9
@@ -373,10 +374,10 @@ QB_LINK = 24.6
 # Reservoir array in one line, unit origins UNIT_PITCH apart
 UNIT_PITCH = 3.28
 UNIT_X = 3.0
-UNIT_Y = 0.6
-REFERENCE_BUS_Y = -0.4
-DROP_OFFSET = 2.3          # from a unit's origin into the gap after its plate
-RESERVOIR_BUS = (3.45, 3.65)
+UNIT_Y = -1.15
+UNIT_CENTRE_Y = UNIT_Y + 0.57
+PLATE_BOTTOM = UNIT_Y - 0.6
+TOP_PLATE_TOP = 3.52       # the reservoir's TopMetal1 strip above the array
 
 
 def unit_order(reservoir, reference):
@@ -389,12 +390,16 @@ def unit_order(reservoir, reference):
 UNIT_ORDER = unit_order(RESERVOIR_UNITS, REFERENCE_UNITS)
 ARRAY_END = UNIT_X + (len(UNIT_ORDER) - 1) * UNIT_PITCH + 1.745     # right edge of the last plate
 
-# The reservoir and reference nodes come down in different gaps of the array, so that they
-# never run side by side: coupling between them would upset the ratio that sets Vs and Vref.
-RESERVOIR_X = UNIT_X + 2.2
-REFERENCE_X = UNIT_X + UNIT_ORDER.index("REFERENCE") * UNIT_PITCH + DROP_OFFSET
-REFERENCE_LOW_Y = ROW_BOTTOM + 0.7
-REFERENCE_JOG_X = RESERVOIR_X + 0.4
+# The reservoir's units join on TopMetal1 above the array and come down one stack left of it
+# onto its precharge drain. The reference unit leaves below its plate and comes down its own
+# column, so the two nodes never run side by side: coupling between them would upset the ratio
+# that sets Vs and Vref.
+RESERVOIR_X = UNIT_X - 1.12
+REFERENCE_X = RESERVOIR_X + 1.42      # clear of the precharge gate's pin
+REFERENCE_UNIT_X = UNIT_X + UNIT_ORDER.index("REFERENCE") * UNIT_PITCH + 0.57
+REFERENCE_ISLAND_Y = PLATE_BOTTOM - 0.55
+REFERENCE_LINK_Y = -1.9
+PLATE_TIE_X = UNIT_X + 1.45
 VDDP_X = max(14.06, ARRAY_END + 1.8)
 
 
@@ -549,14 +554,16 @@ def draw_line_switches(pen):
     share_y, reset_y = min(SHIELD_Y + 0.51, ml_chain_y - 0.38), SHIELD_Y - 0.49
     share_contact = share_x - 0.05
     reset_contact = min(reset_ml, reset_rml) - 0.145
-    for x, y, top in ((share_contact, share_y, 3), (reset_contact, reset_y, 4)):
+    for x, y, top in ((share_contact, share_y, 3), (reset_contact, reset_y, 3)):
         pen.centred(GATPOLY, x, y, 0.3, 0.3)
         pen.centred(CONT, x, y, CONTACT, CONTACT)
         stack(pen, x, y, top, across=True)
         pen.centred(METAL1, x, y, 0.23, 0.4)
     pen.box(METAL3, SHR_X - 0.145, share_y - 0.1, share_contact + 0.37, share_y + 0.1)
     pen.centred(VIA3, SHR_X, share_y, VIA, VIA)
-    for x in (SHR_X, reset_contact):
+    pen.box(METAL3, reset_contact - 0.37, reset_y - 0.1, RST_X + 0.145, reset_y + 0.1)
+    pen.centred(VIA3, RST_X, reset_y, VIA, VIA)
+    for x in (SHR_X, RST_X):
         pen.box(METAL4, x - 0.1, ROW_BOTTOM, x + 0.1, ROW_TOP)
 
     # VSS ends of both chains onto the shield, which runs on to here
@@ -564,27 +571,24 @@ def draw_line_switches(pen):
     for chain, low, high in ((ml_chain, SHIELD_Y, ml_chain_y + 0.28), (rml_chain, rml_chain_y + 0.02, SHIELD_Y)):
         pen.box(METAL1, chain.squares[2] - 0.08, low, chain.squares[2] + 0.08, high)
 
-    # Reservoir and reference nodes along Metal2 to their Metal4 lines
+    # Reservoir node along Metal2 to its Metal4 column, reference node to its Metal2 column
     x = ml_chain.squares[0]
     pen.centred(VIA1, x, ml_chain_y + 0.15, VIA, VIA)
     pen.box(METAL1, x - 0.15, ml_chain_y, x + 0.15, ml_chain_y + max(SHARE[0], 0.3))
     pen.box(METAL2, x - 0.15, ml_chain_y + 0.05, RESERVOIR_X + 0.15, ml_chain_y + 0.25)
+    pen.centred(VIA2, RESERVOIR_X, ml_chain_y + 0.15, VIA, VIA)
+    pen.centred(METAL3, RESERVOIR_X, ml_chain_y + 0.15, 0.38, 0.38)
+    pen.centred(VIA3, RESERVOIR_X, ml_chain_y + 0.15, VIA, VIA)
     x = rml_chain.squares[0]
     pen.centred(VIA1, x, rml_chain_y + 0.12, VIA, VIA)
     pen.box(METAL1, x - 0.15, rml_chain_y, x + 0.15, rml_chain_y + 0.3)
-    pen.box(METAL2, x - 0.15, rml_chain_y + 0.01, REFERENCE_JOG_X + 0.1, rml_chain_y + 0.24)
-    pen.box(METAL2, REFERENCE_JOG_X - 0.1, REFERENCE_LOW_Y - 0.1, REFERENCE_JOG_X + 0.1, rml_chain_y + 0.24)
-    pen.box(METAL2, REFERENCE_JOG_X - 0.1, REFERENCE_LOW_Y - 0.1, REFERENCE_X + 0.15, REFERENCE_LOW_Y + 0.1)
-    for x, y in ((RESERVOIR_X, ml_chain_y + 0.15), (REFERENCE_X, REFERENCE_LOW_Y)):
-        pen.centred(VIA2, x, y, VIA, VIA)
-        pen.centred(METAL3, x, y, 0.74, 0.2)
-        pen.centred(VIA3, x, y, VIA, VIA)
-    return ml_chain_y + 0.15, REFERENCE_LOW_Y, reset_contact
+    pen.box(METAL2, x - 0.15, rml_chain_y + 0.01, REFERENCE_X + 0.1, rml_chain_y + 0.24)
+    return ml_chain_y + 0.15, rml_chain_y + 0.01
 
 
 def draw_precharge(pen):
     """PMOS pair from VDD to the reservoir and the reference, gates on PRE_N."""
-    chain = Chain(pen, "pmos", 0.6, 1.2, [PRECHARGE, PRECHARGE])
+    chain = Chain(pen, "pmos", RESERVOIR_X - 0.15, 1.2, [PRECHARGE, PRECHARGE])
     pins = [chain.gate_pin(index, up=False) for index in range(2)]
     for pin in pins:
         to_bus(pen, pin, 0.2)
@@ -593,54 +597,63 @@ def draw_precharge(pen):
     pen.box(METAL4, PRE_N_X - 0.1, ROW_BOTTOM, PRE_N_X + 0.1, ROW_TOP)
     chain.riser(1, 1.9)
     reservoir, reference = chain.square_pin(0), chain.square_pin(2)
-    pen.box(METAL2, reservoir[0] - 0.1, reservoir[1], reservoir[0] + 0.1, 2.7)
-    pen.box(METAL2, reservoir[0] - 0.1, 2.5, RESERVOIR_X + 0.15, 2.7)
-    pen.centred(VIA2, RESERVOIR_X, 2.6, VIA, VIA)
-    pen.centred(METAL3, RESERVOIR_X, 2.6, 0.74, 0.2)
-    pen.centred(VIA3, RESERVOIR_X, 2.6, VIA, VIA)
-    pen.box(METAL2, reference[0] - 0.1, reference[1] - 0.37, reference[0] + 0.1, reference[1] + 0.37)
-    pen.centred(VIA2, reference[0], reference[1], VIA, VIA)
-    pen.box(METAL3, reference[0] - 0.15, reference[1] - 0.1, REFERENCE_X + 0.15, reference[1] + 0.1)
-    pen.centred(VIA3, REFERENCE_X, reference[1], VIA, VIA)
+    pen.centred(METAL2, *reservoir, 0.38, 0.38)
+    pen.box(METAL2, reference[0] - 0.1, reference[1] - 0.145, REFERENCE_X + 0.1, reference[1] + 0.145)
+    return reservoir, reference
 
 
-def draw_reservoirs(pen, reservoir_low, reference_low):
-    """The cmim units in one line, each with its TopMetal1 pad and a Metal5 island for the
-    TopVia1 beyond its bottom plate; bottom plates join a VSS strip on Metal5 at the top."""
-    island_y = UNIT_Y + 2.295
+def draw_reservoirs(pen, reservoir_low, reference_low, reservoir_top, reference_top):
+    """The cmim units in one line. The reservoir's top plates join on TopMetal1 and come down a
+    stack left of the array; the reference's leaves below its plate. Bottom plates join on Metal5
+    and reach the VSS rail under the first plate."""
+    half = 0.82                # half the narrowest TopMetal1
+    pad_low = UNIT_CENTRE_Y - half
     for index, net in enumerate(UNIT_ORDER):
         x = UNIT_X + index * UNIT_PITCH
         pen.device("cmim", x, UNIT_Y, model="cap_cmim", w=f"{UNIT_SIDE}u", l=f"{UNIT_SIDE}u")
         centre = x + 0.57         # the unit's centre on the 5 nm grid
-        pen.box(TOPMETAL1, centre - 0.82, UNIT_Y + 0.57 - 0.82, centre + 0.82, island_y + 0.63)
-        pen.centred(METAL5, centre, island_y, 0.62, 0.62)
-        pen.centred(TOPVIA1, centre, island_y, 0.42, 0.42)
-        pen.centred(VIA4, centre, island_y, VIA, VIA)
-        pen.centred(METAL4, centre, island_y, 0.2, 0.29)
-        pen.box(METAL5, x - 0.6, UNIT_Y + 1.7, x - 0.3, 4.0)     # bottom plate to the VSS strip
         if net == "RESERVOIR":
-            pen.box(METAL4, centre - 0.1, island_y, centre + 0.1, RESERVOIR_BUS[1])
+            pen.box(TOPMETAL1, centre - half, pad_low, centre + half, TOP_PLATE_TOP)
+            if index + 1 < len(UNIT_ORDER) and UNIT_ORDER[index + 1] == "RESERVOIR":
+                pen.box(TOPMETAL1, centre, pad_low, centre + UNIT_PITCH, UNIT_CENTRE_Y + half)
         else:
-            # to the gap right of the unit and down it
-            drop_x = x + DROP_OFFSET
-            pen.box(METAL4, centre - 0.1, island_y - 0.1, drop_x + 0.1, island_y + 0.1)
-            pen.box(METAL4, drop_x - 0.1, REFERENCE_BUS_Y - 0.1, drop_x + 0.1, island_y + 0.1)
-            reference_end = drop_x
+            pen.box(TOPMETAL1, centre - half, REFERENCE_ISLAND_Y - 0.63, centre + half, UNIT_CENTRE_Y + half)
     first = UNIT_X + 0.57
     last = UNIT_X + (len(UNIT_ORDER) - 1) * UNIT_PITCH + 0.57
-    pen.box(METAL4, first - 0.1, RESERVOIR_BUS[0], last + 0.1, RESERVOIR_BUS[1])
-    pen.box(METAL4, RESERVOIR_X - 0.1, reservoir_low - 0.145, RESERVOIR_X + 0.1, RESERVOIR_BUS[1])
-    pen.box(METAL4, REFERENCE_X - 0.1, reference_low - 0.145, REFERENCE_X + 0.1, REFERENCE_BUS_Y + 0.1)
-    pen.box(METAL4, REFERENCE_X - 0.1, REFERENCE_BUS_Y - 0.1, reference_end + 0.1, REFERENCE_BUS_Y + 0.1)
+    pen.box(TOPMETAL1, first - half, TOP_PLATE_TOP - 2 * half, last + half, TOP_PLATE_TOP)
 
-    # VSS strip on Metal5 and its stack down to the top rail past the array
-    pen.box(METAL5, UNIT_X - 0.8, 3.6, ARRAY_END + 1.0, 4.0)
-    x, y = ARRAY_END + 0.7, ROW_TOP - 0.15
+    # Reservoir stack onto the precharge drain
+    x, y = reservoir_top
+    pen.box(TOPMETAL1, x - 0.63, y - 0.63, first - half, TOP_PLATE_TOP)
+    top_stack(pen, x, y)
+    pen.centred(VIA2, x, y, VIA, VIA)
+    pen.centred(METAL3, x, y, 0.38, 0.38)
+    pen.centred(VIA3, x, y, VIA, VIA)
+    pen.box(METAL4, x - 0.1, reservoir_low - 0.19, x + 0.1, y + 0.19)
+
+    # Reference stack below its plate, then over to its column
+    x = REFERENCE_UNIT_X
+    top_stack(pen, x, REFERENCE_ISLAND_Y)
+    pen.box(METAL4, x - 0.1, REFERENCE_ISLAND_Y - 0.145, x + 0.1, REFERENCE_LINK_Y + 0.145)
+    pen.centred(VIA3, x, REFERENCE_LINK_Y, VIA, VIA)
+    pen.box(METAL3, REFERENCE_X - 0.145, REFERENCE_LINK_Y - 0.1, x + 0.145, REFERENCE_LINK_Y + 0.1)
+    pen.centred(VIA2, REFERENCE_X, REFERENCE_LINK_Y, VIA, VIA)
+    pen.box(METAL2, REFERENCE_X - 0.1, reference_low, REFERENCE_X + 0.1, reference_top[1] + 0.145)
+
+    # Bottom plates joined along their lower edge, tied to the VSS rail
+    pen.box(METAL5, UNIT_X - 0.6, PLATE_BOTTOM, ARRAY_END, PLATE_BOTTOM + 0.3)
     for cut in (VIA1, VIA2, VIA3, VIA4):
-        pen.centred(cut, x, y, VIA, VIA)
-    pen.centred(METAL2, x, y, 0.74, 0.2)
-    pen.centred(METAL3, x, y, 0.74, 0.2)
-    pen.box(METAL4, x - 0.14, ROW_TOP - 0.52, x + 0.14, ROW_TOP)
+        pen.centred(cut, PLATE_TIE_X, RAIL_Y, VIA, VIA)
+    for metal in (METAL1, METAL2, METAL3, METAL4):
+        pen.centred(metal, PLATE_TIE_X, RAIL_Y, 0.38, 0.38)
+
+
+def top_stack(pen, x, y):
+    """TopVia1 from a top plate's TopMetal1 onto a Metal5 island, and Via4 under it."""
+    pen.centred(TOPVIA1, x, y, 0.42, 0.42)
+    pen.centred(METAL5, x, y, 0.62, 0.62)
+    pen.centred(VIA4, x, y, VIA, VIA)
+    pen.centred(METAL4, x, y, 0.38, 0.38)
 
 
 def draw_core(pen):
@@ -854,9 +867,9 @@ def draw_output(pen, ends):
 def draw_sense(layout):
     cell = layout.create_cell("sense_block")
     pen = Pen(layout, cell)
-    reservoir_low, reference_low, rst_x = draw_line_switches(pen)
-    draw_precharge(pen)
-    draw_reservoirs(pen, reservoir_low, reference_low)
+    reservoir_low, reference_low = draw_line_switches(pen)
+    reservoir_top, reference_top = draw_precharge(pen)
+    draw_reservoirs(pen, reservoir_low, reference_low, reservoir_top, reference_top)
     starts = draw_core(pen)
     ends = draw_latch(pen, starts)
     draw_output(pen, ends)
@@ -872,7 +885,7 @@ def draw_sense(layout):
     supply_stack(pen, 2.45, VDD_BUS)
     pen.box(METAL3, 2.3, VDD_BUS - 0.1, 31.2, VDD_BUS + 0.1)
     pen.box(METAL1, 0.0, SHIELD_Y - LINE_WIDTH / 2, 6.5, SHIELD_Y + LINE_WIDTH / 2)
-    ends["RST"] = rst_x
+    ends["RST"] = RST_X
     return cell, ends
 
 
