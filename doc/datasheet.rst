@@ -2,8 +2,9 @@ HUB-MATCH datasheet
 ===================
 
 HUB-MATCH is a 16-entry by 16-bit ternary CAM hard macro on IHP SG13G2, for the wake-up receiver of a
-duty-cycled radio SoC. Every figure below is from the schematic, with junction areas and estimated wire loads,
-in the run named beside it. Nothing is drawn yet, so no figure is from an extracted layout.
+duty-cycled radio SoC. One entry, the matchline row, is drawn, and every bench that holds it simulates its
+extracted netlist. The other blocks are simulated on their schematics, with junction areas and estimated wire
+loads. Each figure below names its run and whether it comes from the extracted row or the schematic.
 
 Pins
 ----
@@ -67,111 +68,49 @@ Search cycle
 ------------
 
 While CLK is low, RST holds every matchline at VSS and PRE_N holds every reservoir at VDD. After CLK rises, SHR
-shares each reservoir into its line, so ML settles near VDD·Cr/(Cr + Cml) and RML near VDD·Crr/(Crr + Crml). The
-key then goes onto the search lines. A missing bit discharges ML, and SAE fires the latch once the slowest single
-miss has pulled ML well below RML.
+shares each reservoir into its line, so ML settles near VDD·Cr/(Cr + Cml) and RML near VDD·Crr/(Crr + Crml).
+Cr is three cmim units and Crr one, drawn in one array. RML carries ML's wire and its 32 search-device drains with
+their gates held off, so it sits at its reference level whatever the key. The key then goes onto the search
+lines. A missing bit discharges ML, and SAE fires the latch once the heaviest single miss (one missing bit under a
+(1,1) key over 15 stored don't-care bits) has pulled ML well below RML. The bitlines stay at VSS in searches.
 
 .. image:: search_cycle_tt.png
 
-The plot shows entry 14 of the search bench at tt in two cycles: a full match that follows a miss, and the slowest
-miss (one unmasked bit) after 200 µs of CLK low. It is drawn by ``hubmatch/plots.py`` (``python3 -m hubmatch.plots
+The plot shows entry 14 of the search bench at tt in two cycles: a full match that follows a miss, and a single
+miss with 15 bits masked after 200 µs of CLK low. It is drawn by ``hubmatch/plots.py`` (``python3 -m hubmatch.plots
 RUN_FOLDER doc/search_cycle_tt.png``, which needs matplotlib) from the tt run of the search bench in the CI run
 named below.
+
+Drawn row
+---------
+
+.. image:: match_core_layout.png
+
+The row (``layout/match_core.py``, drawn with the kit's PCells) holds 16 cells at a 4.0 µm pitch along ML, the
+replica line RML beside it behind a VSS shield with its 32 held-off devices spread along it, and the sense block
+at the row's end: the four cmim units in one line with the reference unit between reservoir units, the line
+switches, and the latch with its input pair and both cross-coupled pairs split into common-centroid halves. The
+row is 10.9 µm tall, with VSS rails on both edges, so abutted rows shield each other's lines. It passes the kit's
+KLayout DRC deck with no error and matches its schematic in netgen, in the run named in Figures. The project's
+own measurement of LU.b and of the wide-metal spacing rules (``make rules``) finds no violation in it.
 
 Figures
 -------
 
 The corners: tt is typical at 1.20 V and 27 C; slow is ss at 1.08 V and 85 C with worst-case passives; fast is
-ff at 1.32 V and -40 C with best-case passives; sf_cold and fs_cold are the skewed corners at 1.08 V and -40 C.
-Every figure is from the schematic, in the CI run ``.ci/run`` of commit 8d7a25e on 2026-12-25 in a clean clone.
-The search, margin and energy figures are those of entry 14 of the search bench, between two live neighbours.
+ff at 1.32 V and -40 C with best-case passives; sf_cold is sf at 1.08 V and -40 C with best-case passives, and
+fs_cold is fs at 1.08 V and -40 C with worst-case passives. The search, margin and energy figures are those of
+entries 14 and 15 of the search bench, between live neighbours, and the energy is entry 14's, each part from its
+own meter.
 
-.. list-table::
-   :header-rows: 1
+.. include:: figures.rst
 
-   * - Figure
-     - Unit
-     - tt
-     - slow
-     - fast
-     - sf_cold
-     - fs_cold
-     - Limit
-   * - Wrong outputs, macro bench
-     - count
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Wrong decisions, search bench
-     - count
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Search edge to latch output, slowest case
-     - ns
-     - 2.70
-     - 4.38
-     - 1.78
-     - 3.35
-     - 3.34
-     - 5 (stretch 3.5)
-   * - ML - RML at SAE, worst match
-     - mV
-     - 149.8
-     - 134.9
-     - 162.8
-     - 122.0
-     - 128.9
-     -
-   * - RML - ML at SAE, worst miss
-     - mV
-     - 208.1
-     - 187.5
-     - 228.0
-     - 186.4
-     - 188.3
-     -
-   * - Matchline energy per entry per search, worse of match and miss
-     - fJ
-     - 34.9
-     - 29.9
-     - 39.9
-     - 28.0
-     - 28.4
-     - 30 at tt
-   * - Power-down release to first correct MATCH
-     - ns
-     - 7.73
-     - 9.44
-     - 6.81
-     - 8.40
-     - 8.40
-     - 20
-   * - Power-down release to first VALID, registered on the first CLK fall
-     - ns
-     - 15.29
-     - 15.45
-     - 15.19
-     - 15.34
-     - 15.38
-     -
+The macro bench holds every entry's sense path and MATCH output, the cells of bit 15 and the whole of entry 15
+(the extracted row) in transistors, and the other 225 cells as their estimated loads.
 
-The energy at tt by part, each from its own meter, is 16.95 fJ of reservoir recharge from VDD, 12.50 fJ on RST,
-2.10 fJ on PRE_N and 3.37 fJ on SHR for a repeated full match (34.92 fJ), and almost the same for a repeated
-single miss (34.89 fJ). It is over its limit; the note Matchline energy over its limit has the analysis.
+The latch offset, measured on its own at slow with each device group alone mismatched, is on the page Offset of
+the sense latch. The runs of each block's shortest bench at the crossings outside the locked corners are on the
+page Runs at the crossings.
 
-Mismatch, 30 fixed-seed samples at slow: no sense error, and the worst margin is 132.8 mV (sample 10).
-
-Array retention leakage, projected from one cell of each stored kind at fast and 85 C: 0.626 µA.
-
-The macro bench holds every entry's sense path and MATCH output, the cells of bit 15 and the whole of entry 15 in
-transistors, and the other 225 cells as their estimated loads.
-
-Not yet known: the macro supply current and the model's agreement (the model is not built), the logic's bench and
-flow figures, and every figure of a drawn or extracted row.
+Not yet known: the macro supply current and the model's agreement (the model is not built), and the logic's bench
+and flow figures.
