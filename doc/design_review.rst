@@ -71,8 +71,8 @@ first cut in transistors had missed the matchline energy. Bench cases are named 
      - Neighbouring matchlines at minimum spacing couple about 0.2 of Cml, so a victim that matches while both
        neighbours miss loses about 80 mV.
      - mismatch, search_correctness
-     - VSS shields between rows in the drawn unit. Until it is drawn the schematic carries 0.3 fF between
-       neighbouring MLs.
+     - VSS rails run along both edges of the drawn row, so abutted rows shield their lines. The bench views
+       still couple neighbouring MLs by 0.3 fF, as a bound for the array that is not drawn.
      - search and mismatch benches hold entries 13 and 15 live beside the victim, entry 14, and both
        single-miss when it matches.
    * - R8
