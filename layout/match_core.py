@@ -336,39 +336,54 @@ def draw_row_end(pen):
 
 # SENSE BLOCK
 # Local x runs from the row's end: line switches and precharge pair, the reservoir array above
-# them, the StrongARM's input and PMOS latch pairs where ML and RML end, the NMOS and VDDP PMOS
-# rows of the latches, and the output stage in its own VDD well.
+# them, the StrongARM's PMOS chain where ML and RML end, its tail, the NMOS latch pair and the
+# resets beside it, then the SR latch's NMOS and VDDP PMOS rows and the output stage in its own
+# VDD well.
 SENSE_X = PITCH * CELLS
 VDD_WELL_END = 4.4
-ISLAND = (6.2, -6.1, 14.6, -3.45)       # VDDP well under the pair and the tail
+PAIR_X = 6.8
 PAIR_Y = -4.2
+TAIL_X = 11.55
+TAIL_Y = -4.95
+RESETS_IN_X = 13.1
+CROSS_N_X = 14.8
+CROSS_N_Y = -4.3
+RESETS_OUT_X = 17.5
+PAIR_WELL = (6.45, PAIR_Y - 0.31, 12.7, PAIR_Y + 0.71)
+TAIL_WELL = (11.2, TAIL_Y - 0.31, 12.7, 0.95)     # joins the VDDP well of the upper row
 NMOS_Y = -2.0
 PMOS_Y = 1.3
 OUTPUT_WELL = (27.9, 0.99, 33.0, 3.6)
 
-# Metal3 levels of the latch's buses
-XL_BUS = -3.48
-XR_BUS = -3.07
-OUTX_BUS = -2.66
-OUTM_BUS = -2.25
-TAIL_BUS = -4.85
-OUTM_LOW = -5.3
-OUTX_LOW = -5.71
+# Metal3 levels around the StrongARM chains
+# The L side (XL, OUTX) runs above the chains and the R side (XR, OUTM) below them, mirrored
+# about the chains, with TAIL on the chains' own line. OUTX and OUTM never run side by side.
+XL_LEVEL = -3.5
+OUTX_LEVEL = -3.08
+TAIL_LEVEL = PAIR_Y + 0.15
+XR_LEVEL = -4.55
+OUTM_LEVEL = -5.0
+SAEB_LEVEL = -6.1
+
+# Metal3 levels of the SR latch and output stage
+Q_LOW = -2.25
+QB_LOW = -2.66
+DROP_LOW = -2.25
 GATE_BUSES = (-0.62, -0.21, 0.20, 0.61)
 UPPER_BUSES = (2.2, 2.61)
 VDD_BUS = 3.02
 VDDP_RAIL = (3.18, 3.48)
 NMOS_RAIL = (-2.6, -2.3)
 
+# The SR latch, gate and output rows are drawn from their own origin, moved left so that the
+# set side's OUTX gate stands over the OUTX contact of the NMOS latch pair.
+SR_SHIFT = CROSS_N_X + 0.15 + 2 * 0.54 - 21.725
+
 # Metal4 verticals
 # The three control trunks stand 1.6 um or more apart to keep RST's coupling low.
 SHR_X = 0.3
 RST_X = 3.6
 PRE_N_X = 5.21             # in the gap between the first two bottom plates
-OUTM_PAIR_LINK = 10.5
-OUTX_PAIR_LINK = 11.3
-OUTX_LINK = 16.9
-OUTM_LINK = 17.35
 QB_LINK = 24.6
 
 # Reservoir array in one line, unit origins UNIT_PITCH apart
@@ -400,7 +415,6 @@ REFERENCE_UNIT_X = UNIT_X + UNIT_ORDER.index("REFERENCE") * UNIT_PITCH + 0.57
 REFERENCE_ISLAND_Y = PLATE_BOTTOM - 0.55
 REFERENCE_LINK_Y = -1.9
 PLATE_TIE_X = UNIT_X + 1.45
-VDDP_X = max(14.06, ARRAY_END + 1.8)
 
 
 def gap(width):
@@ -495,6 +509,38 @@ def link(pen, x, y1, y2):
         pen.centred(VIA3, x, y, VIA, VIA)
         pen.centred(METAL3, x, y, 0.29, 0.2)
     pen.box(METAL4, x - 0.1, min(y1, y2) - 0.145, x + 0.1, max(y1, y2) + 0.145)
+
+
+def riser(pen, pin, level, past_pin=False):
+    """Metal2 from a pin's via to a Metal3 level, with the Via2 there. A short run is lengthened
+    past the level, or past the pin when past_pin is set, for the minimum Metal2 area."""
+    x, y = pin
+    low, high = min(y, level) - 0.145, max(y, level) + 0.145
+    if high - low < 0.72:
+        if (level > y) != past_pin:
+            high = low + 0.72
+        else:
+            low = high - 0.72
+    pen.box(METAL2, x - 0.1, low, x + 0.1, high)
+    pen.centred(VIA2, x, level, VIA, VIA)
+
+
+def bridge(pen, chain, first, second, up):
+    """Joins two gates of a chain in poly beside it, with one contact midway; returns its via."""
+    x1, x2 = chain.gates[first], chain.gates[second]
+    half = max(chain.lengths[first], chain.lengths[second]) / 2
+    sign = 1 if up else -1
+    edge = chain.top if up else chain.y
+    for x in (x1, x2):
+        pen.box(GATPOLY, x - chain.lengths[first] / 2, edge, x + chain.lengths[first] / 2, edge + sign * 0.25)
+    pen.box(GATPOLY, x1 - half, edge + sign * 0.12, x2 + half, edge + sign * 0.25)
+    middle = (x1 + x2) / 2
+    pen.centred(GATPOLY, middle, edge + sign * 0.4, 0.3, 0.3)
+    pen.centred(CONT, middle, edge + sign * 0.4, CONTACT, CONTACT)
+    pen.box(METAL1, middle - 0.105, edge + sign * 0.27, middle + 0.105, edge + sign * 0.79)
+    pen.centred(VIA1, middle, edge + sign * 0.645, VIA, VIA)
+    pen.box(METAL2, middle - 0.1, edge + sign * 0.5, middle + 0.1, edge + sign * 0.79)
+    return middle, edge + sign * 0.645
 
 
 def stack(pen, x, y, top, across=False):
@@ -656,70 +702,90 @@ def top_stack(pen, x, y):
     pen.centred(METAL4, x, y, 0.38, 0.38)
 
 
-def draw_core(pen):
-    """Input pair ABBA between the line ends, the PMOS latch pair ABBA beside it, the tail."""
-    pair = Chain(pen, "pmos", 6.8, PAIR_Y, [INPUT_PAIR_HALF] * 4)
-    for index, line_y in ((0, ML_Y), (3, ML_Y), (1, RML_Y), (2, RML_Y)):
+def draw_core(pen, latch):
+    """PMOS chain of the StrongARM between the line ends, its tail, then the NMOS latch pair and
+    the resets in the same band."""
+    # PMOS CHAIN
+    # One diffusion holds both halves of every PMOS device: XPCL XPIP XPIN XPCR XPCR XPIN XPIP XPCL,
+    # so XL and XR are diffusion shared inside the chain and each pair is ABBA about OUTM.
+    halves = [LATCH_P_HALF, INPUT_PAIR_HALF, INPUT_PAIR_HALF, LATCH_P_HALF]
+    pair = Chain(pen, "pmos", PAIR_X, PAIR_Y, halves + halves[::-1])
+    for index, line_y in ((1, ML_Y), (6, ML_Y), (2, RML_Y), (5, RML_Y)):
         x, half = pair.gates[index], INPUT_PAIR_HALF[1] / 2
         edge = pair.top if line_y > PAIR_Y else pair.y
         pen.box(GATPOLY, x - half, min(edge, line_y), x + half, max(edge, line_y))
         pen.centred(GATPOLY, x, line_y, 0.3, 0.3)
         pen.centred(CONT, x, line_y, CONTACT, CONTACT)
-    pen.box(METAL1, 0.0, ML_Y - LINE_WIDTH / 2, pair.gates[3] + 0.2, ML_Y + LINE_WIDTH / 2)
-    pen.box(METAL1, 0.0, RML_Y - LINE_WIDTH / 2, pair.gates[2] + 0.2, RML_Y + LINE_WIDTH / 2)
-    for index, level in ((0, XL_BUS), (2, XR_BUS), (4, XL_BUS)):
-        to_bus(pen, pair.square_pin(index), level)
-    for index in (1, 3):
-        to_bus(pen, pair.square_pin(index), TAIL_BUS)
+    pen.box(METAL1, 0.0, ML_Y - LINE_WIDTH / 2, pair.gates[6] + 0.2, ML_Y + LINE_WIDTH / 2)
+    pen.box(METAL1, 0.0, RML_Y - LINE_WIDTH / 2, pair.gates[5] + 0.2, RML_Y + LINE_WIDTH / 2)
+    for index, level in ((0, OUTX_LEVEL), (8, OUTX_LEVEL), (1, XL_LEVEL), (7, XL_LEVEL),
+                         (3, XR_LEVEL), (5, XR_LEVEL), (4, OUTM_LEVEL)):
+        riser(pen, pair.square_pin(index), level)
+    for index in (2, 6):
+        x, y = pair.square_pin(index)
+        pen.centred(METAL2, x, y, 0.2, 0.74)
+        pen.centred(VIA2, x, y, VIA, VIA)
+    riser(pen, bridge(pen, pair, 3, 4, up=True), OUTX_LEVEL, past_pin=True)
+    for index in (0, 7):
+        riser(pen, pair.gate_pin(index, up=False), OUTM_LEVEL)
 
-    left = Chain(pen, "pmos", 9.5, PAIR_Y, [LATCH_P_HALF])
-    middle = Chain(pen, "pmos", 10.52, PAIR_Y, [LATCH_P_HALF] * 2)
-    right = Chain(pen, "pmos", 12.05, PAIR_Y, [LATCH_P_HALF])
-    for chain, nets in ((left, ["OUTX", "XL"]), (middle, ["XR", "OUTM", "XR"]), (right, ["XL", "OUTX"])):
-        for index, net in enumerate(nets):
-            to_bus(pen, chain.square_pin(index), {"OUTX": OUTX_BUS, "OUTM": OUTM_BUS, "XL": XL_BUS, "XR": XR_BUS}[net])
-    for chain, index, level in ((left, 0, OUTM_LOW), (right, 0, OUTM_LOW), (middle, 0, OUTX_LOW), (middle, 1, OUTX_LOW)):
-        to_bus(pen, chain.gate_pin(index, up=False), level)
-    bus(pen, OUTM_LOW, left.gates[0], right.gates[0] + 0.1)
-    bus(pen, OUTX_LOW, middle.gates[0], middle.gates[1])
-    link(pen, OUTM_PAIR_LINK, OUTM_LOW, OUTM_BUS)
-    link(pen, OUTX_PAIR_LINK, OUTX_LOW, OUTX_BUS)
+    # TAIL
+    tail = Chain(pen, "pmos", TAIL_X, TAIL_Y, [TAIL])
+    pen.centred(VIA1, tail.squares[0], TAIL_LEVEL, VIA, VIA)
+    pen.centred(METAL1, tail.squares[0], TAIL_LEVEL, 0.21, 0.29)
+    pen.centred(METAL2, tail.squares[0], TAIL_LEVEL, 0.2, 0.74)
+    pen.centred(VIA2, tail.squares[0], TAIL_LEVEL, VIA, VIA)
+    riser(pen, tail.gate_pin(0, up=False), SAEB_LEVEL)
+    vddp_x, vddp_y = tail.squares[1], TAIL_Y + 1.65
+    pen.centred(VIA1, vddp_x, vddp_y, VIA, VIA)
+    pen.centred(METAL1, vddp_x, vddp_y, 0.21, 0.29)
+    pen.box(METAL2, vddp_x - 0.1, vddp_y - 0.145, vddp_x + 0.1, VDDP_RAIL[1])
+    pen.centred(VIA1, vddp_x, sum(VDDP_RAIL) / 2, VIA, VIA)
 
-    # Tail, gate on SAEB above it
-    tail = Chain(pen, "pmos", 13.4, -5.7, [TAIL])
-    pen.box(PSD, 6.62, PAIR_Y - 0.3, 13.3, max(pair.top, left.top) + 0.3)
-    pen.centred(VIA1, tail.squares[1], TAIL_BUS, VIA, VIA)
-    pen.centred(METAL1, tail.squares[1], TAIL_BUS, 0.21, 0.29)
-    pen.centred(METAL2, tail.squares[1], TAIL_BUS, 0.2, 0.74)
-    pen.centred(VIA2, tail.squares[1], TAIL_BUS, VIA, VIA)
-    bus(pen, TAIL_BUS, pair.squares[1], tail.squares[1])
-    saeb = tail.gate_pin(0, up=True)
-    pen.box(METAL2, saeb[0] - 0.1, saeb[1] - 0.145, saeb[0] + 0.1, GATE_BUSES[2] + 0.145)
-    pen.centred(VIA2, saeb[0], GATE_BUSES[2], VIA, VIA)
-    stack(pen, tail.squares[0], -5.3, 4)
-    pen.box(METAL4, tail.squares[0] - 0.1, -5.4, VDDP_X + 0.1, -5.2)
-    pen.box(METAL4, VDDP_X - 0.1, -5.4, VDDP_X + 0.1, 3.7)
-    pen.centred(VIA1, VDDP_X, 3.35, VIA, VIA)
-    pen.box(METAL2, VDDP_X - 0.1, 3.0, VDDP_X + 0.1, 3.75)
-    pen.centred(VIA2, VDDP_X, 3.55, VIA, VIA)
-    pen.centred(METAL3, VDDP_X, 3.55, 0.74, 0.2)
-    pen.centred(VIA3, VDDP_X, 3.55, VIA, VIA)
-    # VDDP well: the pair's strip, the tail, and a column up to the PMOS row's well beside the
-    # line ends, so neither ML nor RML runs over the well
-    pen.box(NWELL, ISLAND[0], PAIR_Y - 0.31, 13.2, ISLAND[3])
-    pen.box(NWELL, 13.0, ISLAND[1], ISLAND[2], ISLAND[3] + 0.06)
-    pen.box(NWELL, 9.4, ISLAND[3] - 0.1, 13.6, 0.95)
-    return {"XL": pair.squares[0], "XR": pair.squares[2], "OUTX": left.squares[0], "OUTM": OUTM_PAIR_LINK,
-            "SAEB": saeb[0]}
+    pen.box(PSD, PAIR_X - 0.18, PAIR_Y - 0.3, tail.squares[1] + 0.33, pair.top + 0.3)
+    pen.box(NWELL, *PAIR_WELL)
+    pen.box(NWELL, *TAIL_WELL)
+
+    # NMOS LATCH PAIR AND RESETS
+    # XNCL XNCR XNCR XNCL about OUTM, like the PMOS chain; the resets pair up on a shared VSS.
+    resets_in = Chain(pen, "nmos", RESETS_IN_X, PAIR_Y, [LATCH_RESET] * 2)
+    cross = Chain(pen, "nmos", CROSS_N_X, CROSS_N_Y, [LATCH_N_HALF] * 4)
+    resets_out = Chain(pen, "nmos", RESETS_OUT_X, PAIR_Y, [LATCH_RESET] * 2)
+    for chain, index, level in ((resets_in, 0, XL_LEVEL), (resets_in, 2, XR_LEVEL),
+                                (cross, 0, OUTX_LEVEL), (cross, 4, OUTX_LEVEL), (cross, 2, OUTM_LEVEL),
+                                (resets_out, 0, OUTX_LEVEL), (resets_out, 2, OUTM_LEVEL)):
+        riser(pen, chain.square_pin(index), level)
+    for chain, index in ((resets_in, 1), (cross, 1), (cross, 3), (resets_out, 1)):
+        chain.riser(index, NMOS_RAIL[0] + 0.1)
+    riser(pen, bridge(pen, cross, 1, 2, up=True), OUTX_LEVEL, past_pin=True)
+    for index, level in ((0, OUTM_LEVEL), (3, OUTM_LEVEL)):
+        riser(pen, cross.gate_pin(index, up=False), level)
+    for chain in (resets_in, resets_out):
+        riser(pen, bridge(pen, chain, 0, 1, up=False), SAEB_LEVEL)
+    for x in (RESETS_IN_X + 0.3, RESETS_OUT_X + 2.0):
+        pen.device("ptap1", x, NMOS_RAIL[0] - 0.82, w="0.78u", l="0.78u")
+        pen.box(METAL1, x + 0.14, NMOS_RAIL[0] - 0.3, x + 0.64, NMOS_RAIL[0] + 0.1)
+
+    # BARS
+    bus(pen, XL_LEVEL, pair.squares[1], resets_in.squares[0])
+    bus(pen, XR_LEVEL, pair.squares[3], resets_in.squares[2])
+    bus(pen, TAIL_LEVEL, pair.squares[2], tail.squares[0])
+    bus(pen, OUTX_LEVEL, pair.squares[0], resets_out.squares[0])
+    bus(pen, OUTM_LEVEL, pair.gates[0], resets_out.squares[2])
+    bus(pen, SAEB_LEVEL, tail.gates[0], max(resets_out.squares[1], latch["SAEB"]))
+
+    # OUTX and OUTM up to the SR latch's gates, each on its own Metal4 column
+    for net, level, gate_level in (("OUTX", OUTX_LEVEL, GATE_BUSES[1]), ("OUTM", OUTM_LEVEL, GATE_BUSES[0])):
+        link(pen, latch[net], level, gate_level)
+        bus(pen, gate_level, latch[net], latch[net])
+    link(pen, latch["SAEB"], SAEB_LEVEL, UPPER_BUSES[0])
 
 
-def draw_latch(pen, starts):
+def draw_latch(pen):
     """NMOS row with its gates up and drains down, VDDP PMOS row with its gates down and drains up;
-    gates that face each other across the middle channel join straight."""
+    gates that face each other across the middle channel join straight. Returns x positions in
+    this pen's frame."""
     low, high = NMOS_RAIL
-    cross = Chain(pen, "nmos", 14.3, NMOS_Y, [LATCH_N_HALF] * 4)
-    resets_in = Chain(pen, "nmos", 17.0, NMOS_Y, [LATCH_RESET] * 2)
-    resets_out = Chain(pen, "nmos", 18.65, NMOS_Y, [LATCH_RESET] * 2)
     enable_n = Chain(pen, "nmos", 20.3, NMOS_Y, [ENABLE_N])
     set_n = Chain(pen, "nmos", 21.32, NMOS_Y, [SR_N_STRONG, SR_N_WEAK, SR_N_WEAK])
     reset_n = Chain(pen, "nmos", 23.5, NMOS_Y, [SR_N_STRONG, SR_N_WEAK])
@@ -732,20 +798,13 @@ def draw_latch(pen, starts):
     reset_p2 = Chain(pen, "pmos", 24.52, PMOS_Y, [SR_PB2])
 
     # Supplies
-    for chain, index in ((cross, 1), (cross, 3), (resets_in, 1), (resets_out, 1), (enable_n, 1),
-                         (set_n, 1), (set_n, 3), (reset_n, 0), (reset_n, 2), (nand_n, 2), (output_n, 1)):
+    for chain, index in ((enable_n, 1), (set_n, 1), (set_n, 3), (reset_n, 0), (reset_n, 2), (nand_n, 2),
+                         (output_n, 1)):
         pen.box(METAL1, chain.squares[index] - 0.08, low, chain.squares[index] + 0.08, chain.y + 0.1)
-    pen.box(METAL1, 14.2, low, 28.2, high)
     pen.box(METAL1, 27.9, ROW_BOTTOM + 0.2, 28.2, high)
-    for x in (18.6, 25.6):
-        pen.device("ptap1", x, low - 0.82, w="0.78u", l="0.78u")
-        pen.box(METAL1, x + 0.14, low - 0.3, x + 0.64, low + 0.1)
     for chain, index in ((enable_p, 1), (set_p, 0), (reset_p1, 0)):
         x = chain.squares[index]
         pen.box(METAL1, x - 0.08, chain.top - 0.1, x + 0.08, VDDP_RAIL[1])
-    pen.box(METAL1, 6.5, VDDP_RAIL[0], 26.0, VDDP_RAIL[1])
-    pen.device("ntap1", 8.0, 2.4, w="1u", l="1u")
-    pen.box(NWELL, ISLAND[0], 0.85, 26.0, 4.0)
 
     # Metal1 on the inner node of the NAND, for the minimum area
     pen.box(METAL1, nand_n.squares[1] - 0.15, NMOS_Y - 0.1, nand_n.squares[1] + 0.15, NMOS_Y + 0.28)
@@ -753,31 +812,13 @@ def draw_latch(pen, starts):
     # XPB1 and XPB2 share B1 on Metal1
     pen.box(METAL1, reset_p1.squares[1] - 0.08, PMOS_Y, reset_p2.squares[0] + 0.08, PMOS_Y + 0.2)
 
-    # Drains below the NMOS row onto the latch buses
-    below = [(cross, 0, OUTX_BUS), (cross, 2, OUTM_BUS), (cross, 4, OUTX_BUS),
-             (resets_in, 0, XL_BUS), (resets_in, 2, XR_BUS),
-             (resets_out, 0, OUTX_BUS), (resets_out, 2, OUTM_BUS)]
-    for chain, index, level in below:
-        to_bus(pen, chain.square_pin(index), level)
-    bus(pen, XL_BUS, starts["XL"], resets_in.squares[0])
-    bus(pen, XR_BUS, starts["XR"], resets_in.squares[2])
-    bus(pen, OUTX_BUS, starts["OUTX"], resets_out.squares[0])
-    bus(pen, OUTM_BUS, starts["OUTM"], resets_out.squares[2])
-
     # Gates across the middle channel
-    outm, outx, saeb, qb = GATE_BUSES[0], GATE_BUSES[1], GATE_BUSES[2], GATE_BUSES[2]
+    outm, outx, qb = GATE_BUSES[0], GATE_BUSES[1], GATE_BUSES[2]
     q_level, matchb, holdb = GATE_BUSES[1], GATE_BUSES[3], GATE_BUSES[2]
-    for chain, index, level in ((cross, 0, outm), (cross, 3, outm), (cross, 1, outx), (cross, 2, outx),
-                                (resets_in, 0, saeb), (resets_in, 1, saeb), (resets_out, 0, saeb),
-                                (resets_out, 1, saeb), (reset_n, 1, q_level), (nand_n, 0, q_level),
-                                (nand_n, 1, holdb), (output_n, 0, matchb)):
+    for chain, index, level in ((reset_n, 1, q_level), (nand_n, 0, q_level), (nand_n, 1, holdb),
+                                (output_n, 0, matchb)):
         to_bus(pen, chain.gate_pin(index, up=True), level)
     to_bus(pen, reset_p2.gate_pin(0, up=False), q_level)
-    bus(pen, outm, cross.gates[0], reset_n.gates[0])
-    bus(pen, outx, cross.gates[1], set_n.gates[0])
-    bus(pen, saeb, starts["SAEB"], enable_n.squares[0])
-    link(pen, OUTX_LINK, OUTX_BUS, outx)
-    link(pen, OUTM_LINK, OUTM_BUS, outm)
 
     def straight(low_chain, low_index, high_chain, high_index, level=None):
         x1, y1 = low_chain.gate_pin(low_index, up=True)
@@ -788,51 +829,48 @@ def draw_latch(pen, starts):
         return x1
 
     sae_x = straight(enable_n, 0, enable_p, 0)
-    straight(set_n, 0, set_p, 0, outx)
+    outx_x = straight(set_n, 0, set_p, 0, outx)
     hold_x = straight(set_n, 1, set_p, 1)
     straight(set_n, 2, set_p, 2, qb)
-    straight(reset_n, 0, reset_p1, 0, outm)
+    outm_x = straight(reset_n, 0, reset_p1, 0, outm)
 
-    # SAEB: the inverter's drains reach the gate bus on Metal4
+    # SAEB: the inverter's drains meet on the Metal4 column that also takes SAEB down to the StrongARM
     saeb_low = enable_n.square_pin(0)
     saeb_high = enable_p.square_pin(0)
-    drop(pen, saeb_low, OUTX_BUS)
+    drop(pen, saeb_low, DROP_LOW)
     drop(pen, saeb_high, UPPER_BUSES[0])
-    link(pen, saeb_low[0], OUTX_BUS, UPPER_BUSES[0])
-    pen.centred(VIA3, saeb_low[0], saeb, VIA, VIA)
-    pen.centred(METAL3, saeb_low[0], saeb, 0.29, 0.2)
 
     # Q and QB: drains of both rows, gates in the channel
     q_low = [set_n.square_pin(0), set_n.square_pin(2)]
     q_high = set_p.square_pin(3)
     for pin in q_low:
-        to_bus(pen, pin, OUTX_BUS)
-    bus(pen, OUTX_BUS, q_low[0][0], q_high[0])
+        to_bus(pen, pin, Q_LOW)
+    bus(pen, Q_LOW, q_low[0][0], q_high[0])
     to_bus(pen, q_high, UPPER_BUSES[0])
     bus(pen, UPPER_BUSES[0], q_high[0], q_high[0])
-    link(pen, q_high[0], OUTX_BUS, UPPER_BUSES[0])
+    link(pen, q_high[0], Q_LOW, UPPER_BUSES[0])
     pen.centred(VIA3, q_high[0], q_level, VIA, VIA)
     pen.centred(METAL3, q_high[0], q_level, 0.29, 0.2)
     bus(pen, q_level, q_high[0], OUTPUT_Q_X)
 
     qb_low = reset_n.square_pin(1)
     qb_high = reset_p2.square_pin(1)
-    to_bus(pen, qb_low, XR_BUS)
+    to_bus(pen, qb_low, QB_LOW)
     to_bus(pen, qb_high, UPPER_BUSES[1])
-    bus(pen, XR_BUS, qb_low[0], QB_LINK)
+    bus(pen, QB_LOW, qb_low[0], QB_LINK)
     bus(pen, UPPER_BUSES[1], QB_LINK, qb_high[0])
-    link(pen, QB_LINK, XR_BUS, UPPER_BUSES[1])
+    link(pen, QB_LINK, QB_LOW, UPPER_BUSES[1])
     pen.centred(VIA3, QB_LINK, qb, VIA, VIA)
     pen.centred(METAL3, QB_LINK, qb, 0.29, 0.2)
     bus(pen, qb, set_n.gates[2], QB_LINK)
 
     # MATCHB, MATCH and HOLDB reach the output stage
-    drop(pen, nand_n.square_pin(0), OUTM_BUS)
-    link(pen, nand_n.squares[0], OUTM_BUS, matchb)
-    drop(pen, output_n.square_pin(0), OUTM_BUS)
-    link(pen, output_n.squares[0], OUTM_BUS, UPPER_BUSES[0])
+    drop(pen, nand_n.square_pin(0), DROP_LOW)
+    link(pen, nand_n.squares[0], DROP_LOW, matchb)
+    drop(pen, output_n.square_pin(0), DROP_LOW)
+    link(pen, output_n.squares[0], DROP_LOW, UPPER_BUSES[0])
     return {"SAE": sae_x, "HOLD": hold_x, "MATCHB": nand_n.squares[0], "MATCH": output_n.squares[0],
-            "HOLDB": nand_n.gates[1]}
+            "HOLDB": nand_n.gates[1], "OUTX": outx_x, "OUTM": outm_x, "SAEB": saeb_low[0]}
 
 
 OUTPUT_Q_X = 28.705
@@ -870,21 +908,29 @@ def draw_sense(layout):
     reservoir_low, reference_low = draw_line_switches(pen)
     reservoir_top, reference_top = draw_precharge(pen)
     draw_reservoirs(pen, reservoir_low, reference_low, reservoir_top, reference_top)
-    starts = draw_core(pen)
-    ends = draw_latch(pen, starts)
-    draw_output(pen, ends)
+    shifted = Pen(layout, cell, db.DCplxTrans(1, 0, False, SR_SHIFT, 0))
+    ends = draw_latch(shifted)
+    draw_output(shifted, ends)
+    ends = {name: x + SR_SHIFT for name, x in ends.items()}
+    draw_core(pen, ends)
 
     # Rails along the block, the row's VDD well and strap over the precharge pair, the shield
     # on to the input pair
-    right = OUTPUT_WELL[2]
+    right = OUTPUT_WELL[2] + SR_SHIFT
     pen.box(METAL1, 0.0, ROW_TOP - 0.3, right, ROW_TOP)
     pen.box(METAL1, 0.0, ROW_BOTTOM, right, ROW_BOTTOM + 0.3)
     pen.box(METAL1, 0.0, RAIL_Y - 0.15, VDD_WELL_END, RAIL_Y + 0.15)
     pen.box(NWELL, 0.0, PULLUP_Y - 0.31, VDD_WELL_END, 3.45)
     pen.box(METAL1, 0.0, 1.8, 2.6, 3.18)
     supply_stack(pen, 2.45, VDD_BUS)
-    pen.box(METAL3, 2.3, VDD_BUS - 0.1, 31.2, VDD_BUS + 0.1)
+    pen.box(METAL3, 2.3, VDD_BUS - 0.1, 31.2 + SR_SHIFT, VDD_BUS + 0.1)
     pen.box(METAL1, 0.0, SHIELD_Y - LINE_WIDTH / 2, 6.5, SHIELD_Y + LINE_WIDTH / 2)
+
+    # VSS rail of the NMOS rows, VDDP rail and well of the PMOS row
+    pen.box(METAL1, RESETS_IN_X - 0.2, NMOS_RAIL[0], 28.2 + SR_SHIFT, NMOS_RAIL[1])
+    pen.box(METAL1, 6.5, VDDP_RAIL[0], 26.0 + SR_SHIFT, VDDP_RAIL[1])
+    pen.device("ntap1", 8.0, 2.4, w="1u", l="1u")
+    pen.box(NWELL, PAIR_WELL[0] - 0.25, 0.85, 26.0 + SR_SHIFT, 4.0)
     ends["RST"] = RST_X
     return cell, ends
 
