@@ -359,10 +359,10 @@ OUTPUT_WELL = (27.9, 0.99, 33.0, 3.6)
 # The L side (XL, OUTX) runs above the chains and the R side (XR, OUTM) below them, mirrored
 # about the chains, with TAIL on the chains' own line. OUTX and OUTM never run side by side.
 XL_LEVEL = -3.5
-OUTX_LEVEL = -3.08
+OUTX_LEVEL = -2.9
 TAIL_LEVEL = PAIR_Y + 0.15
 XR_LEVEL = -4.55
-OUTM_LEVEL = -5.0
+OUTM_LEVEL = -5.15
 SAEB_LEVEL = -6.1
 
 # Metal3 levels of the SR latch and output stage
