@@ -148,6 +148,12 @@ def row():
     return cycles, [SLICE[HEAVY] if entry == HEAVY else None for entry in range(tcam.ENTRIES)]
 
 
+# The drawn row runs as its extracted netlist, and signoff reaches its nets by their schematic names only where the
+# row's instance stands at the top of the deck. In the macro bench it sits inside xdut.xarray, so its SR latch can't
+# be started at Q=1 there; the wakeup bench starts its drawn entry 14 at Q=1 instead.
+MACRO_LATCHED = [entry for entry in range(tcam.ENTRIES) if entry != CRITICAL_ENTRY]
+
+
 @dataclass(frozen=True)
 class Bench:
     """What a bench's stimulus needs: its sequence, the entries whose MATCH it sees, the power-down and CLK-low time
@@ -164,7 +170,7 @@ class Bench:
 
 
 BENCHES = {
-    "macro": Bench(macro, range(tcam.ENTRIES), 20.0, 5.0, True, macro_bits, "xdut.xarray.", range(tcam.ENTRIES)),
+    "macro": Bench(macro, range(tcam.ENTRIES), 20.0, 5.0, True, macro_bits, "xdut.xarray.", MACRO_LATCHED),
     "search": Bench(search, sorted(SLICE), 0.0, HOLD_LOW_NS, False),
     "wakeup": Bench(wakeup, sorted(SLICE), 50.0, 5.0, True, latched=(VICTIM,)),
     "mismatch": Bench(mismatch, sorted(SLICE), 0.0, 5.0, False),
