@@ -335,9 +335,9 @@ def draw_row_end(pen):
 
 
 # SENSE BLOCK
-# Local x runs from the row's end: line switches and precharge pair, the reservoir array above
-# them, the StrongARM's input and PMOS latch pairs where ML and RML end, the NMOS and VDDP PMOS
-# rows of the latches, and the output stage in its own VDD well.
+# Local x runs from the row's end: line switches and the precharge pair between ML and the
+# shield, the reservoir array above ML, the StrongARM's input and PMOS latch pairs where ML and
+# RML end, the NMOS and VDDP PMOS rows of the latches, and the output stage in its own VDD well.
 SENSE_X = PITCH * CELLS
 VDD_WELL_END = 4.4
 ISLAND = (6.2, -6.1, 14.6, -3.45)       # VDDP well under the pair and the tail
@@ -361,10 +361,6 @@ VDDP_RAIL = (3.18, 3.48)
 NMOS_RAIL = (-2.6, -2.3)
 
 # Metal4 verticals
-# The three control trunks stand 1.6 um or more apart to keep RST's coupling low.
-SHR_X = 0.3
-RST_X = 3.6
-PRE_N_X = 5.21             # in the gap between the first two bottom plates
 OUTM_PAIR_LINK = 10.5
 OUTX_PAIR_LINK = 11.3
 OUTX_LINK = 16.9
@@ -373,7 +369,7 @@ QB_LINK = 24.6
 
 # Reservoir array in one line, unit origins UNIT_PITCH apart
 UNIT_PITCH = 3.28
-UNIT_X = 3.0
+UNIT_X = 0.96              # the first unit's centre over the ML share switch's drain
 UNIT_Y = -1.15
 UNIT_CENTRE_Y = UNIT_Y + 0.57
 PLATE_BOTTOM = UNIT_Y - 0.6
@@ -387,20 +383,34 @@ def unit_order(reservoir, reference):
     return ["REFERENCE" if index in slots else "RESERVOIR" for index in range(total)]
 
 
+def unit_centre(index):
+    return UNIT_X + index * UNIT_PITCH + 0.57
+
+
 UNIT_ORDER = unit_order(RESERVOIR_UNITS, REFERENCE_UNITS)
 ARRAY_END = UNIT_X + (len(UNIT_ORDER) - 1) * UNIT_PITCH + 1.745     # right edge of the last plate
 
-# The reservoir's units join on TopMetal1 above the array and come down one stack left of it
-# onto its precharge drain. The reference unit leaves below its plate and comes down its own
-# column, so the two nodes never run side by side: coupling between them would upset the ratio
-# that sets Vs and Vref.
-RESERVOIR_X = UNIT_X - 1.12
-REFERENCE_X = RESERVOIR_X + 1.42      # clear of the precharge gate's pin
-REFERENCE_UNIT_X = UNIT_X + UNIT_ORDER.index("REFERENCE") * UNIT_PITCH + 0.57
-REFERENCE_ISLAND_Y = PLATE_BOTTOM - 0.55
-REFERENCE_LINK_Y = -1.9
+# Each node is its units' TopMetal1, one stack below the array and the two drains at its foot:
+# the ML share switch and the reservoir's PMOS between ML and the shield, the reference's PMOS
+# beside them and its share switch straight below across the shield. Every other wire on these
+# nodes adds to Cr or Crr, costs energy each search and does not track the MIM.
+LINE_CHAIN_X = 0.3
+SWITCH_Y = SHIELD_Y + 0.46     # low in the band, so the stacks stand off ML
+REFERENCE_SWITCH_Y = RML_Y + 0.26
+STACK_Y = SWITCH_Y + 0.15
+PRECHARGE_X = 2.55
+RESERVOIR_STACK_X = unit_centre(UNIT_ORDER.index("RESERVOIR"))
+REFERENCE_STACK_X = unit_centre(UNIT_ORDER.index("REFERENCE"))
 PLATE_TIE_X = UNIT_X + 1.45
-VDDP_X = max(14.06, ARRAY_END + 1.8)
+VDDP_X = 16.385            # clear of the NMOS cross pair
+
+# Control stubs on Metal4, each at its own gate contact and off the plates
+RST_X = LINE_CHAIN_X + 0.58
+RESET_Y = SHIELD_Y - 0.49
+SHR_X = 2.4
+SHARE_BUS_Y = REFERENCE_SWITCH_Y + 0.7
+PRE_N_X = PRECHARGE_X - 0.4
+PRE_N_Y = SWITCH_Y + 0.525
 
 
 def gap(width):
@@ -528,117 +538,124 @@ def poly_end(width):
     return 0.18 if width >= 0.3 else 0.105
 
 
+def pad_stack(pen, x, y, top):
+    """Via1 up to the layer numbered top (2 to 4) with square pads of the minimum area."""
+    pen.centred(VIA1, x, y, VIA, VIA)
+    for level, (cut, metal) in enumerate(((VIA2, METAL2), (VIA3, METAL3), (None, METAL4)), start=2):
+        if level > top:
+            break
+        pen.centred(metal, x, y, 0.38, 0.38)
+        if cut is not None and level < top:
+            pen.centred(cut, x, y, VIA, VIA)
+
+
+def stub(pen, x, y):
+    """Metal4 stub of a control at its Via3."""
+    pen.centred(VIA3, x, y, VIA, VIA)
+    pen.box(METAL4, x - 0.1, y - 0.36, x + 0.1, y + 0.36)
+
+
 def draw_line_switches(pen):
-    """Reset and share switches as two chains between ML and RML, each with its line's drain on
-    its line; the RST and SHR gates meet in straight poly between the chains, so neither control
-    runs beside ML or RML."""
-    ml_chain_y = ML_Y - 0.26 - max(SHARE[0], 0.3)    # pads stay 0.18 um below ML
-    rml_chain_y = RML_Y + 0.26
-    ml_chain = Chain(pen, "nmos", 0.6, ml_chain_y, [SHARE, LINE_RESET])
-    rml_x = ml_chain.gates[0] - 0.3 - gap(SHARE_REFERENCE[0]) - SHARE_REFERENCE[1] / 2
-    rml_chain = Chain(pen, "nmos", rml_x, rml_chain_y, [SHARE_REFERENCE, LINE_RESET])
-    pen.box(METAL1, ml_chain.squares[1] - 0.08, ml_chain_y + 0.2, ml_chain.squares[1] + 0.08, ML_Y)
-    pen.box(METAL1, rml_chain.squares[1] - 0.08, RML_Y, rml_chain.squares[1] + 0.08, rml_chain_y + 0.1)
+    """Both line resets under one straight RST gate at the row's end, the ML share switch in the
+    same diffusion, and the RML share switch under the reference's stack."""
+    ml_chain = Chain(pen, "nmos", LINE_CHAIN_X, SWITCH_Y, [LINE_RESET, SHARE])
+    rml_chain = Chain(pen, "nmos", LINE_CHAIN_X, REFERENCE_SWITCH_Y, [LINE_RESET])
+    share = Chain(pen, "nmos", REFERENCE_STACK_X - 0.15, REFERENCE_SWITCH_Y, [SHARE_REFERENCE])
+    pen.box(METAL1, ml_chain.squares[1] - 0.08, SWITCH_Y + 0.2, ml_chain.squares[1] + 0.08, ML_Y)
+    for x in (rml_chain.squares[1], share.squares[1]):
+        pen.box(METAL1, x - 0.08, RML_Y, x + 0.08, REFERENCE_SWITCH_Y + 0.1)
+    pen.box(METAL1, ml_chain.squares[0] - 0.08, SHIELD_Y, ml_chain.squares[0] + 0.08, SWITCH_Y + 0.28)
+    pen.box(METAL1, rml_chain.squares[0] - 0.08, REFERENCE_SWITCH_Y + 0.02, rml_chain.squares[0] + 0.08,
+            SHIELD_Y)
 
-    # Share gates in one poly line, reset gates with a jog under the shield
-    ml_bottom = ml_chain_y - min(poly_end(SHARE[0]), poly_end(LINE_RESET[0]))
-    rml_top = rml_chain.top + min(poly_end(SHARE_REFERENCE[0]), poly_end(LINE_RESET[0]))
-    half = min(SHARE[1], SHARE_REFERENCE[1]) / 2
-    share_x = ml_chain.gates[0]
-    pen.box(GATPOLY, share_x - half, rml_top - 0.05, share_x + half, ml_bottom + 0.05)
-    reset_ml, reset_rml, half = ml_chain.gates[1], rml_chain.gates[1], LINE_RESET[1] / 2
-    pen.box(GATPOLY, reset_ml - half, SHIELD_Y - 0.065, reset_ml + half, ml_bottom + 0.05)
-    pen.box(GATPOLY, min(reset_ml, reset_rml) - half, SHIELD_Y - 0.065, max(reset_ml, reset_rml) + half,
-            SHIELD_Y + 0.065)
-    pen.box(GATPOLY, reset_rml - half, rml_top - 0.05, reset_rml + half, SHIELD_Y + 0.065)
-    share_y, reset_y = min(SHIELD_Y + 0.51, ml_chain_y - 0.38), SHIELD_Y - 0.49
-    share_contact = share_x - 0.05
-    reset_contact = min(reset_ml, reset_rml) - 0.145
-    for x, y, top in ((share_contact, share_y, 3), (reset_contact, reset_y, 3)):
-        pen.centred(GATPOLY, x, y, 0.3, 0.3)
-        pen.centred(CONT, x, y, CONTACT, CONTACT)
-        stack(pen, x, y, top, across=True)
-        pen.centred(METAL1, x, y, 0.23, 0.4)
-    pen.box(METAL3, SHR_X - 0.145, share_y - 0.1, share_contact + 0.37, share_y + 0.1)
-    pen.centred(VIA3, SHR_X, share_y, VIA, VIA)
-    pen.box(METAL3, reset_contact - 0.37, reset_y - 0.1, RST_X + 0.145, reset_y + 0.1)
-    pen.centred(VIA3, RST_X, reset_y, VIA, VIA)
-    for x in (SHR_X, RST_X):
-        pen.box(METAL4, x - 0.1, ROW_BOTTOM, x + 0.1, ROW_TOP)
+    # RST: one poly line across the shield, contact beside it
+    reset_x, half = ml_chain.gates[0], LINE_RESET[1] / 2
+    low, high = rml_chain.top + poly_end(LINE_RESET[0]) - 0.05, SWITCH_Y - poly_end(LINE_RESET[0]) + 0.05
+    pen.box(GATPOLY, reset_x - half, low, reset_x + half, high)
+    pen.centred(GATPOLY, RST_X, RESET_Y, 0.3, 0.3)
+    pen.centred(CONT, RST_X, RESET_Y, CONTACT, CONTACT)
+    pen.centred(METAL1, RST_X, RESET_Y, 0.23, 0.4)
+    pad_stack(pen, RST_X, RESET_Y, 4)
+    stub(pen, RST_X, RESET_Y)
 
-    # VSS ends of both chains onto the shield, which runs on to here
-    pen.box(METAL1, 0.0, SHIELD_Y - LINE_WIDTH / 2, 2.3, SHIELD_Y + LINE_WIDTH / 2)
-    for chain, low, high in ((ml_chain, SHIELD_Y, ml_chain_y + 0.28), (rml_chain, rml_chain_y + 0.02, SHIELD_Y)):
-        pen.box(METAL1, chain.squares[2] - 0.08, low, chain.squares[2] + 0.08, high)
+    # SHR: ML share gate down across the shield to a contact, RML share gate up to one, Metal3
+    # between them
+    share_x, half = ml_chain.gates[1], SHARE[1] / 2
+    contact_x = share_x + 0.085
+    pen.box(GATPOLY, share_x - half, SHARE_BUS_Y, share_x + half, SWITCH_Y - poly_end(SHARE[0]) + 0.05)
+    gate_x, half = share.gates[0], SHARE_REFERENCE[1] / 2
+    pen.box(GATPOLY, gate_x - half, share.top + poly_end(SHARE_REFERENCE[0]) - 0.05, gate_x + half, SHARE_BUS_Y)
+    for x in (contact_x, gate_x):
+        pen.centred(GATPOLY, x, SHARE_BUS_Y, 0.3, 0.3)
+        pen.centred(CONT, x, SHARE_BUS_Y, CONTACT, CONTACT)
+        pen.box(METAL1, x - 0.13, SHARE_BUS_Y - 0.08, x + 0.6, SHARE_BUS_Y + 0.08)
+        pen.centred(METAL1, x + 0.6, SHARE_BUS_Y, 0.3, 0.3)
+        pad_stack(pen, x + 0.6, SHARE_BUS_Y, 3)
+        pen.centred(VIA2, x + 0.6, SHARE_BUS_Y, VIA, VIA)
+    pen.box(METAL3, contact_x + 0.41, SHARE_BUS_Y - 0.1, gate_x + 0.79, SHARE_BUS_Y + 0.1)
+    stub(pen, SHR_X, SHARE_BUS_Y)
 
-    # Reservoir node along Metal2 to its Metal4 column, reference node to its Metal2 column
-    x = ml_chain.squares[0]
-    pen.centred(VIA1, x, ml_chain_y + 0.15, VIA, VIA)
-    pen.box(METAL1, x - 0.15, ml_chain_y, x + 0.15, ml_chain_y + max(SHARE[0], 0.3))
-    pen.box(METAL2, x - 0.15, ml_chain_y + 0.05, RESERVOIR_X + 0.15, ml_chain_y + 0.25)
-    pen.centred(VIA2, RESERVOIR_X, ml_chain_y + 0.15, VIA, VIA)
-    pen.centred(METAL3, RESERVOIR_X, ml_chain_y + 0.15, 0.38, 0.38)
-    pen.centred(VIA3, RESERVOIR_X, ml_chain_y + 0.15, VIA, VIA)
-    x = rml_chain.squares[0]
-    pen.centred(VIA1, x, rml_chain_y + 0.12, VIA, VIA)
-    pen.box(METAL1, x - 0.15, rml_chain_y, x + 0.15, rml_chain_y + 0.3)
-    pen.box(METAL2, x - 0.15, rml_chain_y + 0.01, REFERENCE_X + 0.1, rml_chain_y + 0.24)
-    return ml_chain_y + 0.15, rml_chain_y + 0.01
+    # Reference drain straight up across the shield to its stack
+    x = share.squares[0]
+    pen.centred(VIA1, x, REFERENCE_SWITCH_Y + 0.15, VIA, VIA)
+    pen.centred(METAL1, x, REFERENCE_SWITCH_Y + 0.15, 0.3, 0.3)
+    pen.box(METAL2, x - 0.1, REFERENCE_SWITCH_Y + 0.005, x + 0.1, STACK_Y + 0.19)
 
 
 def draw_precharge(pen):
-    """PMOS pair from VDD to the reservoir and the reference, gates on PRE_N."""
-    chain = Chain(pen, "pmos", RESERVOIR_X - 0.15, 1.2, [PRECHARGE, PRECHARGE])
-    pins = [chain.gate_pin(index, up=False) for index in range(2)]
-    for pin in pins:
-        to_bus(pen, pin, 0.2)
-    bus(pen, 0.2, pins[0][0], PRE_N_X)
-    link(pen, PRE_N_X, 0.2, 0.2)
-    pen.box(METAL4, PRE_N_X - 0.1, ROW_BOTTOM, PRE_N_X + 0.1, ROW_TOP)
-    chain.riser(1, 1.9)
-    reservoir, reference = chain.square_pin(0), chain.square_pin(2)
-    pen.centred(METAL2, *reservoir, 0.38, 0.38)
-    pen.box(METAL2, reference[0] - 0.1, reference[1] - 0.145, REFERENCE_X + 0.1, reference[1] + 0.145)
-    return reservoir, reference
+    """PMOS pair from VDD to the reservoir and the reference, in a VDD well that comes down from
+    the row's well across ML; drains joined to the two stacks on Metal1, gates on PRE_N below."""
+    chain = Chain(pen, "pmos", PRECHARGE_X, SWITCH_Y, [PRECHARGE, PRECHARGE])
+    pen.box(NWELL, PRECHARGE_X - 0.31, SWITCH_Y - 0.31, chain.squares[2] + 0.46, PULLUP_Y - 0.3)
+    for x1, x2 in ((RESERVOIR_STACK_X, chain.squares[0]), (chain.squares[2], REFERENCE_STACK_X)):
+        pen.box(METAL1, x1, STACK_Y - 0.08, x2, STACK_Y + 0.08)
+
+    # PRE_N: gates joined above the diffusion, contact at the left end
+    half = PRECHARGE[1] / 2
+    low = chain.top + poly_end(PRECHARGE[0]) - 0.05
+    for x in chain.gates:
+        pen.box(GATPOLY, x - half, low, x + half, PRE_N_Y + 0.065)
+    pen.box(GATPOLY, PRE_N_X, PRE_N_Y - 0.065, chain.gates[1] + half, PRE_N_Y + 0.065)
+    pen.centred(GATPOLY, PRE_N_X, PRE_N_Y, 0.3, 0.3)
+    pen.centred(CONT, PRE_N_X, PRE_N_Y, CONTACT, CONTACT)
+    pen.centred(METAL1, PRE_N_X, PRE_N_Y, 0.4, 0.23)
+    pad_stack(pen, PRE_N_X, PRE_N_Y, 4)
+    stub(pen, PRE_N_X, PRE_N_Y)
+
+    # VDD from the shared source up the gap between the first two plates
+    x = chain.squares[1]
+    pen.centred(VIA1, x, STACK_Y, VIA, VIA)
+    pen.centred(METAL1, x, STACK_Y, 0.3, 0.3)
+    pen.box(METAL2, x - 0.1, STACK_Y - 0.145, x + 0.1, VDD_BUS + 0.145)
+    pen.centred(VIA2, x, VDD_BUS, VIA, VIA)
 
 
-def draw_reservoirs(pen, reservoir_low, reference_low, reservoir_top, reference_top):
-    """The cmim units in one line. The reservoir's top plates join on TopMetal1 and come down a
-    stack left of the array; the reference's leaves below its plate. Bottom plates join on Metal5
-    and reach the VSS rail under the first plate."""
+def draw_reservoirs(pen):
+    """The cmim units in one line, each with the same TopMetal1 pad. The reservoir's pads join
+    above the array, the reference's pad stays alone, and each node comes down its own stack below
+    its first unit. Bottom plates join on Metal5 and reach the VSS rail under the first plate."""
     half = 0.82                # half the narrowest TopMetal1
-    pad_low = UNIT_CENTRE_Y - half
     for index, net in enumerate(UNIT_ORDER):
         x = UNIT_X + index * UNIT_PITCH
         pen.device("cmim", x, UNIT_Y, model="cap_cmim", w=f"{UNIT_SIDE}u", l=f"{UNIT_SIDE}u")
-        centre = x + 0.57         # the unit's centre on the 5 nm grid
-        if net == "RESERVOIR":
-            pen.box(TOPMETAL1, centre - half, pad_low, centre + half, TOP_PLATE_TOP)
-            if index + 1 < len(UNIT_ORDER) and UNIT_ORDER[index + 1] == "RESERVOIR":
-                pen.box(TOPMETAL1, centre, pad_low, centre + UNIT_PITCH, UNIT_CENTRE_Y + half)
-        else:
-            pen.box(TOPMETAL1, centre - half, REFERENCE_ISLAND_Y - 0.63, centre + half, UNIT_CENTRE_Y + half)
-    first = UNIT_X + 0.57
-    last = UNIT_X + (len(UNIT_ORDER) - 1) * UNIT_PITCH + 0.57
-    pen.box(TOPMETAL1, first - half, TOP_PLATE_TOP - 2 * half, last + half, TOP_PLATE_TOP)
+        centre = unit_centre(index)
+        pen.centred(TOPMETAL1, centre, UNIT_CENTRE_Y, 2 * half, 2 * half)
+        if net == "RESERVOIR" and index + 1 < len(UNIT_ORDER) and UNIT_ORDER[index + 1] == "RESERVOIR":
+            pen.box(TOPMETAL1, centre, UNIT_CENTRE_Y - half, centre + UNIT_PITCH, UNIT_CENTRE_Y + half)
 
-    # Reservoir stack onto the precharge drain
-    x, y = reservoir_top
-    pen.box(TOPMETAL1, x - 0.63, y - 0.63, first - half, TOP_PLATE_TOP)
-    top_stack(pen, x, y)
-    pen.centred(VIA2, x, y, VIA, VIA)
-    pen.centred(METAL3, x, y, 0.38, 0.38)
-    pen.centred(VIA3, x, y, VIA, VIA)
-    pen.box(METAL4, x - 0.1, reservoir_low - 0.19, x + 0.1, y + 0.19)
+    # Reservoir pads over the reference on one strip
+    reservoirs = [unit_centre(index) for index, net in enumerate(UNIT_ORDER) if net == "RESERVOIR"]
+    pen.box(TOPMETAL1, reservoirs[0] - half, TOP_PLATE_TOP - 2 * half, reservoirs[-2] + half, TOP_PLATE_TOP)
+    for x in reservoirs[:-1]:
+        pen.box(TOPMETAL1, x - half, UNIT_CENTRE_Y, x + half, TOP_PLATE_TOP)
 
-    # Reference stack below its plate, then over to its column
-    x = REFERENCE_UNIT_X
-    top_stack(pen, x, REFERENCE_ISLAND_Y)
-    pen.box(METAL4, x - 0.1, REFERENCE_ISLAND_Y - 0.145, x + 0.1, REFERENCE_LINK_Y + 0.145)
-    pen.centred(VIA3, x, REFERENCE_LINK_Y, VIA, VIA)
-    pen.box(METAL3, REFERENCE_X - 0.145, REFERENCE_LINK_Y - 0.1, x + 0.145, REFERENCE_LINK_Y + 0.1)
-    pen.centred(VIA2, REFERENCE_X, REFERENCE_LINK_Y, VIA, VIA)
-    pen.box(METAL2, REFERENCE_X - 0.1, reference_low, REFERENCE_X + 0.1, reference_top[1] + 0.145)
+    # A stack under each node's first unit onto its share switch's drain
+    for x in (RESERVOIR_STACK_X, REFERENCE_STACK_X):
+        pen.box(TOPMETAL1, x - half, STACK_Y - 0.63, x + half, UNIT_CENTRE_Y)
+        top_stack(pen, x, STACK_Y)
+        pen.centred(METAL1, x, STACK_Y, 0.3, 0.3)
+        pad_stack(pen, x, STACK_Y, 4)
+        pen.centred(VIA3, x, STACK_Y, VIA, VIA)
 
     # Bottom plates joined along their lower edge, tied to the VSS rail
     pen.box(METAL5, UNIT_X - 0.6, PLATE_BOTTOM, ARRAY_END, PLATE_BOTTOM + 0.3)
@@ -867,15 +884,14 @@ def draw_output(pen, ends):
 def draw_sense(layout):
     cell = layout.create_cell("sense_block")
     pen = Pen(layout, cell)
-    reservoir_low, reference_low = draw_line_switches(pen)
-    reservoir_top, reference_top = draw_precharge(pen)
-    draw_reservoirs(pen, reservoir_low, reference_low, reservoir_top, reference_top)
+    draw_line_switches(pen)
+    draw_precharge(pen)
+    draw_reservoirs(pen)
     starts = draw_core(pen)
     ends = draw_latch(pen, starts)
     draw_output(pen, ends)
 
-    # Rails along the block, the row's VDD well and strap over the precharge pair, the shield
-    # on to the input pair
+    # Rails along the block, the row's VDD well and strap, the shield on to the input pair
     right = OUTPUT_WELL[2]
     pen.box(METAL1, 0.0, ROW_TOP - 0.3, right, ROW_TOP)
     pen.box(METAL1, 0.0, ROW_BOTTOM, right, ROW_BOTTOM + 0.3)
@@ -903,9 +919,9 @@ def build_row():
     sense, ends = draw_sense(layout)
     pen.instance(sense, SENSE_X, 0.0)
     at = Pen(layout, top, db.DCplxTrans(1, 0, False, SENSE_X, 0.0))
-    at.label(METAL4, "RST", ends["RST"], ROW_BOTTOM + 0.5)
-    at.label(METAL4, "SHR", SHR_X, ROW_BOTTOM + 0.5)
-    at.label(METAL4, "PRE_N", PRE_N_X, ROW_BOTTOM + 0.5)
+    at.label(METAL4, "RST", ends["RST"], RESET_Y)
+    at.label(METAL4, "SHR", SHR_X, SHARE_BUS_Y)
+    at.label(METAL4, "PRE_N", PRE_N_X, PRE_N_Y)
     at.label(METAL2, "SAE", ends["SAE"], -0.1)
     at.label(METAL2, "HOLD", ends["HOLD"], -0.1)
     at.label(METAL3, "HOLDB", ends["HOLDB"] + 0.5, GATE_BUSES[2])
