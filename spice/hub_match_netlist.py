@@ -40,7 +40,7 @@ CELL_LOAD_FF = {"ML": 0.3, "SL": MINIMUM_GATE_FF, "SLB": MINIMUM_GATE_FF, "WL": 
 
 # Wires of one row, from the drawn row's extraction. The bench views put them where an entry stands as match_sense
 # alone, which stays a schematic.
-ROW_WIRE_FF = {"ML": 9.6, "RML": 8.9, "RST": 1.9, "PRE_N": 1.9, "SHR": 2.1, "SAE": 0.7}
+ROW_WIRE_FF = {"ML": 9.8, "RML": 9.1, "RST": 0.7, "PRE_N": 0.7, "SHR": 1.3, "SAE": 0.6}
 
 # Gate width that one entry's sense block hangs on each row control net, all at minimum length: the two line
 # resets, the two reservoir precharge devices, the share switches of ML and RML, and the latch enable inverter.
