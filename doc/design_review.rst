@@ -152,8 +152,8 @@ first cut in transistors had missed the matchline energy. Bench cases are named 
        with best-case passives.
      - single-miss invariant
      - The SAE delay is set on this case at slow and at sf_cold: five stages leave ML below Vref - 87 mV at
-       least 0.5 ns before SAE at slow, sf_cold and fs_cold, 0.38 ns at tt and 0.25 ns at fast (schematic,
-       scratch runs of the search bench at commit 274bd02).
+       least 0.56 ns before SAE at slow, sf_cold and fs_cold, 0.43 ns at tt and 0.28 ns at fast (extracted row,
+       scratch runs of the search bench at commit 814fd12).
      - search and mismatch benches: "heaviest single miss, (1,1) over 15 don't-care bits" on entry 15.
    * - R19
      - ML, RML and RST ran side by side without shields, so a missing ML or a falling RST pulls RML down by

@@ -63,4 +63,9 @@ the search bench at commit 274bd02:
      - 16.91
 
 The single miss gives 16.90 fJ. Both margins stayed above 155 mV at every corner in the same runs, so the
-change costs no sense margin. The row names the extracted row, and its figure there is given in the datasheet.
+change costs no sense margin.
+
+The row names the extracted row. The first drawn row measured 30.6 fJ, because of wiring on the reservoir nodes and
+the control nets (the note Drawn row slower and costlier than its schematic). After that was redrawn, a scratch run
+of the search bench at tt on the extracted row (commit 814fd12) gave 20.8 fJ: 14.0 reservoir, 2.0 RST, 1.8 PRE_N
+and 3.1 SHR. The datasheet gives the figure of the CI run.
