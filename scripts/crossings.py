@@ -56,13 +56,14 @@ def commit():
     return done.stdout.strip() + (" with uncommitted changes" if state.stdout.strip() else "")
 
 
-def record(results, path):
+def record(results, path, revision):
     title = "Runs at the crossings"
     out = [title, "=" * len(title), "",
-           f"Made by ``make crossings`` (scripts/crossings.py) on {datetime.date.today()} at commit {commit()}. Each block's",
+           f"Made by ``make crossings`` (scripts/crossings.py) on {datetime.date.today()} at commit {revision}. Each block's",
            "shortest bench was run once at each crossing below, on the netlists that the configuration names (the",
            "extracted row where it has a layout, the schematics elsewhere). What signoff printed is kept as it was,",
-           "failures too. The runs are outside CI.", "",
+           "failures too. The runs are outside CI. The cell bench's row sets 85 C, so that bench runs at 85 C at",
+           "every crossing.", "",
            ".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - Process, supply, temperature, passives",
            "     - Crosses"]
     for corner, (process, vdd, temp, passives, what) in CROSSINGS.items():
@@ -81,11 +82,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     folder = ROOT / "build" / "crossings"
     folder.mkdir(parents=True, exist_ok=True)
+    revision = commit()
     results = []
     for name, bench, blocks in BENCHES:
         results.append(((name, bench, blocks), run(name, bench, folder, arguments.cores)))
         print(f"{bench}: exit {results[-1][1][1]}", flush=True)
-    record(results, Path(arguments.record))
+    record(results, Path(arguments.record), revision)
     return max(code for _, (_, code, _) in results)
 
 
