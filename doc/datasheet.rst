@@ -79,7 +79,7 @@ lines. A missing bit discharges ML, and SAE fires the latch once the heaviest si
 The plot shows entry 14 of the search bench at tt in two cycles: a full match that follows a miss, and a single
 miss with 15 bits masked after 200 µs of CLK low. It is drawn by ``hubmatch/plots.py`` (``python3 -m hubmatch.plots
 RUN_FOLDER doc/search_cycle_tt.png``, which needs matplotlib) from the tt run of the search bench in the CI run
-named below.
+named in Figures, whose search bench runs the extracted row.
 
 Drawn row
 ---------
@@ -91,7 +91,8 @@ replica line RML beside it behind a VSS shield with its 32 held-off devices spre
 at the row's end: the four cmim units in one line with the reference unit between reservoir units, the line
 switches, and the latch with its input pair and both cross-coupled pairs split into common-centroid halves. The
 row is 10.9 µm tall, with VSS rails on both edges, so abutted rows shield each other's lines. It passes the kit's
-KLayout DRC deck with no error and matches its schematic in netgen, in the run named in Figures. The project's
+KLayout DRC deck with no error and matches its schematic in netgen, in the run named in Figures, and covers
+1002.7 µm². The project's
 own measurement of LU.b and of the wide-metal spacing rules (``make rules``) finds no violation in it.
 
 Figures
@@ -104,6 +105,10 @@ entries 14 and 15 of the search bench, between live neighbours, and the energy i
 own meter.
 
 .. include:: figures.rst
+
+signoff's own table calls each row of the kind-models configuration "met on the schematic", while the cells of
+those runs hold Magic's extraction of match_core; the figures above that involve match_core come from the
+extracted row.
 
 The macro bench holds every entry's sense path and MATCH output, the cells of bit 15 and the whole of entry 15
 (the extracted row) in transistors, and the other 225 cells as their estimated loads.

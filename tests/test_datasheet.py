@@ -13,7 +13,8 @@ def write_run(root, missing=None, garbled=False):
         rows = ["row,where,value,unit,netlist"]
         for name in ("function", "search_correctness", "search_time", "wakeup"):
             rows += [f"{name},{corner},1.5,x,layout" for corner in CORNERS if (name, corner) != missing]
-        rows += ["mismatch_sense_errors,slow,0,count,layout", "retention_leakage,fast,0.5,uA,schematic"]
+        rows += ["mismatch_sense_errors,slow sample 1,0,count,layout", "mismatch_sense_errors,slow sample 2,0,count,layout",
+                 "retention_leakage,fast temp=85,0.5,uA,schematic"]
         if garbled:
             rows.append("search_time,tt,fast,ns,layout")
         (spec / "values.csv").write_text("\n".join(rows) + "\n")
@@ -43,6 +44,16 @@ def test_worst_sample_in_both_orders(tmp_path):
     folder = tmp_path / "hub_match" / "spec" / "mismatch"
     (folder / "slow_sample_1" / "post.log").write_text("worst_margin_mv = 70\n")
     assert datasheet.worst_sample(tmp_path, "hub_match", "mismatch", "worst_margin_mv", "slow") == (70.0, "slow_sample_1")
+
+
+def test_largest_over_samples_in_both_orders(tmp_path):
+    write_run(tmp_path)
+    values = tmp_path / "hub_match" / "spec" / "values.csv"
+    text = values.read_text().replace("slow sample 2,0,", "slow sample 2,3,")
+    values.write_text(text)
+    assert datasheet.largest(tmp_path, "hub_match", "mismatch_sense_errors", "slow sample ") == 3.0
+    values.write_text(text.replace("slow sample 1,0,", "slow sample 1,5,"))
+    assert datasheet.largest(tmp_path, "hub_match", "mismatch_sense_errors", "slow sample ") == 5.0
 
 
 def test_a_missing_corner_fails(tmp_path):

@@ -51,29 +51,34 @@ blocks are simulated on their schematics.
 
 ## Results
 
-All figures below come from the schematic (SPICE netlists with junction areas and estimated wire loads), in the
-CI run `.ci/run` of commit 8d7a25e on 2026-12-25, in a clean clone. The macro bench runs `spice/hub_match.spice`
-with every entry's sense path and MATCH output, the cells of bit 15 and the whole of entry 15 in transistors; the
-other 225 cells stand as their estimated loads. The whole macro with all 256 cells in transistors was started
-once at tt and stopped after 30 minutes without finishing, so no figure comes from it.
+Every figure below comes from the CI run `.ci/run` of commit ceccf1f on 2026-12-25, in a clean clone with an empty
+HOME. The row bench and every bench that holds match_core (search, mismatch, wakeup, and entry 15 of the macro
+bench) simulate the drawn row's netlist as Magic extracts it, with capacitance only; every other block is its
+schematic with junction areas and estimated wire loads. signoff's own table calls each row of the kind-models
+configuration "met on the schematic", while the cells of those runs hold the extraction of match_core. The macro
+bench holds every entry's sense path and MATCH output, the cells of bit 15 and the whole of entry 15 in transistors;
+the other 225 cells stand as their estimated loads.
 
-| Row | Limit | Worst (corner) | Status |
-|---|---|---|---|
-| Whole macro writes, searches, powers down and wakes, typical | 0 wrong | 0 (tt) | met |
-| The same at every corner | 0 wrong | 0 (all five) | met |
-| Wrong decisions over match, single-miss and don't-care patterns | 0 | 0 (all five) | met |
-| Search edge to latch output (the row names the extracted row; no row is drawn yet) | 5 ns | 4.38 ns (slow); 2.70 at tt | met on the schematic |
-| Matchline energy per entry per search, latch excluded | 30 fJ | 34.9 fJ (tt) | missed, in `signoff/pending` |
-| Power-down release to first correct search | 20 ns | 9.44 ns (slow); 7.73 at tt | met |
-| Sense errors over 30 fixed-seed mismatch samples, slow | 0 | 0, worst margin 132.8 mV (sample 10) | met |
-| Average macro supply current, model | 150 µA | not measured | model not built, pending |
-| Model search time against the extracted row | 15 % | not measured | model and drawn row not built, pending |
-| Search edge to latch output, stretch | 3.5 ns | 4.38 ns (slow); 3.35 at sf_cold | stretch missed, in `signoff/pending` |
-| Array retention leakage from one cell, fast at 85 C, stretch | 1 µA | 0.626 µA | met |
-| Logic bench, reset test, stock flow (four rows) | 0 / 0 / 0 / 0 ns slack | not measured | not built, pending |
+| Row | Limit | Worst (corner) | From | Status |
+|---|---|---|---|---|
+| Whole macro writes, searches, powers down and wakes, typical | 0 wrong | 0 (tt) | extracted row 15, schematics | met |
+| The same at every corner | 0 wrong | 0 (all five) | extracted row 15, schematics | met |
+| Wrong decisions over match, single-miss and don't-care patterns | 0 | 0 (all five) | extracted rows | met |
+| Search edge to latch output, search bench | 5 ns | 4.56 ns (slow); 2.75 at tt | extracted rows | met |
+| Search edge to latch output, the drawn row alone (row bench) | 5 ns | 4.56 ns (slow) | extracted row | met |
+| Matchline energy per entry per search, latch excluded | 30 fJ | 20.8 fJ (tt) | extracted row | met |
+| Power-down release to first correct search | 20 ns | 9.51 ns (slow); 7.73 at tt | extracted rows | met |
+| Sense errors over 30 fixed-seed mismatch samples, slow | 0 | 0, worst margin 127.2 mV (sample 11) | extracted rows | met |
+| Average macro supply current, model | 150 µA | not measured | | model not built, pending |
+| Model search time against the extracted row | 15 % | not measured | | model not built, pending |
+| Search edge to latch output, stretch | 3.5 ns | 4.56 ns (slow); 3.52 at fs_cold | extracted rows | stretch missed, in `signoff/pending` |
+| Array retention leakage from one cell, fast at 85 C, stretch | 1 µA | 0.626 µA | schematic | met |
+| Logic bench, reset test, stock flow (four rows) | 0 / 0 / 0 / 0 ns slack | not measured | | not built, pending |
+| Drawn row: kit DRC deck, netgen LVS, planted faults | 0 errors, match, 2 of 2 caught | as the limit | layout | met (SIGNOFF PASS for match_core) |
+| Drawn row: LU.b and wide-metal spacing, the project's own script | 0 | 0 and 0 | layout | met |
 
 The rows that are not met and the parts that are not built yet are listed in `signoff/pending`, which CI
-prints. The HUB-MATCH datasheet (doc/), section Figures, gives them per corner.
+prints. The HUB-MATCH datasheet (doc/), section Figures, gives every figure per corner.
 
 ## Use
 
@@ -95,7 +100,8 @@ they are missing, and then runs `make check`.
 group alone mismatched and with all of them, and writes the figures to the page Offset of the sense latch in doc/.
 It takes about 20 minutes on two cores and is not part of CI. `make crossings` runs the shortest bench of each block
 at four crossings of the specification's ranges that the locked corners leave out, and records what signoff
-printed, failures too, on the page Runs at the crossings in doc/. `make layout-png` draws the picture of the row.
+printed, failures too, on the page Runs at the crossings in doc/. `make layout-png` draws the picture of the row. After `make check`, `python3 -m hubmatch.datasheet --run "NAME OF THE RUN"` types out the
+datasheet's table of figures per corner (doc/figures.rst) from that run's folders.
 
 The project needs these tools on PATH: ngspice 45, Yosys with read_slang, KLayout's Python module in $PYTHON_EXE
 with the kit's PCells under $PDK_ROOT, Magic and netgen (which signoff runs), Python 3 with numpy, pytest and
