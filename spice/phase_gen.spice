@@ -89,8 +89,8 @@ XN32 EVAL eval_b VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08
 
 * SENSE ENABLE DELAY
 * Each stage discharges a gate load through a minimum two-high NMOS stack to follow the compare path.
-* One stage adds about 0.15 ns at tt and 0.24 ns at slow. Five stages leave 0.6 ns at slow between
-* the heaviest single miss reaching Vref - 87 mV and SAE.
+* One stage adds about 0.15 ns at tt and 0.24 ns at slow. With five stages the heaviest single miss
+* on the drawn row is below Vref - 87 mV 0.74 ns before SAE at slow and 0.28 ns before it at fast.
 XS1 EVAL sense_1 VDDP VSS phase_sense_stage
 XS2 sense_1 sense_2 VDDP VSS phase_sense_stage
 XS3 sense_2 sense_3 VDDP VSS phase_sense_stage
