@@ -49,7 +49,7 @@ stimulus:
 # TOP LEVEL
 # The regular levels are typed out by their script and committed; this fails when they differ from it.
 GENERATED := spice/hub_match.spice spice/match_array.spice benches/array_slice.spice benches/slice.spice \
-	benches/row_view.spice
+	benches/row_view.spice benches/model_row_view.spice
 
 top:
 	$(PYTHON) spice/hub_match_netlist.py --out build/generated
@@ -106,7 +106,8 @@ latch-offset:
 		> build/latch_offset.log || { cat build/latch_offset.log; exit 1; }
 	cat build/latch_offset.log
 	PYTHONPYCACHEPREFIX=/tmp/pycache $(PYTHON) -m hubmatch.latch_offset build/latch_offset.log \
-		$(LATCH_RUNS)/spec/latch_offset --samples $(LATCH_SAMPLES) --out doc/latch_offset.rst
+		$(LATCH_RUNS)/spec/latch_offset --samples $(LATCH_SAMPLES) --out doc/latch_offset.rst \
+		--record doc/latch_offset.csv
 
 clean:
 	rm -rf build

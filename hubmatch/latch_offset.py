@@ -219,17 +219,26 @@ def render(table, samples, corner, conditions, stamp):
     return "\n".join(_wrap(line) for line in lines)
 
 
+def record_rows(table, samples, corner, stamp):
+    """The sigmas as rows of a CSV file that the model reads, one per case and common mode."""
+    rows = ["case,common_mode_mv,mean_mv,sigma_mv,samples,corner,commit"]
+    for (case, level), (mean, sigma, _) in sorted(table.items(), key=lambda item: (list(CASES).index(item[0][0]),
+                                                                                   item[0][1])):
+        rows.append(f"{case},{level},{mean:.3f},{sigma:.3f},{samples},{corner},{stamp['commit']}")
+    return "\n".join(rows) + "\n"
+
+
 def _wrap(line, width=115):
     return line if line.startswith((" ", ".")) else textwrap.fill(line, width, break_on_hyphens=False)
 
 
 # RUN
-def _stamp(log):
+def _stamp(log, outputs):
     def git(*words):
         return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
 
     changed = [line for line in git("status", "--porcelain", "--untracked-files=no").split("\n")
-               if line and not line.endswith("doc/latch_offset.rst")]
+               if line and not any(line.endswith(output) for output in outputs)]
     date = datetime.datetime.fromtimestamp(Path(log).stat().st_mtime, datetime.timezone.utc).date().isoformat()
     return {"date": date, "commit": git("rev-parse", "--short", "HEAD"), "changed": changed}
 
@@ -240,15 +249,19 @@ def main(argv=None):
     parser.add_argument("runs", help="the folder of the bench's sample runs")
     parser.add_argument("--samples", type=int, required=True)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--record", required=True, help="CSV of the sigmas, for the model")
     args = parser.parse_args(argv)
     try:
         corner = read_summary(Path(args.log).read_text())
         runs, conditions = read_runs(args.runs, args.samples)
-        text = render(summarize(runs), args.samples, corner, conditions, _stamp(args.log))
+        table = summarize(runs)
+        stamp = _stamp(args.log, (args.out, args.record))
+        text = render(table, args.samples, corner, conditions, stamp)
     except (RecordError, OSError, subprocess.CalledProcessError) as error:
         print(f"latch offset record: {error}", file=sys.stderr)
         return 1
     Path(args.out).write_text(text)
+    Path(args.record).write_text(record_rows(table, args.samples, corner, stamp))
     print(text)
     return 0
 

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Types out the macro's regular levels: hub_match.spice (the top), match_array.spice (16 entries), the view of
 the array that the macro bench simulates, benches/array_slice.spice, and the slice that the search, wakeup and
-mismatch benches hold, benches/slice.spice, and the row view of the drawn row's bench, benches/row_view.spice.
+mismatch benches hold, benches/slice.spice, the row view of the drawn row's bench, benches/row_view.spice, and the same
+row view with a meter on every block for the model, benches/model_row_view.spice.
 
 The macro bench view keeps entry 15, the row farthest from the search drivers, in transistors, and of every other
 entry the cell in column 15, the column farthest from the latch, with its whole sense path. The other cells of
@@ -185,35 +186,46 @@ def entry_slice():
     return out + [".ends entry_slice"]
 
 
-def view(live, metered=None):
+def view(live, metered=None, blocks=False):
     """The live entries in transistors with their own search drivers, phase generator and header, the rest as loads.
-    The metered entry reaches RST, PRE_N, SHR and VDD through zero-volt meters."""
+    The metered entry reaches RST, PRE_N, SHR and VDD through zero-volt meters. With blocks, the header, the phase
+    generator, the search drivers and the metered entry's VDDP and SAE have meters of their own as well."""
     absent = [entry for entry in range(ENTRIES) if entry not in live]
     write_en_load_ff = 2 * WIDTH * gate_ff(WRITE_EN_GATE_UM) + write_en_wire_ff()
+    header_supply, phase_vddp, phase_vdd, search_vddp = (("vdd_header", "vddp_phase", "vdd_phase", "vddp_search")
+                                                         if blocks else ("vsupply", "vddp", "vsupply", "vddp"))
     out = [HEADER, "", "* SUPPLY AND PHASES",
-           "xheader pd vddp hold holdb vsupply 0 power_header",
-           "xphase clk we hold holdb rst pre_n shr eval sae wlp write_en vddp vsupply 0 phase_gen",
+           f"xheader pd vddp hold holdb {header_supply} 0 power_header",
+           f"xphase clk we hold holdb rst pre_n shr eval sae wlp write_en {phase_vddp} {phase_vdd} 0 phase_gen",
            "* The view has no decoder and no write drivers, so WLP and WRITE_EN see estimates of their loads.",
            f"xwlp_load wlp 0 cparasitic c={WLP_LOAD_FF:.2f}f",
-           f"xwrite_en_load write_en 0 cparasitic c={write_en_load_ff:.2f}f", "", "* SEARCH LINES"]
+           f"xwrite_en_load write_en 0 cparasitic c={write_en_load_ff:.2f}f"]
+    if blocks:
+        out += ["* Block meters", f"vmeter_header vsupply {header_supply} 0", f"vmeter_phase_vddp vddp {phase_vddp} 0",
+                f"vmeter_phase_vdd vsupply {phase_vdd} 0", f"vmeter_search vddp {search_vddp} 0"]
+    out += ["", "* SEARCH LINES"]
     for bit in range(WIDTH):
-        out += [f"xsearch_p{bit} slp{bit} eval sl{bit} vddp 0 search_driver",
-                f"xsearch_n{bit} sln{bit} eval slb{bit} vddp 0 search_driver"]
+        out += [f"xsearch_p{bit} slp{bit} eval sl{bit} {search_vddp} 0 search_driver",
+                f"xsearch_n{bit} sln{bit} eval slb{bit} {search_vddp} 0 search_driver"]
 
     out += ["", "* LIVE ENTRIES",
             "* Word line and bitlines sit at VSS, as in a search with the write port idle; the data comes from .ic."]
     if metered is not None:
         out.append(f"* Entry {metered} reaches RST, PRE_N, SHR and VDD through zero-volt meters, so its own share of "
                    "each can be measured.")
-    controls = ("rst", "pre_n", "shr")
+    controls = ("rst", "pre_n", "shr", "sae") if blocks else ("rst", "pre_n", "shr")
     for entry in live:
         own = entry == metered
         supply = f"vdd{entry}" if own else "vsupply"
-        nets = [f"{net}{entry}" if own else net for net in controls] + ["sae", "hold", "holdb", f"match{entry}"]
-        nodes = ["vddp", supply, "0", f"ml{entry}", f"rml{entry}"] + bus("sl") + bus("slb") + ["0"] * (1 + 4 * WIDTH)
+        logic_supply = f"vddp{entry}" if own and blocks else "vddp"
+        nets = [f"{net}{entry}" if own else net for net in controls]
+        nets += ([] if "sae" in controls else ["sae"]) + ["hold", "holdb", f"match{entry}"]
+        nodes = [logic_supply, supply, "0", f"ml{entry}", f"rml{entry}"] + bus("sl") + bus("slb") + ["0"] * (1 + 4 * WIDTH)
         out += wrap(nodes + nets + ["match_core"], f"xentry{entry}")
     if metered is not None:
         out.append(f"vmeter_vdd{metered} vsupply vdd{metered} 0")
+        if blocks:
+            out.append(f"vmeter_vddp{metered} vddp vddp{metered} 0")
         out += [f"vmeter_{net}{metered} {net} {net}{metered} 0" for net in controls]
     out.append(f"* Neighbouring matchlines couple across their VSS shields; each MATCH runs {MATCH_WIRE_UM:.0f} um to "
                "the encoder.")
@@ -238,7 +250,8 @@ def view(live, metered=None):
 
 OUTPUTS = {"spice/hub_match.spice": top, "spice/match_array.spice": lambda: array(False),
            "benches/array_slice.spice": lambda: array(True),
-           "benches/slice.spice": lambda: view(sorted(SLICE), VICTIM), "benches/row_view.spice": lambda: view([HEAVY])}
+           "benches/slice.spice": lambda: view(sorted(SLICE), VICTIM), "benches/row_view.spice": lambda: view([HEAVY]),
+           "benches/model_row_view.spice": lambda: view([HEAVY], HEAVY, blocks=True)}
 
 
 def main():

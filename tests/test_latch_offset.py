@@ -82,6 +82,16 @@ def test_record_names_the_run(tmp_path):
     assert "abc1234 with uncommitted changes" in latch_offset.render(latch_offset.summarize(runs), 2, "slow", "ss", stamp)
 
 
+def test_csv_record_holds_each_sigma_with_its_run():
+    runs = {1: figures(2.0, 0.5), 2: figures(-4.0, -0.5)}
+    stamp = {"date": "2000-01-02", "commit": "abc1234", "changed": []}
+    lines = latch_offset.record_rows(latch_offset.summarize(runs), 2, "slow", stamp).splitlines()
+    assert lines[0] == "case,common_mode_mv,mean_mv,sigma_mv,samples,corner,commit"
+    assert len(lines) == 1 + len(latch_offset.CASES) * len(latch_offset.LEVELS)
+    first = lines[1].split(",")
+    assert first[:2] == ["all", "250"] and first[4:] == ["2", "slow", "abc1234"]
+
+
 def test_summary_gives_the_corner():
     assert latch_offset.read_summary(SUMMARY) == "slow"
 
