@@ -19,7 +19,7 @@ foreach cell $dont_use {
 
 # READ
 read_liberty -lib $liberty
-read_slang --top $top $rtl
+read_slang --top $top {*}$rtl
 
 # GENERIC SYNTHESIS
 synth -top $top -flatten
@@ -37,4 +37,8 @@ insbuf -buf sg13g2_buf_1 A X
 # CHECK AND WRITE
 check -assert -mapped
 tee -o [file rootname $out].stat stat -liberty $liberty
-write_json $out
+if {[file extension $out] eq ".v"} {
+  write_verilog -noattr $out
+} else {
+  write_json $out
+}
