@@ -15,7 +15,7 @@ LOGIC_NETLISTS := $(LOGIC_MODULES:%=$(LOGIC_DIR)/%.spice)
 hub_match_decoder_PORTS := WLP WA WS
 hub_match_encoder_PORTS := CLK RESET_B MATCH VALID ADDR
 
-.PHONY: all deps netlist stimulus top layout layout-png test check macro rules crossings latch-offset clean
+.PHONY: all deps netlist stimulus top layout layout-png test check macro logic rules crossings latch-offset clean
 .SECONDARY: $(LOGIC_MODULES:%=$(LOGIC_DIR)/%.json)
 
 all: deps netlist stimulus top layout
@@ -84,6 +84,11 @@ check: all test rules
 
 macro: all
 	signoff sim signoff/hub_match.toml macro --corner tt
+
+# LOGIC BENCH
+# The self-checking and reset testbenches in Icarus, on the RTL and on its mapping to the kit's cells.
+logic:
+	$(PYTHON) scripts/logic_bench.py
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI; the record goes to doc/.

@@ -100,13 +100,15 @@ they are missing, and then runs `make check`.
 group alone mismatched and with all of them, and writes the figures to the page Offset of the sense latch in doc/.
 It takes about 20 minutes on two cores and is not part of CI. `make crossings` runs the shortest bench of each block
 at four crossings of the specification's ranges that the locked corners leave out, and records what signoff
-printed, failures too, on the page Runs at the crossings in doc/. `make layout-png` draws the picture of the row. After `make check`, `python3 -m hubmatch.datasheet --run "NAME OF THE RUN"` types out the
+printed, failures too, on the page Runs at the crossings in doc/. `make logic` runs the logic's self-checking
+testbench and its reset test in Icarus, on the RTL and on its mapping to the kit's standard cells, as the bench
+logic of signoff/hub_match.toml does. `make layout-png` draws the picture of the row. After `make check`, `python3 -m hubmatch.datasheet --run "NAME OF THE RUN"` types out the
 datasheet's table of figures per corner (doc/figures.rst) from that run's folders.
 
-The project needs these tools on PATH: ngspice 45, Yosys with read_slang, KLayout's Python module in $PYTHON_EXE
-with the kit's PCells under $PDK_ROOT, Magic and netgen (which signoff runs), Python 3 with numpy, pytest and
-klayout (and matplotlib, only to draw the datasheet plot with `python3 -m hubmatch.plots`), and
-`signoff`, the sign-off command of this machine. `signoff run` prints its verdict on its last line, and only
+The project needs these tools on PATH: ngspice 45, Yosys with read_slang, Icarus Verilog (iverilog and vvp),
+KLayout's Python module in $PYTHON_EXE with the kit's PCells under $PDK_ROOT, Magic and netgen (which signoff runs),
+Python 3 with numpy, pytest and klayout (and matplotlib, only to draw the datasheet plot with
+`python3 -m hubmatch.plots`), and `signoff`, the sign-off command of this machine. `signoff run` prints its verdict on its last line, and only
 SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 ## Layout of the repository
@@ -116,9 +118,9 @@ SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the 
 | spice/ | the blocks, one subcircuit a file |
 | layout/ | the drawing script of the row and its picture script |
 | rtl/ | the logic in SystemVerilog |
-| benches/ | the ngspice decks that signoff runs, and the array views they hold |
+| benches/ | the ngspice decks that signoff runs, the array views they hold, and the logic's Icarus testbenches |
 | hubmatch/ | the Python that writes the bench stimulus and measures the figures |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| scripts/ | the logic's synthesis, the rule measurement on the drawn row, and the crossing runs |
+| scripts/ | the logic's synthesis and its Icarus runs, the rule measurement on the drawn row, and the crossing runs |
 | tests/ | the tests of the Python, their cases, and the planted faults |
 | doc/ | the datasheet and its plots, the design review, the time of the CI run, the latch offset and crossing records, and the notes on design failures |
