@@ -80,8 +80,9 @@ first cut in transistors had missed the matchline energy. Bench cases are named 
      - function rows
      - Every entry's sense path, MATCH output and cell of bit 15 are in transistors in the macro bench, and
        entry 15 is whole; the other cells stand as their estimated loads.
-     - macro bench: "entries 0 and 15 match", "only entry 15 matches", "no entry matches". The planted
-       priority reversal comes with the logic bench and is pending.
+     - macro bench: "entries 0 and 15 match", "only entry 15 matches", "no entry matches". The logic bench
+       checks every entry alone, adjacent pairs and entries 0 and 15 together against its model, on the RTL
+       and the gate netlist, and the planted fault priority_reversed must fail it.
    * - R9
      - The SR latch on VDDP woke with S = R = 0 in a random state, so MATCH showed garbage until the first
        search.
