@@ -2,7 +2,7 @@
 
 Run as `python3 -m hubmatch.datasheet --run "CI run of commit X on DATE" --out doc/figures.rst` after `make check`.
 It reads the rows' values that signoff wrote (build/signoff/NAME/spec/values.csv) and the further figures that the
-benches printed in their run folders (post.log, "name = value").
+benches printed in their run folders ("name = value" in post.log, or command.log for a command bench).
 """
 
 import argparse
@@ -33,6 +33,25 @@ LINES = [
     ("of which SHR, match", "fJ", "hub_match", "search", "ml_energy_match_shr_fj", ""),
     ("Power-down release to first correct MATCH", "ns", "hub_match", "row", "wakeup", "20"),
     ("Power-down release to first correct VALID", "ns", "hub_match", "wakeup", "first_valid_ns", ""),
+    ("Search time, model", "ns", "hub_match", "model", "model_search_time_ns", ""),
+    ("Search time, the model bench's own run of the extracted row", "ns", "hub_match", "model",
+     "row_search_time_ns", ""),
+    ("Model against that run", "%", "hub_match", "row", "model_agreement", "15"),
+    ("ML after the share (Vs), extracted row", "V", "hub_match", "model", "vs_v", ""),
+    ("RML after the share (Vref), extracted row", "V", "hub_match", "model", "vref_v", ""),
+    ("Latch offset sigma at the sensing common mode, record at slow", "mV", "hub_match", "model", "offset_sigma_mv",
+     "16 (budget)"),
+    ("Latch noise sigma, estimate from .noise", "mV", "hub_match", "model", "noise_sigma_mv", ""),
+    ("Worst miss read as a match, model", "log10", "hub_match", "model", "miss_read_as_match_log10", ""),
+    ("Full match read as a miss, model", "log10", "hub_match", "model", "match_read_as_miss_log10", ""),
+    ("Macro current at 20 M searches/s, model", "uA", "hub_match", "model", "supply_current_ua", "150 at tt"),
+    ("of which search lines", "uA", "hub_match", "model", "current_search_lines_ua", ""),
+    ("of which write drivers, bitlines held at VSS", "uA", "hub_match", "model", "current_bitlines_ua", ""),
+    ("of which phase generator and row control lines", "uA", "hub_match", "model", "current_phase_gen_ua", ""),
+    ("of which sense latches", "uA", "hub_match", "model", "current_latches_ua", ""),
+    ("of which reservoirs of the rows", "uA", "hub_match", "model", "current_rows_ua", ""),
+    ("of which encoder and decoder", "uA", "hub_match", "model", "current_logic_ua", ""),
+    ("of which leakage", "uA", "hub_match", "model", "current_leakage_ua", ""),
 ]
 
 
@@ -70,7 +89,8 @@ def value(runs, configuration, source, name, corner):
     if source == "row":
         found = row_values(folder / "values.csv").get((name, corner))
     else:
-        found = printed(folder / source / corner / "post.log").get(name)
+        run = folder / source / corner
+        found = printed(run / ("post.log" if (run / "post.log").exists() else "command.log")).get(name)
     if found is None:
         raise DatasheetError(f"{configuration} {source} gives no {name} at {corner}")
     return found

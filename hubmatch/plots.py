@@ -1,10 +1,14 @@
-"""Datasheet plots from a bench run's waveforms.
+"""Datasheet plots from a sign-off run.
 
-`python3 -m hubmatch.plots RUN_FOLDER OUTPUT.png` draws one search cycle of the search bench: the share, the
-match or miss on ML against RML, SAE and MATCH of the victim entry.
+`python3 -m hubmatch.plots search RUN_FOLDER OUTPUT.png` draws one search cycle of the search bench: the share,
+the match or miss on ML against RML, SAE and MATCH of the victim entry. `rates RUNS OUTPUT.png` draws the model's
+miss-sense rate against the number of mismatching bits at each corner, and `corners RUNS OUTPUT.png` the
+matchline energy and the search time at each corner, where RUNS is the folder that holds signoff's run folders
+(build/signoff).
 """
 
 import argparse
+import csv
 import json
 from pathlib import Path
 
@@ -14,7 +18,8 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import measure  # noqa: E402
+from . import datasheet, measure  # noqa: E402
+from .datasheet import CORNERS  # noqa: E402
 from .post import ROOT  # noqa: E402
 from .sequences import VICTIM  # noqa: E402
 
@@ -51,13 +56,67 @@ def search_cycles(folder, output, title):
     figure.savefig(output, dpi=90, metadata={"Software": "hubmatch/plots.py", "Description": about})
 
 
+def projection(runs, corner):
+    path = Path(runs) / "hub_match" / "spec" / "model" / corner / "model_projection.csv"
+    with open(path, newline="") as stream:
+        return list(csv.DictReader(stream))
+
+
+def rates(runs, output, title):
+    figure, axis = plt.subplots(figsize=(6.4, 4.0))
+    for corner in CORNERS:
+        rows = projection(runs, corner)
+        for kind, style in (("heaviest", "-"), ("masked", ":")):
+            chosen = [row for row in rows if row["key"] == kind]
+            axis.plot([int(row["missing_bits"]) for row in chosen],
+                      [float(row["log10_miss_read_as_match"]) for row in chosen], style, marker=".",
+                      label=f"{corner}, {kind} key")
+    axis.set_xlabel("mismatching bits")
+    axis.set_ylabel("log10 of the rate of a miss read as a match")
+    axis.set_xlim(0.5, 16.5)
+    axis.legend(fontsize=7, ncol=2)
+    axis.set_title(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90, metadata={"Software": "hubmatch/plots.py", "Description": title})
+
+
+def corner_figures(runs):
+    """{corner: (matchline energy fJ, search time ns)} from the search bench's printed figures."""
+    found = {}
+    for corner in CORNERS:
+        figures = datasheet.printed(Path(runs) / "hub_match" / "spec" / "search" / corner / "post.log")
+        found[corner] = (figures["ml_energy_fj"], figures["search_time_ns"])
+    return found
+
+
+def corners(runs, output, title):
+    found = corner_figures(runs)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.4))
+    places = range(len(CORNERS))
+    left.bar(places, [found[corner][0] for corner in CORNERS])
+    left.axhline(30, color="black", linestyle="--", linewidth=1)
+    left.set_ylabel("matchline energy per entry, fJ")
+    right.bar(places, [found[corner][1] for corner in CORNERS])
+    right.axhline(5, color="black", linestyle="--", linewidth=1)
+    right.axhline(3.5, color="grey", linestyle=":", linewidth=1)
+    right.set_ylabel("search time, ns")
+    for axis in (left, right):
+        axis.set_xticks(list(places))
+        axis.set_xticklabels(CORNERS, fontsize=8)
+    figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90, metadata={"Software": "hubmatch/plots.py", "Description": title})
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("folder", help="the run folder of a search bench run, holding search.dat")
+    parser.add_argument("plot", choices=("search", "rates", "corners"))
+    parser.add_argument("folder", help="a search bench run folder (search), or the folder of signoff's runs")
     parser.add_argument("output")
-    parser.add_argument("--title", default="Search bench, entry 14, schematic, tt")
+    parser.add_argument("--title", required=True, help="what the plot shows and the run it comes from")
     arguments = parser.parse_args()
-    search_cycles(arguments.folder, arguments.output, arguments.title)
+    draw = {"search": search_cycles, "rates": rates, "corners": corners}[arguments.plot]
+    draw(arguments.folder, arguments.output, arguments.title)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ def write_run(root, missing=None, garbled=False):
         spec = root / configuration / "spec"
         spec.mkdir(parents=True)
         rows = ["row,where,value,unit,netlist"]
-        for name in ("function", "search_correctness", "search_time", "wakeup"):
+        for name in ("function", "search_correctness", "search_time", "wakeup", "model_agreement"):
             rows += [f"{name},{corner},1.5,x,layout" for corner in CORNERS if (name, corner) != missing]
         rows += ["mismatch_sense_errors,slow sample 1,0,count,layout", "mismatch_sense_errors,slow sample 2,0,count,layout",
                  "retention_leakage,fast temp=85,0.5,uA,schematic"]
@@ -29,6 +29,11 @@ def write_run(root, missing=None, garbled=False):
         folder = root / "hub_match" / "spec" / "mismatch" / f"slow_sample_{sample}"
         folder.mkdir(parents=True)
         (folder / "post.log").write_text(f"sense_errors = 0\nworst_margin_mv = {margin}\n")
+    model = [line[4] for line in datasheet.LINES if line[3] == "model"]
+    for corner in CORNERS:
+        folder = root / "hub_match" / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("model: a line of words\n" + "".join(f"{name} = 1.5\n" for name in model))
 
 
 def test_table_of_a_known_run(tmp_path):
