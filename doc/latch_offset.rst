@@ -5,7 +5,7 @@ The sense latch is a StrongARM with a PMOS input pair, a PMOS and an NMOS cross 
 input-referred offset was budgeted per device group in the design review (finding R5), and is measured here on one
 latch by itself.
 
-The figures come from the schematic, in the run of 2026-12-25 on commit 63a8df7, at the corner slow (ss, 1.08 V, 85
+The figures come from the schematic, in the run of 2026-12-25 on commit 7f1ac13, at the corner slow (ss, 1.08 V, 85
 C, res wcs, cap wcs, hbt wcs) over 30 fixed-seed mismatch samples. ``make latch-offset`` repeats the run and writes
 this page again.
 
@@ -25,8 +25,8 @@ kit draws no value for a device held nominal, so a group alone takes other draws
 The groups are therefore compared with all through their sigmas, never sample by sample.
 
 Note that the inputs are held by the bench, so the kickback onto ML and RML is not in these figures. It is budgeted
-on its own at 15 mV. The hand estimates below are those of the design review's first budget (finding R5), and the two cross pairs' estimates
-stand before the gain of the input pair divides them.
+on its own at 15 mV. The hand estimates below are those of the design review's first budget (finding R5), and the
+two cross pairs' estimates stand before the gain of the input pair divides them.
 
 Results
 -------

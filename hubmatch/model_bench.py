@@ -312,7 +312,8 @@ def offset_sigma(path, common_mode_v):
     """Sigma of the whole latch's offset, interpolated in common mode from the record of the offset runs."""
     try:
         with open(path) as stream:
-            rows = [row for row in csv.DictReader(stream) if row.get("case") == "all"]
+            rows = [row for row in csv.DictReader(line for line in stream if not line.startswith("#"))
+                    if row.get("case") == "all"]
         levels = sorted((float(row["common_mode_mv"]) * 1e-3, float(row["sigma_mv"]) * 1e-3) for row in rows)
     except (OSError, KeyError, ValueError, TypeError) as error:
         raise BenchError(f"can't read the latch offset record {path}: {error}") from None

@@ -191,7 +191,7 @@ def test_noise_file_must_hold_its_columns(tmp_path):
 
 def test_offset_record_interpolates_in_common_mode(tmp_path):
     path = tmp_path / "offset.csv"
-    path.write_text("case,common_mode_mv,mean_mv,sigma_mv,samples,corner,commit\n"
+    path.write_text("# a comment line\ncase,common_mode_mv,mean_mv,sigma_mv,samples,corner,commit\n"
                     "input,300,0,99,30,slow,abc\nall,450,0,9,30,slow,abc\nall,250,0,13,30,slow,abc\n")
     assert model_bench.offset_sigma(path, 0.35) == pytest.approx(0.011)
     assert model_bench.offset_sigma(path, 0.1) == pytest.approx(0.013)
