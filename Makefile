@@ -15,7 +15,7 @@ LOGIC_NETLISTS := $(LOGIC_MODULES:%=$(LOGIC_DIR)/%.spice)
 hub_match_decoder_PORTS := WLP WA WS
 hub_match_encoder_PORTS := CLK RESET_B MATCH VALID ADDR
 
-.PHONY: all deps netlist stimulus top layout layout-png test check macro rules crossings latch-offset clean
+.PHONY: all deps netlist stimulus top layout layout-png test check macro rules crossings latch-offset flow clean
 .SECONDARY: $(LOGIC_MODULES:%=$(LOGIC_DIR)/%.json)
 
 all: deps netlist stimulus top layout
@@ -107,6 +107,11 @@ latch-offset:
 	cat build/latch_offset.log
 	PYTHONPYCACHEPREFIX=/tmp/pycache $(PYTHON) -m hubmatch.latch_offset build/latch_offset.log \
 		$(LATCH_RUNS)/spec/latch_offset --samples $(LATCH_SAMPLES) --out doc/latch_offset.rst
+
+# LOGIC FLOW
+# The stock OpenROAD flow on the logic, timed at slow and fast, in build/flow/run.
+flow:
+	$(PYTHON) scripts/flow.py
 
 clean:
 	rm -rf build
