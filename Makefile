@@ -15,7 +15,7 @@ LOGIC_NETLISTS := $(LOGIC_MODULES:%=$(LOGIC_DIR)/%.spice)
 hub_match_decoder_PORTS := WLP WA WS
 hub_match_encoder_PORTS := CLK RESET_B MATCH VALID ADDR
 
-.PHONY: all deps netlist stimulus top layout layout-png test check macro logic rules crossings latch-offset flow clean
+.PHONY: all deps netlist stimulus top layout layout-png test check macro model logic rules crossings latch-offset flow clean
 .SECONDARY: $(LOGIC_MODULES:%=$(LOGIC_DIR)/%.json)
 
 all: deps netlist stimulus top layout
@@ -84,6 +84,13 @@ check: all test rules
 
 macro: all
 	signoff sim signoff/hub_match.toml macro --corner tt
+
+# MODEL
+# The model bench at one corner, as signoff runs it at every corner: MODEL_CORNER=slow for another.
+MODEL_CORNER ?= tt
+
+model: all
+	signoff sim signoff/hub_match.toml model --corner $(MODEL_CORNER)
 
 # LOGIC BENCH
 # The self-checking and reset testbenches in Icarus, on the RTL and on its mapping to the kit's cells.

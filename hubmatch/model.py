@@ -37,6 +37,8 @@ PARAMETERS = {
     "eval_to_line_ns": "EVAL to a search line at half swing, ns",
     "clk_to_sae_ns": "CLK to SAE, ns",
     "stack_current_a": "current of one missing stack from Vs down to Vref, A",
+    "stack_tail_ns": "time constant of ML on one missing stack below Vref, ns",
+    "node_capacitance_f": "capacitance that each floating inner node adds to ML while it discharges, F",
     "latch_match_offset_ns": "latch and output delay to a match at 1 V of input, ns",
     "latch_match_tau_ns": "latch regeneration time constant to a match, ns",
     "latch_miss_offset_ns": "latch and output delay to a miss at 1 V of input, ns",
@@ -133,11 +135,39 @@ def masked_key(missing):
 
 # LINES AT SAE
 def line_at(parameters, missing, floating, elapsed_ns):
-    """ML a time after the search lines reach half swing: its shared level, lifted by the search devices that float
-    inner nodes, less what the missing stacks draw at their mean current."""
+    """ML a time after the search lines reach half swing. It starts at its shared level, lifted by the search devices
+    that float inner nodes. The missing stacks draw their mean current down to Vref, and below it ML decays with
+    the time constant of one stack shared among them."""
+    start = parameters["vs"] + floating * parameters["lift_per_node_v"]
+    if missing == 0:
+        return start
     line = line_from_swing(parameters["vdd"], reservoir(parameters), parameters["vs"])
-    drawn = missing * parameters["stack_current_a"] * max(elapsed_ns, 0.0) * 1e-9 / line
-    return max(0.0, parameters["vs"] + floating * parameters["lift_per_node_v"] - drawn)
+    diluted = (line + floating * parameters["node_capacitance_f"]) / line
+    slope = missing * parameters["stack_current_a"] * 1e-9 / line / diluted
+    knee = min(start, parameters["vref"])
+    linear = (start - knee) / slope
+    elapsed = max(elapsed_ns, 0.0)
+    if elapsed <= linear:
+        return start - slope * elapsed
+    return knee * math.exp(-(elapsed - linear) * missing / (parameters["stack_tail_ns"] * diluted))
+
+
+def fit_node_capacitance(parameters, missing, floating, elapsed_ns, level, largest=10e-15):
+    """The inner-node capacitance that leaves ML at a seen level after a time, by bisection. A line that the model
+    already leaves higher than seen needs none."""
+    def seen_with(capacitance):
+        return line_at(dict(parameters, node_capacitance_f=capacitance), missing, floating, elapsed_ns)
+    if floating == 0 or missing == 0:
+        raise ModelError("the fit needs a miss with floating inner nodes")
+    if seen_with(0.0) >= level:
+        return 0.0
+    if seen_with(largest) < level:
+        raise ModelError(f"no inner-node capacitance up to {largest * 1e15:g} fF leaves ML at {level * 1e3:.1f} mV")
+    low, high = 0.0, largest
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if seen_with(middle) < level else (low, middle)
+    return (low + high) / 2
 
 
 def reservoir(parameters):

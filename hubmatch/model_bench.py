@@ -8,6 +8,7 @@ SIGNOFF_VDD, SIGNOFF_CORNER and SIGNOFF_CAP. Exits non-zero when a run or a figu
 
 import csv
 import json
+import math
 import os
 import random
 import re
@@ -37,6 +38,7 @@ UNIT_UM = 1.145
 # regular levels' netlist script.
 COLUMN_FF_PER_ROW = 1.7
 WORDLINE_FF_PER_CELL = 1.2 + 4.0 * 0.15
+TAIL_FACTOR = 4  # the decay below Vref is timed down to a quarter of it
 
 # LATCH RUN
 LATCH_PERIOD_NS = 5.0
@@ -137,6 +139,8 @@ def row_parameters(environment, folder, vdd):
     if set(keys) != {cycle["label"] for cycle in expect["cycles"]}:
         raise BenchError("the row sequence and its built stimulus disagree; run make stimulus")
     heavy_key = next(keys[cycle["label"]] for cycle in cycles if cycle["label"].startswith("heaviest match"))
+    heavy_miss = next(cycle for cycle in cycles if cycle["label"].startswith("heaviest single miss"))
+    heavy_miss_ml = measure.value_at(table, "ml15", post.strobe(table, heavy_miss, vdd))
     floating = model.stacks(heavy_key, SLICE[HEAVY])[1]
     lift = np.mean([point["ml_rise_mv"] for point in heavy_match]) * 1e-3 / floating
 
@@ -157,7 +161,7 @@ def row_parameters(environment, folder, vdd):
     return {"simulated_ns": simulated, "slowest": label, "clk_to_eval_ns": 1e9 * float(np.mean(clk_eval)),
             "clk_to_sae_ns": 1e9 * float(np.mean(clk_sae)), "vs": float(np.mean([ml for ml, _ in shared])),
             "vref": float(np.mean([rml for _, rml in shared])), "replica_rise_v": float(np.mean(replica_rise)),
-            "lift_per_node_v": float(lift), "sae_slew_ns": 1e9 * float(np.mean(sae_slew)), "parts": parts, "controls": controls,
+            "lift_per_node_v": float(lift), "heavy_miss": (keys[heavy_miss["label"]], heavy_miss_ml), "sae_slew_ns": 1e9 * float(np.mean(sae_slew)), "parts": parts, "controls": controls,
             "idle": {"phase_gen": idle["phase_vddp"] + idle["phase_vdd"], "row": idle["vdd15"] + idle["vddp15"],
                      "header": idle["header"] - idle["phase_vddp"] - idle["search"] - idle["vddp15"]},
             "cycles": [(cycle["label"], keys[cycle["label"]]) for cycle in cycles
@@ -174,6 +178,8 @@ def column_parameters(environment, folder, vdd, line_f, vs, vref):
     line = measure.crossing(table, "sl", vdd / 2, rise)
     crossed = measure.crossing(table, "ml0", vref, line, rising=False)
     stack_current = line_f * (vs - vref) / (crossed - line)
+    low = measure.crossing(table, "ml0", vref / TAIL_FACTOR, crossed, rising=False)
+    tail = (low - crossed) / math.log(TAIL_FACTOR)
     if measure.value_at(table, "ml1", crossed + 2e-9) < vref:
         raise BenchError("a matching cell's line fell with the missing one, so the stack current can't be taken")
     stop = table["time"][-1]
@@ -185,7 +191,7 @@ def column_parameters(environment, folder, vdd, line_f, vs, vref):
         return vdd * (measure.charge(table, f"i(vmeter_{name})", start, end) - idle[name] * (end - start))
 
     # The data pin rises and falls in the window, so a search that changes it costs half.
-    return {"eval_to_line_ns": 1e9 * (line - rise), "stack_current_a": stack_current,
+    return {"eval_to_line_ns": 1e9 * (line - rise), "stack_current_a": stack_current, "stack_tail_ns": 1e9 * tail,
             "line_on_j": energy("on"), "line_off_j": energy("off"), "write_j": energy("write") / 2, "idle": idle}
 
 
@@ -342,7 +348,8 @@ def parameters_from(vdd, cap, row, column, latch, noise_v, logic, offset_v, wire
             "line_wire_f": wire_f, "lift_per_node_v": row["lift_per_node_v"], "replica_rise_v": row["replica_rise_v"],
             "clk_to_eval_ns": row["clk_to_eval_ns"], "eval_to_line_ns": column["eval_to_line_ns"],
             "clk_to_sae_ns": row["clk_to_sae_ns"], "stack_current_a": column["stack_current_a"],
-            "latch_match_offset_ns": latch["fits"]["match"][0], "latch_match_tau_ns": latch["fits"]["match"][1],
+            "stack_tail_ns": column["stack_tail_ns"],
+            "node_capacitance_f": 0.0, "latch_match_offset_ns": latch["fits"]["match"][0], "latch_match_tau_ns": latch["fits"]["match"][1],
             "latch_miss_offset_ns": latch["fits"]["miss"][0], "latch_miss_tau_ns": latch["fits"]["miss"][1],
             "offset_sigma_v": offset_v, "noise_sigma_v": noise_v, "energy_j": energy, "leakage_a": leakage}
 
@@ -407,6 +414,8 @@ def report(parameters, row, latch, folder):
                                   line - parameters["line_wire_f"])
     print(f"model: ML line {line * 1e15:.2f} fF of which wire {parameters['line_wire_f'] * 1e15:.2f} fF; Vs "
           f"{parameters['vs']:.4f} V, from {low:.4f} to {high:.4f} V over the cap corners")
+    print(f"model: each floating inner node adds {parameters['node_capacitance_f'] * 1e15:.3f} fF to ML as it "
+          f"discharges, so the heaviest single miss leaves the row run's ML at SAE")
     print(f"vs_v = {parameters['vs']:.4f}")
     print(f"vref_v = {parameters['vref']:.4f}")
     print(f"offset_sigma_mv = {parameters['offset_sigma_v'] * 1e3:.3f}")
@@ -461,6 +470,12 @@ def main():
         offset = offset_sigma(OFFSET_RECORD, (row["vs"] + row["vref"]) / 2)
         wire = wire_capacitance(environment["netlist"])
         parameters = parameters_from(vdd, cap, row, column, latch, noise, logic, offset, wire)
+
+        # The heaviest single miss of the row run sets what its 30 floating inner nodes add to ML.
+        key, level = row["heavy_miss"]
+        missing, floating = model.stacks(key, SLICE[HEAVY])
+        parameters["node_capacitance_f"] = model.fit_node_capacitance(parameters, missing, floating,
+                                                                      model.sense_elapsed_ns(parameters), level)
         path = folder / "model_parameters.json"
         path.write_text(json.dumps(parameters, indent=1) + "\n")
         report(model.load_parameters(path), row, latch, folder)

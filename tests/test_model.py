@@ -12,7 +12,7 @@ CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
 def parameters(**changes):
     base = {"vdd": 1.2, "cap_scale": 1.0, "reservoir_units": 3, "replica_units": 1, "unit_um": 1.145,
             "vs": 0.44, "vref": 0.24, "line_wire_f": 9.8e-15, "lift_per_node_v": 0.001, "replica_rise_v": 0.002,
-            "clk_to_eval_ns": 0.8, "eval_to_line_ns": 0.2, "clk_to_sae_ns": 1.9, "stack_current_a": 5e-6,
+            "clk_to_eval_ns": 0.8, "eval_to_line_ns": 0.2, "clk_to_sae_ns": 1.9, "stack_current_a": 5e-6, "stack_tail_ns": 0.5, "node_capacitance_f": 0.0,
             "latch_match_offset_ns": 0.5, "latch_match_tau_ns": 0.04, "latch_miss_offset_ns": 0.4,
             "latch_miss_tau_ns": 0.03, "offset_sigma_v": 0.012, "noise_sigma_v": 0.001,
             "energy_j": {"rows": 1.2e-12}, "leakage_a": {"rows": 1e-7}}
@@ -72,6 +72,36 @@ def test_factor_of_two_and_swapped_sign_are_caught():
 def test_far_tail_stays_finite_and_falls():
     assert model.tail_log10(29.9) > model.tail_log10(30.1) > model.tail_log10(60)
     assert model.tail_log10(30.0) == pytest.approx(math.log10(0.5 * math.erfc(30 / math.sqrt(2))), abs=0.01)
+
+
+def test_line_falls_at_its_mean_current_then_decays():
+    values = parameters(lift_per_node_v=0.0)
+    line = model.line_from_swing(1.2, model.reservoir(values), 0.44)
+    slope = 5e-6 * 1e-9 / line
+    linear = (0.44 - 0.24) / slope
+    assert model.line_at(values, 1, 0, linear / 2) == pytest.approx(0.34)
+    assert model.line_at(values, 1, 0, linear + 0.5) == pytest.approx(0.24 / math.e)
+    assert model.line_at(values, 2, 0, linear / 2 + 0.25) == pytest.approx(0.24 / math.e)
+    assert model.line_at(values, 0, 0, 5.0) == pytest.approx(0.44)
+    assert model.line_at(parameters(lift_per_node_v=0.001), 0, 10, 5.0) == pytest.approx(0.45)
+
+
+def test_floating_nodes_slow_the_fall():
+    values = parameters(lift_per_node_v=0.0)
+    line = model.line_from_swing(1.2, model.reservoir(values), 0.44)
+    doubled = dict(values, node_capacitance_f=line / 10)
+    assert model.line_at(doubled, 1, 10, 1.0) == pytest.approx(model.line_at(values, 1, 0, 0.5))
+
+
+def test_node_capacitance_fit_recovers_a_known_value():
+    values = parameters()
+    seen = model.line_at(dict(values, node_capacitance_f=0.2e-15), 1, 30, 1.2)
+    assert model.fit_node_capacitance(values, 1, 30, 1.2, seen) == pytest.approx(0.2e-15, rel=1e-6)
+    assert model.fit_node_capacitance(values, 1, 30, 1.2, 0.0) == 0.0
+    with pytest.raises(model.ModelError):
+        model.fit_node_capacitance(values, 1, 30, 1.2, 0.5)
+    with pytest.raises(model.ModelError):
+        model.fit_node_capacitance(values, 1, 0, 1.2, 0.1)
 
 
 def test_more_missing_bits_read_wrongly_less_often():
