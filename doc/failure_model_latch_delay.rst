@@ -19,5 +19,5 @@ way, because the latch's kickback lands on two floating lines of different capac
 and offsets the input by more than 10 mV. The row never senses less than about 140 mV, so the fit now uses
 differences from 200 down to 50 mV.
 
-These first-cut figures come from runs of the model bench with `signoff sim` at commit cc7165e before the fix,
-outside CI.
+These first-cut figures come from runs of the model bench with `signoff sim` on its first cut, before it was
+committed, outside CI.
