@@ -30,6 +30,7 @@ PARAMETERS = {
     "unit_um": "side of one cmim unit, um",
     "vs": "ML after the share, V",
     "vref": "RML after the share, V",
+    "reservoir_wire_f": "wiring of the ML reservoir node to VSS in the extraction, F",
     "line_wire_f": "ML wire in the extraction, F",
     "lift_per_node_v": "ML lift per floating inner node, V",
     "replica_rise_v": "RML rise from the share to SAE, V",
@@ -100,10 +101,12 @@ def line_from_swing(vdd, reservoir, level):
     return reservoir * (vdd - level) / level
 
 
-def swing_range(vdd, units, side_um, wire, junction, scales=(CAP_SCALE["bcs"], CAP_SCALE["wcs"])):
-    """Lowest and highest shared level as the cap corner moves the reservoir's area term and the line's wire apart,
-    with the junction and gate part of the line held."""
-    levels = [swing(vdd, cmim(units, side_um, reservoir_scale), wire * wire_scale + junction)
+def swing_range(vdd, units, side_um, wire, junction, reservoir_wire=0.0,
+                scales=(CAP_SCALE["bcs"], CAP_SCALE["wcs"])):
+    """Lowest and highest shared level as the cap corner moves the reservoir's area term and wiring and the line's
+    wire apart, with the junction and gate part of the line held."""
+    levels = [swing(vdd, cmim(units, side_um, reservoir_scale) + reservoir_wire * reservoir_scale,
+                    wire * wire_scale + junction)
               for reservoir_scale in scales for wire_scale in scales]
     return min(levels), max(levels)
 
@@ -171,7 +174,8 @@ def fit_node_capacitance(parameters, missing, floating, elapsed_ns, level, large
 
 
 def reservoir(parameters):
-    return cmim(parameters["reservoir_units"], parameters["unit_um"], parameters["cap_scale"])
+    return cmim(parameters["reservoir_units"], parameters["unit_um"], parameters["cap_scale"]) + \
+        parameters["reservoir_wire_f"]
 
 
 def sense_elapsed_ns(parameters):

@@ -46,6 +46,8 @@ LATCH_SAE_NS = 2.0
 LATCH_DIFFERENCES_MV = (200, 200, 150, 150, 100, 100, 70, 70, 50, 50)
 INTEGRATION_LEVEL = 0.3  # share of VDD on the latch outputs where regeneration takes over
 LATCH_PREFIX = "xsense_xsa_"  # the latch's own nets in the extracted match_core
+RESERVOIR_NET = "xsense_reservoir"
+REPLICA_NET = "xsense_reference"
 
 # LOGIC RUN
 LOGIC_PERIOD_NS = 50.0
@@ -329,7 +331,7 @@ def offset_sigma(path, common_mode_v):
 
 
 # MODEL
-def parameters_from(vdd, cap, row, column, latch, noise_v, logic, offset_v, wire_f):
+def parameters_from(vdd, cap, row, column, latch, noise_v, logic, offset_v, wire_f, reservoir_wire_f):
     entries = tcam.ENTRIES
     energy = {"search_lines": UNMASKED_BITS * (column["line_on_j"] + column["line_off_j"]),
               "bitlines": 2 * tcam.WIDTH * column["write_j"],
@@ -345,7 +347,7 @@ def parameters_from(vdd, cap, row, column, latch, noise_v, logic, offset_v, wire
                "logic": logic["idle_a"]}
     return {"vdd": vdd, "cap_scale": model.CAP_SCALE[cap], "reservoir_units": RESERVOIR_UNITS,
             "replica_units": REPLICA_UNITS, "unit_um": UNIT_UM, "vs": row["vs"], "vref": row["vref"],
-            "line_wire_f": wire_f, "lift_per_node_v": row["lift_per_node_v"], "replica_rise_v": row["replica_rise_v"],
+            "reservoir_wire_f": reservoir_wire_f, "line_wire_f": wire_f, "lift_per_node_v": row["lift_per_node_v"], "replica_rise_v": row["replica_rise_v"],
             "clk_to_eval_ns": row["clk_to_eval_ns"], "eval_to_line_ns": column["eval_to_line_ns"],
             "clk_to_sae_ns": row["clk_to_sae_ns"], "stack_current_a": column["stack_current_a"],
             "stack_tail_ns": column["stack_tail_ns"],
@@ -354,9 +356,9 @@ def parameters_from(vdd, cap, row, column, latch, noise_v, logic, offset_v, wire
             "offset_sigma_v": offset_v, "noise_sigma_v": noise_v, "energy_j": energy, "leakage_a": leakage}
 
 
-def net_capacitances(netlist, prefix):
+def net_capacitances(netlist, prefix, to=None):
     """Capacitance of the extracted match_core's nets whose name starts with prefix, and of MATCH, to every other
-    net, in F by net."""
+    net or to the net `to` alone, in F by net."""
     totals, inside = {}, False
     try:
         lines = Path(netlist).read_text().split("\n")
@@ -375,15 +377,16 @@ def net_capacitances(netlist, prefix):
                 farad = float(words[3])
             except (IndexError, ValueError):
                 raise BenchError(f"can't read the capacitor {line.strip()!r}") from None
-            for net in set(words[1:3]):
-                if net.startswith(prefix) or net == "MATCH":
+            ends = words[1:3]
+            for net, other in ((ends[0], ends[1]), (ends[1], ends[0])):
+                if (net.startswith(prefix) or net == "MATCH") and to in (None, other) and net != other:
                     totals[net] = totals.get(net, 0.0) + farad
     return totals
 
 
-def wire_capacitance(netlist, net="ML"):
-    """Capacitance of one net of the extracted match_core to every other net, in F."""
-    total = net_capacitances(netlist, net).get(net, 0.0)
+def wire_capacitance(netlist, net="ML", to=None):
+    """Capacitance of one net of the extracted match_core to every other net, or to the net `to` alone, in F."""
+    total = net_capacitances(netlist, net, to).get(net, 0.0)
     if total <= 0:
         raise BenchError(f"the extracted match_core in {netlist} has no capacitor on {net}")
     return total
@@ -411,8 +414,9 @@ def report(parameters, row, latch, folder):
     # SWING AND SENSE ERRORS
     line = model.line_from_swing(vdd, model.reservoir(parameters), parameters["vs"])
     low, high = model.swing_range(vdd, parameters["reservoir_units"], parameters["unit_um"], parameters["line_wire_f"],
-                                  line - parameters["line_wire_f"])
-    print(f"model: ML line {line * 1e15:.2f} fF of which wire {parameters['line_wire_f'] * 1e15:.2f} fF; Vs "
+                                  line - parameters["line_wire_f"], parameters["reservoir_wire_f"])
+    print(f"model: reservoir {model.reservoir(parameters) * 1e15:.2f} fF with {parameters['reservoir_wire_f'] * 1e15:.2f} "
+          f"fF of its wiring, ML line {line * 1e15:.2f} fF of which wire {parameters['line_wire_f'] * 1e15:.2f} fF; Vs "
           f"{parameters['vs']:.4f} V, from {low:.4f} to {high:.4f} V over the cap corners")
     print(f"model: each floating inner node adds {parameters['node_capacitance_f'] * 1e15:.3f} fF to ML as it "
           f"discharges, so the heaviest single miss leaves the row run's ML at SAE")
@@ -460,16 +464,20 @@ def main():
         if cap not in model.CAP_SCALE:
             raise BenchError(f"no cap corner {cap!r}")
         row = row_parameters(environment, folder, vdd)
-        reservoir = model.cmim(RESERVOIR_UNITS, UNIT_UM, model.CAP_SCALE[cap])
+        # The reservoirs' own wiring to VSS in the extraction shares its charge with the cmim units.
+        reservoir_wire = wire_capacitance(environment["netlist"], RESERVOIR_NET, "VSS")
+        replica_wire = wire_capacitance(environment["netlist"], REPLICA_NET, "VSS")
+        reservoir = model.cmim(RESERVOIR_UNITS, UNIT_UM, model.CAP_SCALE[cap]) + reservoir_wire
         line = model.line_from_swing(vdd, reservoir, row["vs"])
-        replica = model.line_from_swing(vdd, model.cmim(REPLICA_UNITS, UNIT_UM, model.CAP_SCALE[cap]), row["vref"])
+        replica = model.line_from_swing(vdd, model.cmim(REPLICA_UNITS, UNIT_UM, model.CAP_SCALE[cap]) + replica_wire,
+                                        row["vref"])
         column = column_parameters(environment, folder, vdd, line, row["vs"], row["vref"])
         latch = latch_parameters(environment, folder, vdd, line, replica, row["vref"], row["sae_slew_ns"])
         noise = noise_parameters(environment, folder, row["vref"], latch["integration_ns"])
         logic = logic_parameters(environment, folder, vdd)
         offset = offset_sigma(OFFSET_RECORD, (row["vs"] + row["vref"]) / 2)
         wire = wire_capacitance(environment["netlist"])
-        parameters = parameters_from(vdd, cap, row, column, latch, noise, logic, offset, wire)
+        parameters = parameters_from(vdd, cap, row, column, latch, noise, logic, offset, wire, reservoir_wire)
 
         # The heaviest single miss of the row run sets what its 30 floating inner nodes add to ML.
         key, level = row["heavy_miss"]

@@ -11,7 +11,7 @@ CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
 
 def parameters(**changes):
     base = {"vdd": 1.2, "cap_scale": 1.0, "reservoir_units": 3, "replica_units": 1, "unit_um": 1.145,
-            "vs": 0.44, "vref": 0.24, "line_wire_f": 9.8e-15, "lift_per_node_v": 0.001, "replica_rise_v": 0.002,
+            "vs": 0.44, "vref": 0.24, "reservoir_wire_f": 0.0, "line_wire_f": 9.8e-15, "lift_per_node_v": 0.001, "replica_rise_v": 0.002,
             "clk_to_eval_ns": 0.8, "eval_to_line_ns": 0.2, "clk_to_sae_ns": 1.9, "stack_current_a": 5e-6, "stack_tail_ns": 0.5, "node_capacitance_f": 0.0,
             "latch_match_offset_ns": 0.5, "latch_match_tau_ns": 0.04, "latch_miss_offset_ns": 0.4,
             "latch_miss_tau_ns": 0.03, "offset_sigma_v": 0.012, "noise_sigma_v": 0.001,
@@ -40,13 +40,20 @@ def test_one_cmim_unit_follows_the_kit_expression():
 
 
 def test_swing_range_in_both_orders_of_corners():
-    low, high = model.swing_range(1.2, 3, 1.145, 9e-15, 2e-15, (0.9, 1.1))
-    assert (low, high) == model.swing_range(1.2, 3, 1.145, 9e-15, 2e-15, (1.1, 0.9))
+    low, high = model.swing_range(1.2, 3, 1.145, 9e-15, 2e-15, scales=(0.9, 1.1))
+    assert (low, high) == model.swing_range(1.2, 3, 1.145, 9e-15, 2e-15, scales=(1.1, 0.9))
     assert low < model.swing(1.2, model.cmim(3, 1.145), 11e-15) < high
     assert low == pytest.approx(model.swing(1.2, model.cmim(3, 1.145, 0.9), 9e-15 * 1.1 + 2e-15))
 
 
 # KEYS
+def test_reservoir_wiring_adds_to_the_cmim_units():
+    values = parameters(reservoir_wire_f=2e-15)
+    assert model.reservoir(values) == pytest.approx(model.cmim(3, 1.145) + 2e-15)
+    low, high = model.swing_range(1.2, 3, 1.145, 9e-15, 2e-15, 2e-15, scales=(1.0, 1.0))
+    assert low == high == pytest.approx(model.swing(1.2, model.cmim(3, 1.145) + 2e-15, 11e-15))
+
+
 def test_stacks_of_known_keys():
     assert model.stacks("*" * 15 + "1", "x" * 15 + "1") == (0, 31)
     assert model.stacks("*" * 15 + "0", "x" * 15 + "1") == (1, 30)
@@ -246,6 +253,8 @@ def test_extracted_capacitance_by_net():
     assert nets["xsense_xsa_outx"] == pytest.approx(1.5e-15)
     assert nets["MATCH"] == pytest.approx(0.5e-15)
     assert "ML" not in nets and "other_ML" not in nets
+    assert model_bench.wire_capacitance(netlist, "ML", "VSS") == pytest.approx(2e-15)
+    assert model_bench.wire_capacitance(netlist, "xsense_xsa_outx", "VSS") == pytest.approx(0.5e-15)
     with pytest.raises(model_bench.BenchError):
         model_bench.wire_capacitance(netlist, "RML")
 
