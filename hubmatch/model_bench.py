@@ -27,12 +27,6 @@ STDCELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OFFSET_RECORD = ROOT / "doc" / "latch_offset.csv"
 RUN_TIMEOUT_S = 900
 
-# DRAWN ROW
-# Three cmim units of 1.145 um on ML and one on RML, as match_sense draws them.
-RESERVOIR_UNITS = 3
-REPLICA_UNITS = 1
-UNIT_UM = 1.145
-
 # COLUMN
 # A search line or bitline crosses one row per entry, and a wordline one cell per bit, with the estimates of the
 # regular levels' netlist script.
@@ -331,7 +325,7 @@ def offset_sigma(path, common_mode_v):
 
 
 # MODEL
-def parameters_from(vdd, cap, row, column, latch, noise_v, logic, offset_v, wire_f, reservoir_wire_f):
+def parameters_from(vdd, cap, row, column, latch, noise_v, logic, offset_v, wire_f, reservoir_wire_f, units):
     entries = tcam.ENTRIES
     energy = {"search_lines": UNMASKED_BITS * (column["line_on_j"] + column["line_off_j"]),
               "bitlines": 2 * tcam.WIDTH * column["write_j"],
@@ -345,8 +339,8 @@ def parameters_from(vdd, cap, row, column, latch, noise_v, logic, offset_v, wire
                "write_drivers": 2 * tcam.WIDTH * column["idle"]["write"],
                "wordline_drivers": entries * (column["idle"]["word_vddp"] + column["idle"]["word_vdd"]),
                "logic": logic["idle_a"]}
-    return {"vdd": vdd, "cap_scale": model.CAP_SCALE[cap], "reservoir_units": RESERVOIR_UNITS,
-            "replica_units": REPLICA_UNITS, "unit_um": UNIT_UM, "vs": row["vs"], "vref": row["vref"],
+    return {"vdd": vdd, "cap_scale": model.CAP_SCALE[cap], "reservoir_units": units["reservoir"][0],
+            "replica_units": units["replica"][0], "unit_um": units["reservoir"][1], "vs": row["vs"], "vref": row["vref"],
             "reservoir_wire_f": reservoir_wire_f, "line_wire_f": wire_f, "lift_per_node_v": row["lift_per_node_v"], "replica_rise_v": row["replica_rise_v"],
             "clk_to_eval_ns": row["clk_to_eval_ns"], "eval_to_line_ns": column["eval_to_line_ns"],
             "clk_to_sae_ns": row["clk_to_sae_ns"], "stack_current_a": column["stack_current_a"],
@@ -382,6 +376,35 @@ def net_capacitances(netlist, prefix, to=None):
                 if (net.startswith(prefix) or net == "MATCH") and to in (None, other) and net != other:
                     totals[net] = totals.get(net, 0.0) + farad
     return totals
+
+
+def cmim_units(netlist, net):
+    """Count and side in um of the square cap_cmim units from a net to VSS in the extracted match_core."""
+    sides, inside = [], False
+    try:
+        lines = Path(netlist).read_text().split("\n")
+    except OSError as error:
+        raise BenchError(f"can't read the netlist {netlist}: {error}") from None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == "match_core"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and "cap_cmim" in words and words[1:3] == [net, "VSS"]:
+            size = dict(word.split("=", 1) for word in words if "=" in word)
+            try:
+                width, length = (float(size[key].rstrip("u")) for key in ("w", "l"))
+            except (KeyError, ValueError):
+                raise BenchError(f"can't read the cmim unit {line.strip()!r}") from None
+            sides.append((width, length))
+    if not sides:
+        raise BenchError(f"the extracted match_core in {netlist} has no cmim unit on {net}")
+    if len(set(sides)) != 1 or sides[0][0] != sides[0][1]:
+        raise BenchError(f"the cmim units on {net} are not alike and square: {sorted(set(sides))}")
+    return len(sides), sides[0][0]
 
 
 def wire_capacitance(netlist, net="ML", to=None):
@@ -467,9 +490,11 @@ def main():
         # The reservoirs' own wiring to VSS in the extraction shares its charge with the cmim units.
         reservoir_wire = wire_capacitance(environment["netlist"], RESERVOIR_NET, "VSS")
         replica_wire = wire_capacitance(environment["netlist"], REPLICA_NET, "VSS")
-        reservoir = model.cmim(RESERVOIR_UNITS, UNIT_UM, model.CAP_SCALE[cap]) + reservoir_wire
+        units = {"reservoir": cmim_units(environment["netlist"], RESERVOIR_NET),
+                 "replica": cmim_units(environment["netlist"], REPLICA_NET)}
+        reservoir = model.cmim(*units["reservoir"], model.CAP_SCALE[cap]) + reservoir_wire
         line = model.line_from_swing(vdd, reservoir, row["vs"])
-        replica = model.line_from_swing(vdd, model.cmim(REPLICA_UNITS, UNIT_UM, model.CAP_SCALE[cap]) + replica_wire,
+        replica = model.line_from_swing(vdd, model.cmim(*units["replica"], model.CAP_SCALE[cap]) + replica_wire,
                                         row["vref"])
         column = column_parameters(environment, folder, vdd, line, row["vs"], row["vref"])
         latch = latch_parameters(environment, folder, vdd, line, replica, row["vref"], row["sae_slew_ns"])
@@ -477,7 +502,7 @@ def main():
         logic = logic_parameters(environment, folder, vdd)
         offset = offset_sigma(OFFSET_RECORD, (row["vs"] + row["vref"]) / 2)
         wire = wire_capacitance(environment["netlist"])
-        parameters = parameters_from(vdd, cap, row, column, latch, noise, logic, offset, wire, reservoir_wire)
+        parameters = parameters_from(vdd, cap, row, column, latch, noise, logic, offset, wire, reservoir_wire, units)
 
         # The heaviest single miss of the row run sets what its 30 floating inner nodes add to ML.
         key, level = row["heavy_miss"]

@@ -259,6 +259,21 @@ def test_extracted_capacitance_by_net():
         model_bench.wire_capacitance(netlist, "RML")
 
 
+def test_cmim_units_of_each_reservoir():
+    netlist = CASES / "extracted_row.spice"
+    assert model_bench.cmim_units(netlist, "xsense_reservoir") == (2, 1.145)
+    assert model_bench.cmim_units(netlist, "xsense_reference") == (1, 1.145)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.cmim_units(netlist, "ML")
+
+
+def test_unlike_cmim_units_fail(tmp_path):
+    path = tmp_path / "row.spice"
+    path.write_text(".subckt match_core ML VSS\nX1 r VSS cap_cmim l=1.145u w=1.145u\nX2 r VSS cap_cmim l=2u w=2u\n.ends\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.cmim_units(path, "r")
+
+
 def test_garbled_capacitor_fails(tmp_path):
     path = tmp_path / "row.spice"
     path.write_text(".subckt match_core ML\nC1 ML VSS two\n.ends\n")
