@@ -226,7 +226,7 @@ def latch_parameters(environment, folder, vdd, line_f, replica_f, vref, sae_slew
             energies.append(vdd * (measure.charge(table, "i(vmeter_latch_vddp)", start, end)
                                    + measure.charge(table, "i(vmeter_latch_vdd)", start, end)))
     fits = {kind: model.fit_latch(values) for kind, values in points.items()}
-    return {"fits": fits, "points": points, "integration_ns": 1e9 * float(np.mean(integration)),
+    return {"fits": fits, "integration_ns": 1e9 * float(np.mean(integration)),
             "energy_j": float(np.mean(energies))}
 
 
