@@ -1,14 +1,14 @@
 Time of the CI run
 ==================
 
-The CI run ``.ci/run`` of commit ceccf1f on 2026-12-25, in a clean clone with an empty HOME on this machine's 8
-cores, took 18.3 minutes of wall time (1100 s), against an aim of 30 minutes. The build, the drawing of the row and
+The CI run ``.ci/run`` of commit 3b08ac5 on 2026-12-25, in a clean clone with an empty HOME on this machine's 8
+cores, took 20.1 minutes of wall time (1205 s), against an aim of 30 minutes. The build, the drawing of the row and
 the Python tests took under a minute. ``signoff run signoff/match_core.toml`` (DRC, LVS, extraction, the row bench
-at five corners and two planted faults) took 45 s and ended SIGNOFF PASS. ``signoff run signoff/hub_match.toml``
-took 17.5 minutes and ended SIGNOFF OPEN, with every failing row in the pending list.
+at five corners and three planted faults) took about 3 minutes and ended SIGNOFF PASS. ``signoff run
+signoff/hub_match.toml`` took about 17 minutes and ended SIGNOFF PASS.
 
-Wall time of each ngspice run, from the times its run folder's deck and log were written, so it includes waiting
-for a core while other runs held all eight:
+Wall time of each run, from the times its run folder's deck or header and its last log were written, so it
+includes waiting for a core while other runs held all eight:
 
 .. list-table::
    :header-rows: 1
@@ -18,30 +18,43 @@ for a core while other runs held all eight:
      - Runs
      - Sum
    * - macro
-     - 636 to 654 s
+     - 618 to 649 s
      - 5 corners
-     - 3235 s
+     - 3158 s
    * - mismatch
-     - 92 to 114 s
+     - 94 to 111 s
      - 30 samples at slow
-     - 3155 s
+     - 3027 s
    * - search
-     - 168 to 176 s
+     - 160 to 169 s
      - 5 corners
-     - 860 s
+     - 820 s
    * - wakeup
-     - 133 to 161 s
+     - 140 to 159 s
      - 5 corners
-     - 739 s
+     - 725 s
+   * - model
+     - 50 to 52 s
+     - 5 corners
+     - 255 s
    * - row (match_core)
-     - 32 to 33 s
+     - 35 to 38 s
      - 5 corners
-     - 161 s
+     - 182 s
+   * - flow
+     - 48 s
+     - once
+     - 48 s
+   * - logic
+     - about 1 s
+     - once
+     - about 1 s
    * - cell_leakage
      - under 1 s
      - fast at 85 C
      - under 1 s
 
-The macro bench is the longest single run, so it sets the wall time of the hub_match run. Both planted circuit
-and layout faults are caught by LVS of the drawn row, so they cost seconds. The latch offset and the crossing runs
-are make targets outside CI.
+The macro bench is the longest single run, so it sets the wall time of the hub_match run. The model bench runs its
+five simulations one after the other in each corner's run. The faults cost 119 s in match_core, where the slow
+sense-enable stage reruns the row bench at five corners, and 2 s in hub_match, where the reversed priority reruns
+the logic bench. The latch offset and the crossing runs are make targets outside CI.

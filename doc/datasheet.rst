@@ -58,11 +58,40 @@ Pins
      - 4
      - registered on CLK fall: the lowest matching entry
 
-Every input is set up 0.5 ns before CLK rises and held 6 ns after it. CLK is high for at least 6 ns and low for
-at least 3 ns, with no maximum on either.
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Note
+   * - CLK high
+     - at least 6 ns
+     - no maximum
+   * - CLK low
+     - at least 3 ns
+     - no maximum, since RST and PRE_N hold the lines while CLK is low
+   * - Input setup to CLK rise
+     - 0.5 ns
+     - SLP, SLN, WE, WA, W1, W0
+   * - Input hold after CLK rise
+     - 6 ns
+     - a host may launch the next inputs on CLK fall
+   * - CLK rise to MATCH (tSEARCH)
+     - at most 5 ns
+     - 4.56 ns at slow, 2.75 ns at tt (Figures)
+   * - VALID, ADDR
+     - registered on CLK fall
+     - settled for the host by the next CLK rise
+   * - PD fall to the first CLK rise (tWS)
+     - at least 5 ns
+     - CLK stays low while PD is high
 
 W1 and W0 reach the bitlines only in a write cycle. The write drivers are enabled by the latched WE, so in a
-search every bitline stays at VSS, and a change of the data pins charges no bitline.
+search every bitline stays at VSS, and a change of the data pins charges no bitline. A write cycle keeps EVAL low,
+so MATCH, VALID and ADDR hold the last search through it.
 
 Search cycle
 ------------
@@ -76,10 +105,24 @@ lines. A missing bit discharges ML, and SAE fires the latch once the heaviest si
 
 .. image:: search_cycle_tt.png
 
-The plot shows entry 14 of the search bench at tt in two cycles: a full match that follows a miss, and a single
-miss with 15 bits masked after 200 µs of CLK low. It is drawn by ``hubmatch/plots.py`` (``python3 -m hubmatch.plots
-RUN_FOLDER doc/search_cycle_tt.png``, which needs matplotlib) from the tt run of the search bench in the CI run
-named in Figures, whose search bench runs the extracted row.
+The plot shows entry 14 of the search bench, an extracted row, at tt in two cycles: a single miss with 15 bits
+masked after 200 µs of CLK low, and a full match that follows it. signoff keeps no waveforms of a whole run, so the
+plot comes from ``signoff sim signoff/hub_match.toml search --corner tt`` on commit 3b08ac5, the commit of the CI
+run named in Figures, whose search time at tt it repeats (2.7471 ns). ``python3 -m hubmatch.plots search
+RUN_FOLDER doc/search_cycle_tt.png`` draws it and needs matplotlib.
+
+Power-down and wake-up
+----------------------
+
+While PD is high the PMOS header is off and VDDP is discharged. Gates on VDD hold RST and PRE_N in their CLK-low
+state, clamp every wordline and MATCH low, reset the SR latch of every entry and reset the encoder, so VALID and
+ADDR read 0. The cells and the reservoirs stay on VDD, so the stored patterns survive. CLK must stay low while PD
+is high and for tWS (5 ns) after it falls, and the header recharges VDDP inside that time. MATCH stays low from the
+release to the first search, and the first search after a wake-up is correct, whether it follows straight on or
+comes after a write.
+
+The wakeup bench measures the release of PD to the first correct MATCH (at most 20 ns, 9.51 ns at slow) and to the
+first correct VALID, which the encoder registers on the first CLK fall (Figures).
 
 Drawn row
 ---------
@@ -98,24 +141,179 @@ own measurement of LU.b and of the wide-metal spacing rules (``make rules``) fin
 Figures
 -------
 
-The corners: tt is typical at 1.20 V and 27 C; slow is ss at 1.08 V and 85 C with worst-case passives; fast is
-ff at 1.32 V and -40 C with best-case passives; sf_cold is sf at 1.08 V and -40 C with best-case passives, and
-fs_cold is fs at 1.08 V and -40 C with worst-case passives. The search, margin and energy figures are those of
-entries 14 and 15 of the search bench, between live neighbours, and the energy is entry 14's, each part from its
-own meter.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 1.20 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 1.08 V
+     - 85 C
+     - worst case
+   * - fast
+     - ff
+     - 1.32 V
+     - -40 C
+     - best case
+   * - sf_cold
+     - sf
+     - 1.08 V
+     - -40 C
+     - best case
+   * - fs_cold
+     - fs
+     - 1.08 V
+     - -40 C
+     - worst case
+
+The search, margin and energy figures are those of entries 14 and 15 of the search bench, between live
+neighbours, and the energy is entry 14's, each part from its own meter. The model's figures come from the model
+bench (next section), which runs its own blocks at each corner.
 
 .. include:: figures.rst
 
 signoff's own table calls each row of the kind-models configuration "met on the schematic", while the cells of
-those runs hold Magic's extraction of match_core; the figures above that involve match_core come from the
+those runs hold Magic's extraction of match_core. The figures above that involve match_core come from the
 extracted row.
 
 The macro bench holds every entry's sense path and MATCH output, the cells of bit 15 and the whole of entry 15
 (the extracted row) in transistors, and the other 225 cells as their estimated loads.
 
+.. image:: corners.png
+
+The plot shows the matchline energy and the search time of the table at each corner, with the limits (30 fJ at tt
+and 5 ns) dashed and the 3.5 ns stretch dotted. ``python3 -m hubmatch.plots corners build/signoff
+doc/corners.png`` draws it from the CI run's folders.
+
 The latch offset, measured on its own at slow with each device group alone mismatched, is on the page Offset of
 the sense latch. The runs of each block's shortest bench at the crossings outside the locked corners are on the
 page Runs at the crossings.
 
-Not yet known: the macro supply current and the model's agreement (the model is not built), and the logic's bench
-and flow figures.
+Model
+-----
+
+``hubmatch/model.py`` holds the macro's equations, and the model bench runs it at every corner with parameters
+that it takes from its own runs at that corner, through the corner header and netlist that signoff gives it:
+
+- the drawn row as extracted, in the row bench's sequence, with a meter on every block;
+- one search-line column, which is a search driver, the line's wire and the 16 cells it gates, beside an idle write
+  driver and wordline driver;
+- the sense latch (schematic) deciding between floating lines at 200 down to 50 mV, with SAE at the row's edge and
+  the extraction's wiring on the latch's own nets;
+- the latch's input pair in .noise;
+- the encoder and the write decoder in the kit's standard cells at 20 MHz.
+
+The equations:
+
+- Swing. ML settles at Vs = VDD·Cr/(Cr + Cml) and RML at Vref = VDD·Crr/(Crr + Crml). Cr and Crr follow the kit's
+  expression at the corner's cap scale, with the extraction's wiring of each reservoir node to VSS, and Cml and
+  Crml are the line capacitances that the row run's shared levels imply (at tt 8.6 fF of reservoir and 14.7 fF of
+  line, 9.8 fF of it the line's extracted wire). The bench prints the spread of Vs over the cap corners, which scale
+  the reservoir and the wire by 0.9 to 1.1 with the junction and gate part of the line held (0.399 to 0.489 V at
+  tt).
+- Lines at SAE. A missing stack draws the mean current that the column run measures from Vs down to Vref, and
+  below Vref ML decays with the time constant of one stack, divided among the missing stacks. Each inner node that
+  a search device floats onto ML lifts it by the amount the row run's heaviest match shows and adds capacitance
+  while ML falls. That capacitance is the one that leaves the row run's ML at SAE in its heaviest single miss
+  (0.28 to 0.54 fF a node over the corners).
+- Sense errors. A latch reads wrongly at the rate Q((dV - 15 mV)/sigma), where dV is the margin at SAE, 15 mV is
+  the kickback budget and sigma combines the latch offset and noise. The offset is that of the whole latch at the
+  sensing common mode, from the record of the offset runs (slow, 30 samples, on the page Offset of the sense
+  latch), and it serves every corner since only slow was measured. The noise is an estimate from .noise, because
+  ngspice's devices are silent in transient and it has no periodic noise analysis: the input pair's density with
+  its drains held at 0.2 V, integrated from 10 MHz to 1/(2T), where T is the time from SAE to the latch outputs
+  crossing 0.3 VDD at 50 mV.
+- Delay. The search time is CLK to SAE, from the row run, plus the latch and its output, a + tau·ln(1 V/dV) fitted
+  to the latch run for a match and for a miss, at the margin dV that the lines give. The model's slowest case is
+  compared with the slowest search of its own row run at the same corner.
+- Current. Each part's energy per search is its supply charge over one search with every key bit unmasked, less
+  its idle current, times VDD, and the current is that energy at 20 M searches/s plus every part's idle current.
+
+The parts of the current:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - What one search costs
+   * - search lines
+     - 16 drivers whose key bit is 1 and 16 whose bit is 0, each with its line and 16 cells
+   * - write drivers, bitlines held at VSS
+     - 32 drivers whose data pin rises or falls, with EN low
+   * - phase generator and row control lines
+     - the whole phase generator, which drives RST, PRE_N, SHR and SAE of 16 rows (the drawn one and 15 estimates)
+       and EVAL of 32 search drivers
+   * - sense latches
+     - 16 decisions that each flip MATCH, an upper bound, since most entries keep their output
+   * - reservoirs of the rows
+     - 16 reservoir recharges
+   * - encoder and decoder
+     - one random MATCH word every search
+   * - leakage
+     - the idle current of every block, with the cells of 16 rows
+
+.. image:: miss_sense_rate.png
+
+The plot shows the model's rate of a miss read as a match against the number of mismatching bits, for the
+heaviest key ((1,1) on every other bit, over stored don't cares) and for a masked key, at each corner. A single
+miss under the heaviest key is the worst case at every corner. With two or more missing bits ML has reached VSS
+well before SAE, so the rate no longer falls. The rate of a full match read as a miss, and the worst miss, are in
+the table of Figures as log10 of the rate. ``python3 -m hubmatch.plots rates build/signoff
+doc/miss_sense_rate.png`` draws the plot from the projections that the model bench writes beside its runs in the
+CI run named in Figures.
+
+Logic
+-----
+
+The encoder and the write decoder are SystemVerilog (``rtl/``), held together by hub_match_logic and mapped to the
+kit's standard cells.
+
+- The logic bench runs a self-checking testbench in Icarus on the RTL and on the gate netlist, with directed and
+  fixed-seed random vectors against a model of the port table (lowest entry wins, VALID, one word select only while
+  WLP is high). It counts every output that differs from the model, an unknown one too.
+- The reset test asserts RESET_B with every other input unknown except WLP, which the phase generator holds low in
+  power-down, and counts every output bit that is not 0 or 1.
+- ``scripts/flow.py`` takes the logic through the kit's stock OpenROAD flow and times the routed design at the slow
+  and fast Liberty corners with a 5% derate. The page The logic through the stock OpenROAD flow gives its
+  constraints and paths.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Mismatches against the model, RTL and gates
+     - 0
+     - 0
+   * - Unknown outputs after reset
+     - 0
+     - 0
+   * - Router violations
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast, 5% derate
+     - 0.0597 ns (slow)
+     - at least 0
+   * - Worst hold slack, slow and fast, 5% derate
+     - 3.9836 ns (slow)
+     - at least 0
+
+The figures come from the CI run named in Figures. In the same run, signoff's fault check planted a reversed
+priority (highest entry wins) in a copy, and the logic bench counted 25786 mismatches there.
+
+Open items
+----------
+
+- The stretch search time (3.5 ns) is missed at slow (4.56 ns) and fs_cold (3.52 ns).
+- The macro bench can't start the drawn row's SR latch at Q=1, because signoff maps .ic names into an extracted
+  cell only at the top of a deck. The wakeup bench starts its drawn entry at Q=1 instead.

@@ -11,8 +11,8 @@ the schematic latch took 0.51 and 0.43 ns. The extraction puts 2 to 5 fF of wire
 
 We now load the schematic latch's nets in the latch run with the capacitance that Magic's extraction of match_core
 gives each of them, read from the netlist that signoff hands the bench, and drive SAE with the slew that the row
-run measures. The model then lies within 2.3 to 5.8% of the row run, above it at every corner (CI run of commit
-e5b84fd, the HUB-MATCH datasheet, section Figures).
+run measures. The model then lies within 1.9 to 5.3% of the row run, above it at every corner (CI run of commit
+3b08ac5, the HUB-MATCH datasheet, section Figures).
 
 The first latch run also asked for decisions at 20 and 10 mV. At tt the 10 mV decision to a match went the wrong
 way, because the latch's kickback lands on two floating lines of different capacitance (ML about 11 fF, RML less)

@@ -51,13 +51,14 @@ blocks are simulated on their schematics.
 
 ## Results
 
-Every figure below comes from the CI run `.ci/run` of commit ceccf1f on 2026-12-25, in a clean clone with an empty
-HOME. The row bench and every bench that holds match_core (search, mismatch, wakeup, and entry 15 of the macro
-bench) simulate the drawn row's netlist as Magic extracts it, with capacitance only; every other block is its
-schematic with junction areas and estimated wire loads. signoff's own table calls each row of the kind-models
-configuration "met on the schematic", while the cells of those runs hold the extraction of match_core. The macro
-bench holds every entry's sense path and MATCH output, the cells of bit 15 and the whole of entry 15 in transistors;
-the other 225 cells stand as their estimated loads.
+Every figure below comes from the CI run `.ci/run` of commit 3b08ac5 on 2026-12-25, in a clean clone with an
+empty HOME, and both configurations ended SIGNOFF PASS. The row bench and every bench that holds match_core
+(search, mismatch, wakeup, model, and entry 15 of the macro bench) simulate the drawn row's netlist as Magic
+extracts it, with capacitance only. Every other block is its schematic with junction areas and estimated wire
+loads. signoff's own table calls each row of the kind-models configuration "met on the schematic", while the cells
+of those runs hold the extraction of match_core. The macro bench holds every entry's sense path and MATCH output,
+the cells of bit 15 and the whole of entry 15 in transistors, and the other 225 cells stand as their estimated
+loads.
 
 | Row | Limit | Worst (corner) | From | Status |
 |---|---|---|---|---|
@@ -69,16 +70,23 @@ the other 225 cells stand as their estimated loads.
 | Matchline energy per entry per search, latch excluded | 30 fJ | 20.8 fJ (tt) | extracted row | met |
 | Power-down release to first correct search | 20 ns | 9.51 ns (slow); 7.73 at tt | extracted rows | met |
 | Sense errors over 30 fixed-seed mismatch samples, slow | 0 | 0, worst margin 127.2 mV (sample 11) | extracted rows | met |
-| Average macro supply current, model | 150 µA | not measured | | model not built, pending |
-| Model search time against the extracted row | 15 % | not measured | | model not built, pending |
+| Average macro supply current at 20 M searches/s | 150 µA | 54.6 µA (tt) | model from the extracted row, column, latch and logic runs | met |
+| Model search time against the extracted row | 15 % | 5.34 % (fs_cold); 3.87 at tt | model and its own extracted row run | met |
 | Search edge to latch output, stretch | 3.5 ns | 4.56 ns (slow); 3.52 at fs_cold | extracted rows | stretch missed, in `signoff/pending` |
 | Array retention leakage from one cell, fast at 85 C, stretch | 1 µA | 0.626 µA | schematic | met |
-| Logic bench, reset test, stock flow (four rows) | 0 / 0 / 0 / 0 ns slack | not measured | | not built, pending |
-| Drawn row: kit DRC deck, netgen LVS, planted faults | 0 errors, match, 2 of 2 caught | as the limit | layout | met (SIGNOFF PASS for match_core) |
+| Logic bench against its model, RTL and gates | 0 | 0 | Icarus | met |
+| Unknown outputs after reset | 0 | 0 | Icarus | met |
+| Router violations of the stock flow | 0 | 0 | OpenROAD | met |
+| Setup and hold slack, slow and fast Liberty, 5% derate | 0 ns | 0.0597 and 3.9836 ns (slow) | OpenROAD | met |
+| Drawn row: kit DRC deck, netgen LVS, planted faults | 0 errors, match, 3 of 3 caught | as the limit | layout | met (SIGNOFF PASS for match_core) |
 | Drawn row: LU.b and wide-metal spacing, the project's own script | 0 | 0 and 0 | layout | met |
 
-The rows that are not met and the parts that are not built yet are listed in `signoff/pending`, which CI
-prints. The HUB-MATCH datasheet (doc/), section Figures, gives every figure per corner.
+The planted faults are a swapped pair of search lines in one compare stack and a swapped latch gate in the
+drawing (both caught by LVS), a sense-enable stage whose gate load is drawn ten times too long (caught by the row
+bench's search time), and a reversed encoder priority (caught by the logic bench). The stretch row and the case
+that signoff can't run yet are listed in `signoff/pending`, which CI prints. The HUB-MATCH datasheet (doc/), section
+Figures, gives every figure per corner, and its section Model gives the model's parts of the current and its
+projection of the miss-sense rate.
 
 ## Use
 
@@ -93,8 +101,9 @@ Both build first, and the build installs numpy, pytest and klayout from PyPI whe
 row into build/layout/match_core.gds. `make check` then runs the Python tests, the project's own measurement of
 the kit's rules LU.b and wide-metal spacing on the drawn row (`make rules`), and `signoff run` on both
 configurations, signoff/match_core.toml (the drawn row: DRC, LVS, extraction and its row bench) and
-signoff/hub_match.toml (every row of the specification). `.ci/run` also installs make and patch from Debian where
-they are missing, and then runs `make check`.
+signoff/hub_match.toml (every row of the specification, with the model, the logic bench and the stock flow as its
+command benches). `.ci/run` also installs make, patch and Icarus Verilog from Debian where they are missing, checks
+for the other tools and the stock flow, and then runs `make check`.
 
 `make latch-offset` measures the offset of one sense latch at slow over 30 mismatch samples, with each device
 group alone mismatched and with all of them, and writes the figures to the page Offset of the sense latch in doc/.
@@ -102,12 +111,16 @@ It takes about 20 minutes on two cores and is not part of CI. `make crossings` r
 at four crossings of the specification's ranges that the locked corners leave out, and records what signoff
 printed, failures too, on the page Runs at the crossings in doc/. `make logic` runs the logic's self-checking
 testbench and its reset test in Icarus, on the RTL and on its mapping to the kit's standard cells, as the bench
-logic of signoff/hub_match.toml does. `make layout-png` draws the picture of the row. After `make check`, `python3 -m hubmatch.datasheet --run "NAME OF THE RUN"` types out the
-datasheet's table of figures per corner (doc/figures.rst) from that run's folders.
+logic of signoff/hub_match.toml does. `make flow` takes the logic through the kit's stock OpenROAD flow and times it
+at the slow and fast corners, as the bench flow does, and `make model` runs the model bench at tt
+(`MODEL_CORNER=slow` for another corner). `make layout-png` draws the picture of the row. After `make check`, `python3 -m hubmatch.datasheet --run "NAME OF THE RUN"` types out the
+datasheet's table of figures per corner (doc/figures.rst) from that run's folders, and `python3 -m hubmatch.plots`
+draws the datasheet's plots from them.
 
 The project needs these tools on PATH: ngspice 45, Yosys with read_slang, Icarus Verilog (iverilog and vvp),
-KLayout's Python module in $PYTHON_EXE with the kit's PCells under $PDK_ROOT, Magic and netgen (which signoff runs),
-Python 3 with numpy, pytest and klayout (and matplotlib, only to draw the datasheet plot with
+OpenROAD with the stock flow in $FLOW_HOME, KLayout's Python module in $PYTHON_EXE with the kit's PCells under
+$PDK_ROOT, Magic and netgen (which signoff runs),
+Python 3 with numpy, pytest and klayout (and matplotlib, only to draw the datasheet plots with
 `python3 -m hubmatch.plots`), and `signoff`, the sign-off command of this machine. `signoff run` prints its verdict on its last line, and only
 SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
@@ -118,9 +131,10 @@ SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the 
 | spice/ | the blocks, one subcircuit a file |
 | layout/ | the drawing script of the row and its picture script |
 | rtl/ | the logic in SystemVerilog |
+| flow/ | the stock OpenROAD flow's configuration and constraints of the logic |
 | benches/ | the ngspice decks that signoff runs, the array views they hold, and the logic's Icarus testbenches |
-| hubmatch/ | the Python that writes the bench stimulus and measures the figures |
+| hubmatch/ | the Python that writes the bench stimulus, measures the figures, and the model with its bench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| scripts/ | the logic's synthesis and its Icarus runs, the rule measurement on the drawn row, and the crossing runs |
+| scripts/ | the logic's synthesis, its Icarus runs and its flow, the rule measurement on the drawn row, and the crossing runs |
 | tests/ | the tests of the Python, their cases, and the planted faults |
 | doc/ | the datasheet and its plots, the design review, the time of the CI run, the latch offset and crossing records, and the notes on design failures |
