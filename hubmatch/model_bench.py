@@ -350,14 +350,13 @@ def parameters_from(vdd, cap, row, column, latch, noise_v, logic, offset_v, wire
             "offset_sigma_v": offset_v, "noise_sigma_v": noise_v, "energy_j": energy, "leakage_a": leakage}
 
 
-def net_capacitances(netlist, prefix, to=None):
-    """Capacitance of the extracted match_core's nets whose name starts with prefix, and of MATCH, to every other
-    net or to the net `to` alone, in F by net."""
-    totals, inside = {}, False
+def row_lines(netlist):
+    """The words of each line of the extracted match_core's subcircuit."""
     try:
         lines = Path(netlist).read_text().split("\n")
     except OSError as error:
         raise BenchError(f"can't read the netlist {netlist}: {error}") from None
+    inside = False
     for line in lines:
         words = line.split()
         if not words:
@@ -366,40 +365,40 @@ def net_capacitances(netlist, prefix, to=None):
             inside = words[1] == "match_core"
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and words[0][0] in "Cc":
-            try:
-                farad = float(words[3])
-            except (IndexError, ValueError):
-                raise BenchError(f"can't read the capacitor {line.strip()!r}") from None
-            ends = words[1:3]
-            for net, other in ((ends[0], ends[1]), (ends[1], ends[0])):
-                if (net.startswith(prefix) or net == "MATCH") and to in (None, other) and net != other:
-                    totals[net] = totals.get(net, 0.0) + farad
+        elif inside:
+            yield words
+
+
+def net_capacitances(netlist, prefix, to=None):
+    """Capacitance of the extracted match_core's nets whose name starts with prefix, and of MATCH, to every other
+    net or to the net `to` alone, in F by net."""
+    totals = {}
+    for words in row_lines(netlist):
+        if words[0][0] not in "Cc":
+            continue
+        try:
+            farad = float(words[3])
+        except (IndexError, ValueError):
+            raise BenchError(f"can't read the capacitor {' '.join(words)!r}") from None
+        ends = words[1:3]
+        for net, other in ((ends[0], ends[1]), (ends[1], ends[0])):
+            if (net.startswith(prefix) or net == "MATCH") and to in (None, other) and net != other:
+                totals[net] = totals.get(net, 0.0) + farad
     return totals
 
 
 def cmim_units(netlist, net):
     """Count and side in um of the square cap_cmim units from a net to VSS in the extracted match_core."""
-    sides, inside = [], False
-    try:
-        lines = Path(netlist).read_text().split("\n")
-    except OSError as error:
-        raise BenchError(f"can't read the netlist {netlist}: {error}") from None
-    for line in lines:
-        words = line.split()
-        if not words:
+    sides = []
+    for words in row_lines(netlist):
+        if "cap_cmim" not in words or words[1:3] != [net, "VSS"]:
             continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == "match_core"
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and "cap_cmim" in words and words[1:3] == [net, "VSS"]:
-            size = dict(word.split("=", 1) for word in words if "=" in word)
-            try:
-                width, length = (float(size[key].rstrip("u")) for key in ("w", "l"))
-            except (KeyError, ValueError):
-                raise BenchError(f"can't read the cmim unit {line.strip()!r}") from None
-            sides.append((width, length))
+        size = dict(word.split("=", 1) for word in words if "=" in word)
+        try:
+            width, length = (float(size[key].rstrip("u")) for key in ("w", "l"))
+        except (KeyError, ValueError):
+            raise BenchError(f"can't read the cmim unit {' '.join(words)!r}") from None
+        sides.append((width, length))
     if not sides:
         raise BenchError(f"the extracted match_core in {netlist} has no cmim unit on {net}")
     if len(set(sides)) != 1 or sides[0][0] != sides[0][1]:
