@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, model, post, tcam
+from . import loads, measure, model, post, tcam
 from . import sequences
 from .sequences import HEAVY, SLICE
 
@@ -28,10 +28,8 @@ OFFSET_RECORD = ROOT / "doc" / "latch_offset.csv"
 RUN_TIMEOUT_S = 900
 
 # COLUMN
-# A search line or bitline crosses one row per entry, and a wordline one cell per bit, with the estimates of the
-# regular levels' netlist script.
-COLUMN_FF_PER_ROW = 1.7
-WORDLINE_FF_PER_CELL = 1.2 + 4.0 * 0.15
+# A wordline crosses one cell per bit: its access gates and the wire of one cell pitch.
+WORDLINE_FF_PER_CELL = loads.CELL_LOAD_FF["WL"] + loads.CELL_PITCH_UM * loads.WIRE_FF_PER_UM
 TAIL_FACTOR = 4  # the decay below Vref is timed down to a quarter of it
 
 # LATCH RUN
@@ -167,7 +165,7 @@ def row_parameters(environment, folder, vdd):
 # COLUMN RUN
 def column_parameters(environment, folder, vdd, line_f, vs, vref):
     data = run_deck("column", folder, setup_lines(
-        environment, f".param line_ff={line_f * 1e15:.4f} column_ff={COLUMN_FF_PER_ROW}",
+        environment, f".param line_ff={line_f * 1e15:.4f} column_ff={loads.COLUMN_FF_PER_ROW}",
         f".param wordline_ff={WORDLINE_FF_PER_CELL:.4f} vs={vs:.5f}"))
     table = measure.read_table(data)
     rise = measure.crossing(table, "eval", vdd / 2, 4e-9)
