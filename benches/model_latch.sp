@@ -31,8 +31,8 @@ rpin_share pin_share share 200
 rpin_sae pin_sae sae 200
 rpin_hold pin_hold hold 200
 rpin_holdb pin_holdb holdb 200
-xshare_ml pin_ml share ml 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xshare_rml pin_rml share rml 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xshare_ml pin_ml share ml 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as the share switch XNS of match_sense
+xshare_rml pin_rml share rml 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as xshare_ml, so the bench adds no kick difference of its own
 xline_ml ml 0 cparasitic c={line_ff*1e-15}
 xline_rml rml 0 cparasitic c={replica_ff*1e-15}
 

@@ -11,9 +11,9 @@ vdd vsupply 0 {vdd}
 * one decision; the cross pairs only join once the integrating nodes pass a threshold.
 vinp inp 0 dc {vref} ac 1
 vinn inn 0 dc {vref}
-xtail tail 0 vsupply vsupply sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xinput_p drain_p inp tail vsupply sg13_lv_pmos w=0.8u l=0.15u ad=0.272p as=0.272p pd=2.28u ps=2.28u
-xinput_n drain_n inn tail vsupply sg13_lv_pmos w=0.8u l=0.15u ad=0.272p as=0.272p pd=2.28u ps=2.28u
+xtail tail 0 vsupply vsupply sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as XPT of sense_latch
+xinput_p drain_p inp tail vsupply sg13_lv_pmos w=0.8u l=0.15u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ as XPIP
+xinput_n drain_n inn tail vsupply sg13_lv_pmos w=0.8u l=0.15u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ as XPIN
 vdrain_p drain_p drain_level 0
 vdrain_n drain_n drain_level 0
 vlevel drain_level 0 {drain_level}
