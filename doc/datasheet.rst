@@ -202,7 +202,8 @@ Model
 -----
 
 ``hubmatch/model.py`` holds the macro's equations, and the model bench runs it at every corner with parameters
-that it takes from its own runs at that corner, through the corner header and netlist that signoff gives it:
+that it takes from its own runs at that corner, through the corner header and netlist that signoff gives it. Every
+figure in this section comes from the model bench in the CI run named in Figures. Its runs:
 
 - the drawn row as extracted, in the row bench's sequence, with a meter on every block;
 - one search-line column, which is a search driver, the line's wire and the 16 cells it gates, beside an idle write

@@ -93,7 +93,8 @@ Results
 -------
 
 Run of ``make flow`` on commit da173cc, in 47 s of wall time on two cores. ``signoff sim signoff/hub_match.toml
-flow --corner tt`` on the same commit printed the same three figures and all three rows met.
+flow --corner tt`` on the same commit printed the same three figures and all three rows met, and so did the bench
+flow in the CI runs of commits 3b08ac5 and 7ecb27e (48 s).
 
 .. list-table::
    :header-rows: 1
