@@ -18,9 +18,11 @@ vdd vsupply 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-save clk shr sae match15 ml15 rml15
+save clk shr sae match15 ml15 rml15 sl15 slb15 xentry15.xsense.reservoir xentry15.xsense.reference
 run
-wrdata row.dat v(clk) v(shr) v(sae) v(match15) v(ml15) v(rml15)
+let reservoir15 = v(xentry15.xsense.reservoir)
+let reference15 = v(xentry15.xsense.reference)
+wrdata row.dat v(clk) v(shr) v(sae) v(match15) v(ml15) v(rml15) v(sl15) v(slb15) reservoir15 reference15
 quit
 .endc
 .end

@@ -10,12 +10,16 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import measure
 from .sequences import HEAVY, PROBED, VICTIM
 
 ROOT = Path(__file__).resolve().parent.parent
 ENERGY_NETS = {part: f"i(vmeter_{net}{VICTIM})" for part, net in
                (("reservoir", "vdd"), ("rst", "rst"), ("pre_n", "pre_n"), ("shr", "shr"))}
+SEARCH_LINES = ("sl15", "slb15")
+REQUIRED_MARGIN_V = 0.087  # 4.5 sigma of the latch offset budget and 15 mV of kickback
 
 
 def load(bench, folder):
@@ -27,9 +31,9 @@ def load(bench, folder):
     return measure.read_table(Path(folder) / f"{bench}.dat"), expect
 
 
-def count_misses(table, expect, supply, figure):
-    """Prints each wrong output and their count as the figure, and returns them."""
-    misses = measure.wrong_outputs(table, expect["samples"], supply)
+def count_misses(table, expect, supply, figure, more=()):
+    """Prints each wrong output, of the samples and of more, and their count as the figure, and returns them."""
+    misses = measure.wrong_outputs(table, expect["samples"], supply) + list(more)
     for miss in misses:
         print(f"miss: {miss['signal']} at {miss['ns']:.2f} ns expected {miss['bit']} saw {miss['volts']:.3f} V ({miss['label']})")
     print(f"{figure} = {len(misses)}")
@@ -127,8 +131,42 @@ def energy(table, expect, supply):
     return found
 
 
+def low_after_wake_up(table, expect, supply, sae="sae"):
+    """Every sampled MATCH from each release of PD to the first SAE after it, where it must stay low (the R9 case).
+    Prints the highest level of each entry in each window, and returns every MATCH that rose out of the low band as a
+    wrong output."""
+    entries = sorted({int(sample["signal"][5:]) for sample in expect["samples"]
+                      if sample["signal"].startswith("MATCH")})
+    if not entries or not expect["power_down_ns"]:
+        raise measure.MeasureError("the sequence has no power-down or no MATCH to judge after it")
+    time, misses, peaks = table["time"], [], []
+    for start, release in expect["power_down_ns"]:
+        following = [cycle for cycle in search_cycles(expect) if cycle["rise_ns"] > release]
+        if not following:
+            raise measure.MeasureError(f"no search follows the release of PD at {release:.1f} ns")
+        released = measure.crossing(table, "pd", supply / 2, (release - 1) * 1e-9, rising=False)
+        strobed = measure.crossing(table, sae, supply / 2, following[0]["rise_ns"] * 1e-9,
+                                   before=following[0]["fall_ns"] * 1e-9)
+        inside = (time >= released) & (time <= strobed)
+        if not inside.any():
+            raise measure.MeasureError(f"no samples between {released:.4g} s and {strobed:.4g} s")
+        label = f"from the release of PD at {1e9 * released:.2f} ns to SAE at {1e9 * strobed:.2f} ns"
+        levels = []
+        for entry in entries:
+            volts = measure.column(table, f"match{entry}")[inside]
+            highest = int(volts.argmax())
+            levels.append(f"{entry} {1e3 * volts[highest]:.1f}")
+            peaks.append(float(volts[highest]))
+            if measure.logic_level(volts[highest], supply) != 0:
+                misses.append({"signal": f"MATCH{entry}", "ns": 1e9 * time[inside][highest], "bit": 0,
+                               "volts": float(volts[highest]), "label": label})
+        print(f"highest MATCH {label}, by entry in mV: {', '.join(levels)}")
+    print(f"match_after_wake_up_mv = {1e3 * max(peaks):.2f}")
+    return misses
+
+
 def macro(table, expect, supply):
-    count_misses(table, expect, supply, "wrong_outputs")
+    count_misses(table, expect, supply, "wrong_outputs", low_after_wake_up(table, expect, supply, sae="xdut.sae"))
 
 
 def search(table, expect, supply):
@@ -171,11 +209,98 @@ def mismatch(table, expect, supply):
     print(f"worst_margin_mv = {measure.worst(found['match'] + found['miss'], larger_is_worse=False)[1]:.2f}")
 
 
+def share_shortfall(table, source, line, opened, closing):
+    """How far a line stays under the level that a complete share would give it, when the share switch starts to
+    close. The line and its reservoir have moved apart by their capacitance ratio since the switch opened, so the
+    gap still between them would lift the line by gap * rise / (rise + fall)."""
+    rise = measure.value_at(table, line, closing) - measure.value_at(table, line, opened)
+    fall = measure.value_at(table, source, opened) - measure.value_at(table, source, closing)
+    if rise <= 0 or fall <= 0:
+        raise measure.MeasureError(f"{line} and {source} do not share between {opened:.4g} s and {closing:.4g} s")
+    gap = measure.value_at(table, source, closing) - measure.value_at(table, line, closing)
+    return gap * rise / (rise + fall)
+
+
+def path(table, expect, supply, entry, lines=SEARCH_LINES):
+    """The parts of each search's path, in ns from the CLK edge: the end of the share, the first search line at 50%,
+    the peak of a matching ML or a missing ML's crossing of RML less the required margin, SAE at 50%, and MATCH at
+    50% after SAE where it changes. Also how far each line falls short of a complete share, in mV."""
+    parts = []
+    for cycle in search_cycles(expect):
+        if cycle["match"][entry] is None:
+            continue
+        fall = cycle["fall_ns"] * 1e-9
+        clock = measure.crossing(table, "clk", supply / 2, (cycle["rise_ns"] - 1) * 1e-9)
+        shared = measure.crossing(table, "shr", supply / 2, clock, rising=False, before=fall)
+        opened = measure.crossing(table, "shr", 0.1 * supply, clock, before=shared)
+        closing = measure.crossing(table, "shr", 0.9 * supply, opened, rising=False, before=shared)
+        at = strobe(table, cycle, supply)
+        line, replica = f"ml{entry}", f"rml{entry}"
+        part = {"label": cycle["label"], "kind": "match" if cycle["match"][entry] else "miss",
+                "shr_low": shared - clock, "sae": at - clock,
+                "share_shortfall_mv": 1e3 * share_shortfall(table, f"reservoir{entry}", line, opened, closing),
+                "reference_shortfall_mv": 1e3 * share_shortfall(table, f"reference{entry}", replica, opened, closing)}
+        rises = []
+        for name in lines:
+            try:
+                rises.append(measure.crossing(table, name, supply / 2, clock, before=fall))
+            except measure.MeasureError:
+                continue
+        part["lines"] = min(rises) - clock if rises else None
+        time = table["time"]
+        inside = (time >= shared) & (time <= at)
+        if part["kind"] == "match":
+            part["peak"] = float(time[inside][np.argmax(measure.column(table, line)[inside])]) - clock
+        else:
+            below = measure.column(table, line) - measure.column(table, replica) + REQUIRED_MARGIN_V
+            crossed = np.nonzero((time >= shared) & (time <= fall) & (below < 0))[0]
+            if not len(crossed):
+                raise measure.MeasureError(f"{line} never falls {REQUIRED_MARGIN_V * 1e3:.0f} mV under {replica} "
+                                           f"in '{cycle['label']}'")
+            part["crossing"] = float(time[crossed[0]]) - clock
+        if cycle["before"][entry] is not None and cycle["before"][entry] != cycle["match"][entry]:
+            rising = bool(cycle["match"][entry])
+            seen = measure.crossing(table, f"match{entry}", supply / 2, at, rising=rising, before=fall)
+            part["output_rise" if rising else "output_fall"] = seen - at
+        parts.append(part)
+    return parts
+
+
+def print_path(parts):
+    """Prints every search's path and the worst of each part as figures."""
+    def ns(value):
+        return "-" if value is None else f"{1e9 * value:.3f}"
+
+    for part in parts:
+        line_part = f"peak {ns(part['peak'])}" if "peak" in part else f"crosses RML - 87 mV {ns(part['crossing'])}"
+        output = [f"MATCH {'rises' if key == 'output_rise' else 'falls'} {ns(part[key])} after SAE"
+                  for key in ("output_rise", "output_fall") if key in part]
+        print(f"path, {part['label']}: SHR low {ns(part['shr_low'])}, lines {ns(part['lines'])}, {line_part}, "
+              f"SAE {ns(part['sae'])}{''.join(', ' + words for words in output)} ns; share short by "
+              f"{part['share_shortfall_mv']:.1f} mV on ML and {part['reference_shortfall_mv']:.1f} mV on RML")
+    for figure, key, pick in (("clk_to_shr_low_ns", "shr_low", max), ("clk_to_lines_ns", "lines", max),
+                              ("match_peak_ns", "peak", max), ("miss_crossing_ns", "crossing", max),
+                              ("clk_to_sae_ns", "sae", max), ("sae_to_match_rise_ns", "output_rise", max),
+                              ("sae_to_match_fall_ns", "output_fall", max)):
+        values = [part[key] for part in parts if part.get(key) is not None]
+        if not values:
+            raise measure.MeasureError(f"no search gives {figure}")
+        print(f"{figure} = {1e9 * pick(values):.4f}")
+    slack = [part["sae"] - part["crossing"] for part in parts if "crossing" in part]
+    print(f"sae_slack_ns = {1e9 * min(slack):.4f}")
+    shortfalls = [part[key] for part in parts for key in ("share_shortfall_mv", "reference_shortfall_mv")]
+    print(f"share_shortfall_mv = {max(shortfalls):.3f}")
+
+
 def row(table, expect, supply):
     misses = count_misses(table, expect, supply, "wrong_decisions")
     print_search_time(table, expect, supply, misses, entries=(HEAVY,))
     found = margins(table, expect, supply, entries=(HEAVY,))
     print(f"worst_margin_mv = {measure.worst(found['match'] + found['miss'], larger_is_worse=False)[1]:.2f}")
+    if misses:
+        not_given("the path's parts", "the decisions above are wrong")
+        return
+    print_path(path(table, expect, supply, HEAVY))
 
 
 BENCHES = {"macro": macro, "search": search, "wakeup": wakeup, "mismatch": mismatch, "row": row}

@@ -146,7 +146,115 @@ def test_a_wrong_output_at_wake_up_is_counted_and_leaves_no_wake_up_time(capsys)
     assert "wakeup_ns =" not in printed
 
 
+def wake_up_run(match):
+    """PD high from 1 to 21 ns, then a search with CLK rising at 30 ns and SAE at 31 ns, as the macro bench writes
+    them; entry 15's MATCH is given."""
+    time = np.arange(0.0, 45e-9, STEP)
+    table = {"time": time, "pd": edge(time, 1e-9) - edge(time, 21e-9), "xdut.sae": edge(time, 31e-9),
+             "match15": match(time)}
+    samples = [{"signal": "MATCH15", "ns": 22.0, "bit": 0, "label": "after power-down"}]
+    return table, {"samples": samples, "power_down_ns": [[1.0, 21.0]], "cycles": [cycle(30.0, None, None)]}
+
+
+def test_match_low_after_wake_up_passes(capsys):
+    table, expect = wake_up_run(np.zeros_like)
+    post.macro(table, expect, SUPPLY)
+    printed = capsys.readouterr().out
+    assert "wrong_outputs = 0" in printed
+    assert "to SAE at 31.05 ns, by entry in mV: 15 0.0" in printed
+    assert "match_after_wake_up_mv = 0.00" in printed
+
+
+def test_match_high_between_samples_after_wake_up_is_counted(capsys):
+    # MATCH15 is high from 24 to 26 ns, after the sample at 22 ns and before SAE
+    table, expect = wake_up_run(lambda time: edge(time, 24e-9) - edge(time, 26e-9))
+    post.macro(table, expect, SUPPLY)
+    printed = capsys.readouterr().out
+    assert "miss: MATCH15 at " in printed and "expected 0 saw 1.200 V (from the release of PD at 21.05 ns" in printed
+    assert "wrong_outputs = 1" in printed
+    assert "match_after_wake_up_mv = 1200.00" in printed
+
+
+def test_match_rising_after_sae_is_left_to_the_search(capsys):
+    table, expect = wake_up_run(lambda time: edge(time, 32e-9))
+    post.macro(table, expect, SUPPLY)
+    assert "wrong_outputs = 0" in capsys.readouterr().out
+
+
+def test_wake_up_window_without_sae_fails():
+    table, expect = wake_up_run(np.zeros_like)
+    del table["xdut.sae"]
+    with pytest.raises(measure.MeasureError):
+        post.macro(table, expect, SUPPLY)
+
+
 # MISSING INPUT
 def test_missing_run_folder_fails(tmp_path, capsys):
     assert post.main(["macro", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
     assert "error:" in capsys.readouterr().err
+
+
+# PATH OF A SEARCH
+def path_run(match):
+    """One search from a CLK edge at 10 ns: SHR from 10.5 to 10.9 ns, the search line of bit 15 up at 11.2 ns, SAE at 12.95 ns. ML shares
+    up to 0.36 V while the reservoir falls to 0.8 V, reaches 0.40 V at 11 ns, then peaks at 0.45 V at 11.6 ns on a
+    match or falls to 0.05 V by 13 ns on a miss. RML and its reference settle completely. MATCH changes at 13.4 ns on
+    a match and at 13.5 ns on a miss."""
+    time = np.arange(0.0, 30e-9, STEP)
+    ns = time * 1e9
+    after = [0.45, 0.42] if match else [0.225, 0.05]
+    table = {"time": time, "clk": edge(time, 10e-9) - edge(time, 20e-9),
+             "shr": edge(time, 10.5e-9) - edge(time, 10.9e-9), "sae": edge(time, 12.95e-9) - edge(time, 15e-9),
+             "sl15": edge(time, 11.2e-9) - edge(time, 20e-9), "slb15": np.zeros_like(time),
+             f"ml{VICTIM}": np.interp(ns, [0, 10.5, 10.91, 11.0, 11.6 if match else 12.0, 13.0, 30],
+                                      [0, 0, 0.36, 0.40] + after + [after[-1]]),
+             f"reservoir{VICTIM}": np.interp(ns, [0, 10.5, 10.91, 30], [1.2, 1.2, 0.8, 0.8]),
+             f"rml{VICTIM}": np.interp(ns, [0, 10.5, 10.91, 30], [0, 0, 0.18, 0.18]),
+             f"reference{VICTIM}": np.interp(ns, [0, 10.5, 10.91, 30], [1.2, 1.2, 0.18, 0.18]),
+             f"match{VICTIM}": edge(time, 13.4e-9) if match else edge(time, 13.5e-9, rising=False)}
+    return table, {"cycles": [cycle(10.0, 1 - match, match)]}
+
+
+def test_share_shortfall_of_an_open_gap():
+    # ML rose 0.3512 V and the reservoir fell 0.3902 V since SHR opened, and 0.44 V still lies between them
+    table, expect = path_run(match=1)
+    shortfall = post.share_shortfall(table, f"reservoir{VICTIM}", f"ml{VICTIM}", 10.51e-9, 10.91e-9)
+    assert shortfall == pytest.approx(0.44 * 0.3512 / (0.3512 + 0.3902), abs=2e-3)
+
+
+def test_share_shortfall_needs_a_share():
+    table, expect = path_run(match=1)
+    with pytest.raises(measure.MeasureError):
+        post.share_shortfall(table, f"reservoir{VICTIM}", f"ml{VICTIM}", 2e-9, 5e-9)
+
+
+def test_path_of_a_miss():
+    table, expect = path_run(match=0)
+    part, = post.path(table, expect, SUPPLY, VICTIM)
+    assert part["kind"] == "miss"
+    assert part["shr_low"] == pytest.approx(0.90e-9, abs=0.02e-9)
+    assert part["lines"] == pytest.approx(1.20e-9, abs=0.02e-9)
+    assert part["crossing"] == pytest.approx(2.704e-9, abs=0.02e-9)
+    assert part["sae"] == pytest.approx(2.95e-9, abs=0.02e-9)
+    assert part["output_fall"] == pytest.approx(0.55e-9, abs=0.02e-9)
+    assert part["reference_shortfall_mv"] == pytest.approx(0.0, abs=0.5)
+
+
+def test_path_of_a_match_prints_its_figures(capsys):
+    table, expect = path_run(match=1)
+    parts = post.path(table, expect, SUPPLY, VICTIM)
+    assert parts[0]["peak"] == pytest.approx(1.55e-9, abs=0.02e-9)
+    assert parts[0]["output_rise"] == pytest.approx(0.45e-9, abs=0.02e-9)
+    miss, = post.path(*path_run(match=0), SUPPLY, VICTIM)
+    post.print_path(parts + [miss])
+    printed = capsys.readouterr().out
+    assert "sae_to_match_rise_ns = 0.45" in printed
+    assert "sae_to_match_fall_ns = 0.55" in printed
+    assert "sae_slack_ns = 0.24" in printed or "sae_slack_ns = 0.25" in printed
+
+
+def test_path_fails_where_a_miss_never_crosses():
+    table, expect = path_run(match=0)
+    table[f"ml{VICTIM}"] = np.maximum(table[f"ml{VICTIM}"], 0.2)
+    with pytest.raises(measure.MeasureError):
+        post.path(table, expect, SUPPLY, VICTIM)
