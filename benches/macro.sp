@@ -53,10 +53,10 @@ xload_addr3 addr3 0 cparasitic c=10f
 .control
 set wr_singlescale
 set wr_vecnames
-save clk pd match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 valid addr0 addr1 addr2 addr3
+save clk pd xdut.sae match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 valid addr0 addr1 addr2 addr3
 run
-wrdata macro.dat v(clk) v(pd) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
-+ v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(valid) v(addr0)
+wrdata macro.dat v(clk) v(pd) v(xdut.sae) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6)
++ v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(valid) v(addr0)
 + v(addr1) v(addr2) v(addr3)
 quit
 .endc

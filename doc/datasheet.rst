@@ -124,6 +124,10 @@ comes after a write.
 The wakeup bench measures the release of PD to the first correct MATCH (at most 20 ns, 9.51 ns at slow) and to the
 first correct VALID, which the encoder registers on the first CLK fall (Figures).
 
+The macro bench starts the SR latch of every entry at Q=1, the drawn entry 15 included, before its first
+power-down, and counts as a wrong output any MATCH that leaves the low band between the release of PD and the
+first SAE.
+
 Drawn row
 ---------
 
@@ -316,5 +320,3 @@ Open items
 ----------
 
 - The stretch search time (3.5 ns) is missed at slow (4.56 ns) and fs_cold (3.52 ns).
-- The macro bench can't start the drawn row's SR latch at Q=1, because signoff maps .ic names into an extracted
-  cell only at the top of a deck. The wakeup bench starts its drawn entry at Q=1 instead.

@@ -88,8 +88,9 @@ first cut in transistors had missed the matchline energy. Bench cases are named 
        search.
      - function rows
      - HOLD forces Q low, and MATCH stays low until the first search after power-down.
-     - macro and wakeup benches start with Q = 1 by .ic and then power down. MATCH is sampled after release
-       and before the first search.
+     - macro and wakeup benches start every latch with Q = 1 by .ic, the drawn entry 15 of the macro bench on
+       its extracted net names, and then power down. Every MATCH must stay low from the release of PD to the first
+       SAE (macro bench, match_after_wake_up_mv).
    * - R10
      - A stored (0,0) bit, meant to miss every key, matched under a masked key bit.
      - definition

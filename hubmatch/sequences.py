@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from typing import Callable, Sequence
 
 from . import tcam
-from .stimulus import Cycle, every_bit
+from .stimulus import EXTRACTED_LATCH, SCHEMATIC_LATCH, Cycle, every_bit
 
 MASKED = "x" * tcam.WIDTH
 
@@ -148,17 +148,20 @@ def row():
     return cycles, [SLICE[HEAVY] if entry == HEAVY else None for entry in range(tcam.ENTRIES)]
 
 
-# The drawn row runs as its extracted netlist, and signoff reaches its nets by their schematic names only where the
-# row's instance stands at the top of the deck. In the macro bench it sits inside xdut.xarray, so its SR latch can't
-# be started at Q=1 there; the wakeup bench starts its drawn entry 14 at Q=1 instead.
-MACRO_LATCHED = [entry for entry in range(tcam.ENTRIES) if entry != CRITICAL_ENTRY]
+# The drawn row runs as its extracted netlist, whose latch nets are flat (xsense_xsa_q). signoff gives a schematic
+# path those names only where the path begins at the row's own instance, and leaves one through xdut.xarray as
+# written, so the macro bench names entry 15's latch as the extraction does. That bench then runs on the extracted
+# row only. Under --schematic, or while the layout does not match its schematic, ngspice finds no such node and the
+# run fails.
+MACRO_LATCHED = [(entry, EXTRACTED_LATCH if entry == CRITICAL_ENTRY else SCHEMATIC_LATCH)
+                 for entry in range(tcam.ENTRIES)]
 
 
 @dataclass(frozen=True)
 class Bench:
     """What a bench's stimulus needs: its sequence, the entries whose MATCH it sees, the power-down and CLK-low time
     at the start, whether it holds the encoder, the bits in transistors of each entry, the instance path of its
-    array in the deck, and the entries whose SR latches start at Q=1 (the R9 case)."""
+    array in the deck, and the SR latches that start at Q=1 (the R9 case), each with its entry."""
     sequence: Callable
     live: Sequence[int]
     power_down_ns: float
@@ -166,13 +169,13 @@ class Bench:
     encoder: bool
     bits: Callable = every_bit
     array_path: str = ""
-    latched: Sequence[int] = ()
+    latched: Sequence[tuple] = ()
 
 
 BENCHES = {
     "macro": Bench(macro, range(tcam.ENTRIES), 20.0, 5.0, True, macro_bits, "xdut.xarray.", MACRO_LATCHED),
     "search": Bench(search, sorted(SLICE), 0.0, HOLD_LOW_NS, False),
-    "wakeup": Bench(wakeup, sorted(SLICE), 50.0, 5.0, True, latched=(VICTIM,)),
+    "wakeup": Bench(wakeup, sorted(SLICE), 50.0, 5.0, True, latched=((VICTIM, SCHEMATIC_LATCH),)),
     "mismatch": Bench(mismatch, sorted(SLICE), 0.0, 5.0, False),
     "row": Bench(row, (HEAVY,), 0.0, 5.0, False),
 }

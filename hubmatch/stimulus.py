@@ -16,6 +16,8 @@ EDGE_NS = 0.1
 TWS_NS = 5.0
 START_NS = 5.0
 SAMPLE_BEFORE_NS = 0.2
+SCHEMATIC_LATCH = "xsense.xsa."
+EXTRACTED_LATCH = "xsense_xsa_"  # the extracted row holds the latch's nets flat, under these names
 
 
 @dataclasses.dataclass
@@ -189,10 +191,11 @@ def preload(table, prefix, bits=every_bit):
     return lines
 
 
-def latches_set(entries, prefix):
-    """.ic lines that start the SR latches of these entries at Q=1, as a search would have left them."""
-    return [f".ic v({prefix}xentry{entry}.xsense.xsa.q)={{vdd}} v({prefix}xentry{entry}.xsense.xsa.qb)=0"
-            for entry in entries]
+def latches_set(latches, prefix):
+    """.ic lines that start these SR latches at Q=1, as a search would have left them. Each latch is given as its
+    entry and its path inside the entry, SCHEMATIC_LATCH or EXTRACTED_LATCH."""
+    return [f".ic v({prefix}xentry{entry}.{latch}q)={{vdd}} v({prefix}xentry{entry}.{latch}qb)=0"
+            for entry, latch in latches]
 
 
 def write(timeline, spice_path, expect_path, title, extra=()):

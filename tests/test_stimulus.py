@@ -87,3 +87,19 @@ def test_macro_search_changes_every_data_pin():
         for name in (f"W1_{bit}", f"W0_{bit}"):
             assert launch in pin_changes(timeline, name), name
     assert not [at for at in pin_changes(timeline, "WE") if launch - 1e-9 <= at < cycle["fall_ns"]]
+
+
+# LATCHES SET AT THE START
+def test_macro_starts_every_latch_set():
+    bench = sequences.BENCHES["macro"]
+    lines = stimulus.latches_set(bench.latched, bench.array_path)
+    assert len(lines) == tcam.ENTRIES
+    assert lines[0] == ".ic v(xdut.xarray.xentry0.xsense.xsa.q)={vdd} v(xdut.xarray.xentry0.xsense.xsa.qb)=0"
+    # signoff renames no path through xdut.xarray, so the drawn row's latch takes its extracted net names
+    assert lines[15] == ".ic v(xdut.xarray.xentry15.xsense_xsa_q)={vdd} v(xdut.xarray.xentry15.xsense_xsa_qb)=0"
+
+
+def test_wakeup_starts_its_drawn_entry_set():
+    bench = sequences.BENCHES["wakeup"]
+    assert stimulus.latches_set(bench.latched, bench.array_path) == [
+        ".ic v(xentry14.xsense.xsa.q)={vdd} v(xentry14.xsense.xsa.qb)=0"]
