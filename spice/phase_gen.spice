@@ -44,12 +44,8 @@ XP17 SHR share_b VDDP VDDP sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u 
 XN17 SHR share_b VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as P17
 
 * EVAL CLOCK
-XP18 eval_1 share_stop_b VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ keeps EVAL behind the SHR fall
-XN18 eval_1 share_stop_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ keeps EVAL behind the SHR fall
-XP19 eval_2 eval_1 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ as P18
-XN19 eval_2 eval_1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as N18
-XP20 eval_clock eval_2 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ as P18
-XN20 eval_clock eval_2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as N18
+XP20 eval_clock share_stop_b VDDP VDDP sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ one stage, the search lines still rise 0.3 ns after SHR falls at slow
+XN20 eval_clock share_stop_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as P20
 
 * WRITE ENABLE LATCH
 * The latch opens only after clock and eval_clock have both fallen, because a WE
@@ -81,25 +77,24 @@ XN48 WRITE_EN write_buffer_b VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p
 XP29 eval_b clock VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ one gate load
 XP30 eval_b eval_clock VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ as P29
 XP31 eval_b write_b VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ as P29
-XN29 eval_b eval_clock eval_stack1 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.306p as=0.0855p pd=2.48u ps=1.09u $ 3x for the series stack, eval_clock comes last
-XN30 eval_stack1 clock eval_stack2 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.0855p as=0.0855p pd=1.09u ps=1.09u $ as N29
-XN31 eval_stack2 write_b VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.0855p as=0.306p pd=1.09u ps=2.48u $ as N29
-XP32 EVAL eval_b VDDP VDDP sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u $ 32 search driver inputs
+XN29 eval_b eval_clock eval_stack1 VSS sg13_lv_nmos w=1.4u l=0.13u ad=0.476p as=0.133p pd=3.48u ps=1.59u $ series stack of three into the 3.6 um EVAL driver, eval_clock comes last
+XN30 eval_stack1 clock eval_stack2 VSS sg13_lv_nmos w=1.4u l=0.13u ad=0.133p as=0.133p pd=1.59u ps=1.59u $ as N29
+XN31 eval_stack2 write_b VSS VSS sg13_lv_nmos w=1.4u l=0.13u ad=0.133p as=0.476p pd=1.59u ps=3.48u $ as N29
+XP32 EVAL eval_b VDDP VDDP sg13_lv_pmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u $ 32 search driver inputs
 XN32 EVAL eval_b VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ as P32
 
 * SENSE ENABLE DELAY
 * Each stage discharges a gate load through a minimum two-high NMOS stack to follow the compare path.
-* One stage adds about 0.15 ns at tt and 0.24 ns at slow. With five stages the heaviest single miss
-* on the drawn row is below Vref - 87 mV 0.74 ns before SAE at slow and 0.28 ns before it at fast.
+* One stage adds about 0.15 ns at tt and 0.24 ns at slow. With four stages the heaviest single miss
+* on the drawn row is below Vref - 87 mV 0.21 ns before SAE at fast, the least of every corner.
 XS1 EVAL sense_1 VDDP VSS phase_sense_stage
 XS2 sense_1 sense_2 VDDP VSS phase_sense_stage
 XS3 sense_2 sense_3 VDDP VSS phase_sense_stage
-XS4 sense_3 sense_4 VDDP VSS phase_sense_stage
-XS5 sense_4 sense_ready VDDP VSS phase_sense_stage
+XS4 sense_3 sense_ready VDDP VSS phase_sense_stage
 XP33 sense_b sense_ready VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ one gate load
 XP34 sense_b clock VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ as P33
-XN33 sense_b sense_ready sense_stack VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.057p pd=1.88u ps=0.79u $ 2x for the series pair
-XN34 sense_stack clock VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.057p as=0.204p pd=0.79u ps=1.88u $ CLK fall drops SAE directly
+XN33 sense_b sense_ready sense_stack VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.038p pd=1.48u ps=0.59u $ narrow: keeps 0.2 ns of slack at fast
+XN34 sense_stack clock VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.038p as=0.136p pd=0.59u ps=1.48u $ CLK fall drops SAE directly
 XP35 SAE sense_b VDDP VDDP sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 16 latch tails, 30 fF
 XN35 SAE sense_b VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as P35
 
