@@ -22,12 +22,16 @@ CROSSINGS = {
 # BENCHES
 # The shortest bench that holds each block in transistors: the row bench holds the row, the sense path, the search
 # drivers, the phase generator and the header; the wakeup bench the header, the phase generator and the encoder;
-# the cell bench the cell alone; the macro bench the write path, the word lines and the decoder.
+# the cell bench the cell alone; the macro bench the write path, the word lines and the decoder. The mismatch bench
+# runs 60 samples at ss_cold alone, the crossing with the least sense margin.
+EVERY_CROSSING = tuple(CROSSINGS)
 BENCHES = [
-    ("match_core", "row", "match_core, match_sense, sense_latch, search_driver, phase_gen, power_header"),
-    ("hub_match", "wakeup", "power_header, phase_gen, hub_match_encoder"),
-    ("hub_match", "cell_leakage", "tcam_cell"),
-    ("hub_match", "macro", "write_driver, wordline_driver, hub_match_decoder"),
+    ("match_core", "row", "match_core, match_sense, sense_latch, search_driver, phase_gen, power_header",
+     EVERY_CROSSING, None),
+    ("hub_match", "wakeup", "power_header, phase_gen, hub_match_encoder", EVERY_CROSSING, None),
+    ("hub_match", "cell_leakage", "tcam_cell", EVERY_CROSSING, None),
+    ("hub_match", "macro", "write_driver, wordline_driver, hub_match_decoder", EVERY_CROSSING, None),
+    ("hub_match", "mismatch", "match_core, match_sense, sense_latch under mismatch", ("ss_cold",), 60),
 ]
 
 
@@ -42,9 +46,11 @@ def configuration(name, folder):
     return path
 
 
-def run(name, bench, folder, cores):
+def run(name, bench, folder, cores, corners=EVERY_CROSSING, samples=None):
     command = ["signoff", "sim", str(configuration(name, folder).relative_to(ROOT)), bench,
-               "--corner", ",".join(CROSSINGS), "-j", str(cores), "--out", str((folder / bench).relative_to(ROOT))]
+               "--corner", ",".join(corners), "-j", str(cores), "--out", str((folder / bench).relative_to(ROOT))]
+    if samples is not None:
+        command += ["--samples", str(samples)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     return command, done.returncode, done.stdout + done.stderr
 
@@ -60,15 +66,15 @@ def record(results, path, revision):
     title = "Runs at the crossings"
     out = [title, "=" * len(title), "",
            f"Made by ``make crossings`` (scripts/crossings.py) on {datetime.date.today()} at commit {revision}. Each block's",
-           "shortest bench was run once at each crossing below, on the netlists that the configuration names (the",
-           "extracted row where it has a layout, the schematics elsewhere). What signoff printed is kept as it was,",
-           "failures too. The runs are outside CI. The cell bench's row sets 85 C, so that bench runs at 85 C at",
-           "every crossing.", "",
+           "shortest bench was run once at each crossing below, and the mismatch bench with 60 fixed-seed samples",
+           "at ss_cold alone, on the netlists that the configuration names (the extracted row where it has a layout,",
+           "the schematics elsewhere). What signoff printed is kept as it was, failures too. The runs are outside",
+           "CI. The cell bench's row sets 85 C, so that bench runs at 85 C at every crossing.", "",
            ".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - Process, supply, temperature, passives",
            "     - Crosses"]
     for corner, (process, vdd, temp, passives, what) in CROSSINGS.items():
         out += [f"   * - {corner}", f"     - {process}, {vdd} V, {temp} C, {passives}", f"     - {what}"]
-    for (name, bench, blocks), (command, code, printed) in results:
+    for (name, bench, blocks, _, _), (command, code, printed) in results:
         out += ["", bench, "-" * len(bench), "", f"Holds {blocks}. ``{' '.join(command)}`` exited {code}.", "",
                 "::", ""]
         out += ["    " + line for line in printed.rstrip().splitlines()]
@@ -84,8 +90,9 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     revision = commit()
     results = []
-    for name, bench, blocks in BENCHES:
-        results.append(((name, bench, blocks), run(name, bench, folder, arguments.cores)))
+    for name, bench, blocks, corners, samples in BENCHES:
+        results.append(((name, bench, blocks, corners, samples),
+                        run(name, bench, folder, arguments.cores, corners, samples)))
         print(f"{bench}: exit {results[-1][1][1]}", flush=True)
     record(results, Path(arguments.record), revision)
     return max(code for _, (_, code, _) in results)
