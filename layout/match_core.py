@@ -30,20 +30,22 @@ SHARE_REFERENCE = (0.15, 0.13)  # XNSR
 LINE_RESET = (0.15, 0.13)  # XNR, XNRR
 
 ENABLE_P = (0.6, 0.13)     # XPE
-ENABLE_N = (0.3, 0.13)     # XNE
+ENABLE_N = (0.8, 0.13)     # XNE
 TAIL = (2.0, 0.13)         # XPT
 INPUT_PAIR = (0.8, 0.15)   # XPIP, XPIN, each drawn as two halves
 LATCH_P = (0.8, 0.13)      # XPCL, XPCR, each drawn as two halves
 LATCH_N = (1.0, 0.16)      # XNCL, XNCR, each drawn as two halves
 LATCH_RESET = (0.15, 0.13)  # XRXL, XRXR, XROX, XROM
-SR_P = (0.6, 0.13)         # XPQ1, XPQ2, XPQ3, XPB1
-SR_PB2 = (0.3, 0.13)       # XPB2
-SR_N_STRONG = (0.3, 0.13)  # XNQ1, XNB1
-SR_N_WEAK = (0.15, 0.13)   # XNQ2, XNQ3, XNB2
-GATE_P = (0.3, 0.13)       # XPG1, XPG2
-GATE_N = (0.3, 0.13)       # XNG1, XNG2
-OUTPUT_P = (1.0, 0.13)     # XPO
+SET_RESET = (0.3, 0.13)    # XPSI, XNSI, XPRI, XNRI
+STATE_PULL_DOWN = (0.6, 0.13)  # XNB, XNQ
+QB_PULL_UP = (1.0, 0.13)   # XPB
+QB_HOLD = (0.15, 0.13)     # XPBH
+Q_SET = (0.6, 0.13)        # XPQ, XPH
+Q_CLEAR = (0.3, 0.13)      # XNH
+KEEPER = (0.15, 0.5)       # XPKQ, XNKQ, XPKB, XNKB
+OUTPUT_P = (1.2, 0.13)     # XPOH, XPO
 OUTPUT_N = (0.5, 0.13)     # XNO
+OUTPUT_CLEAR = (0.3, 0.13)  # XNOH
 
 INPUT_PAIR_HALF = (INPUT_PAIR[0] / 2, INPUT_PAIR[1])
 LATCH_P_HALF = (LATCH_P[0] / 2, LATCH_P[1])
@@ -353,7 +355,6 @@ PAIR_WELL = (6.45, PAIR_Y - 0.31, 12.7, PAIR_Y + 0.71)
 TAIL_WELL = (11.2, TAIL_Y - 0.31, 12.7, 0.95)     # joins the VDDP well of the upper row
 NMOS_Y = -2.0
 PMOS_Y = 1.3
-OUTPUT_WELL = (27.9, 0.99, 33.0, 3.6)
 
 # Metal3 levels around the StrongARM chains
 # The L side (XL, OUTX) runs above the chains and the R side (XR, OUTM) below them, mirrored
@@ -365,22 +366,40 @@ XR_LEVEL = -4.55
 OUTM_LEVEL = -5.15
 SAEB_LEVEL = -6.1
 
+# SR latch and output stage, in their own frame
+# The frame is moved left over the StrongARM's NMOS band, so that the OUTX and OUTM links come
+# straight up from the StrongARM's bars.
+SR_SHIFT = -5.695
+ENABLE_X = 20.3
+Q_SIDE_X = 21.32
+INVERTERS_X = 23.36
+QB_SIDE_X = 24.89
+QB_HOLD_X = 28.3
+VDDP_WELL_END = 29.48
+OUTPUT_X = 31.59           # 1.8 um (NW.b1) from the VDDP well, and 0.31 into the VDD well
+OUTPUT_WELL = (31.28, 0.99, 34.44, 3.6)
+OUTPUT_TIE = (33.2, 1.9)
+VDD_STACK_X = 33.7
+NMOS_RAIL_END = 34.2
+
+# Metal1 tracks along the channel between the NMOS and PMOS rows
+SET_RESET_Y = 0.9          # SETB, RESETB and the PMOS gate contacts under the row
+Q_TRACK_Y = 0.2
+QB_TRACK_Y = -0.3
+HOLD_CONTACT_Y = -0.1
+HOLD_JOG_Y = 0.3           # Metal2, XPOH's gate to XNOH's
+
 # Metal3 levels of the SR latch and output stage
-Q_LOW = -2.25
-QB_LOW = -2.66
-DROP_LOW = -2.25
-GATE_BUSES = (-0.62, -0.21, 0.20, 0.61)
-UPPER_BUSES = (2.2, 2.61)
+SAEB_LOW = -2.25
+SAEB_HIGH = 2.2
+OUTM_GATES = -0.62
+OUTX_GATES = 0.2
+HOLDB_LEVEL = 0.2          # on the OUTX level, right of it
+HOLD_LEVEL = 2.61          # over the PMOS row, clear of OUTX and OUTM
+MATCH_PIN = 2.2
 VDD_BUS = 3.02
 VDDP_RAIL = (3.18, 3.48)
 NMOS_RAIL = (-2.6, -2.3)
-
-# The SR latch, gate and output rows are drawn from their own origin, moved left so that the
-# set side's OUTX gate stands over the OUTX contact of the NMOS latch pair.
-SR_SHIFT = CROSS_N_X + 0.15 + 2 * 0.54 - 21.725
-
-# Metal4 verticals
-QB_LINK = 24.6
 
 # Reservoir array in one line, unit origins UNIT_PITCH apart
 UNIT_PITCH = 3.28
@@ -440,7 +459,7 @@ class Chain:
 
     def __init__(self, pen, kind, x, y, sizes):
         self.pen, self.y = pen, y
-        self.squares, self.gates, self.lengths = [x + 0.15], [], []
+        self.squares, self.gates, self.lengths, self.tops = [x + 0.15], [], [], []
         self.height = max(max(width, 0.3) for width, _ in sizes)
         previous = None
         for width, length in sizes:
@@ -451,16 +470,17 @@ class Chain:
             step = 0.3 + 2 * gap(width) + length
             self.gates.append(x + 0.3 + gap(width) + length / 2)
             self.lengths.append(length)
+            self.tops.append(y + max(width, 0.3))
             x += step
             self.squares.append(x + 0.15)
             previous = width
         self.top = y + self.height
 
     def gate_pin(self, index, up):
-        """Poly from gate index to a contact 0.4 um off the chain, then a via; returns the via."""
+        """Poly from gate index to a contact 0.4 um off its device, then a via; returns the via."""
         pen, x, half = self.pen, self.gates[index], self.lengths[index] / 2
         sign = 1 if up else -1
-        edge = self.top if up else self.y
+        edge = self.tops[index] if up else self.y
         pen.box(GATPOLY, x - half, edge, x + half, edge + sign * 0.25)
         pen.centred(GATPOLY, x, edge + sign * 0.4, 0.3, 0.3)
         pen.centred(CONT, x, edge + sign * 0.4, CONTACT, CONTACT)
@@ -773,131 +793,184 @@ def draw_core(pen, latch):
     bus(pen, SAEB_LEVEL, tail.gates[0], max(resets_out.squares[1], latch["SAEB"]))
 
     # OUTX and OUTM up to the SR latch's gates, each on its own Metal4 column
-    for net, level, gate_level in (("OUTX", OUTX_LEVEL, GATE_BUSES[1]), ("OUTM", OUTM_LEVEL, GATE_BUSES[0])):
+    for net, level, gate_level in (("OUTX", OUTX_LEVEL, OUTX_GATES), ("OUTM", OUTM_LEVEL, OUTM_GATES)):
         link(pen, latch[net], level, gate_level)
-        bus(pen, gate_level, latch[net], latch[net])
-    link(pen, latch["SAEB"], SAEB_LEVEL, UPPER_BUSES[0])
+    link(pen, latch["SAEB"], SAEB_LEVEL, SAEB_HIGH)
+
+
+def column(pen, x, length, low_width):
+    """Gate poly straight across the channel, from an NMOS gate up to the PMOS gate above it."""
+    pen.box(GATPOLY, x - length / 2, NMOS_Y + max(low_width, 0.3), x + length / 2, PMOS_Y)
+
+
+def stem(pen, x, length, y):
+    """Gate poly from a PMOS gate down to a contact at y."""
+    pen.box(GATPOLY, x - length / 2, y, x + length / 2, PMOS_Y)
+
+
+def gate_contact(pen, x, y, via=False):
+    """Poly pad and contact in the channel, returning its centre. With a via the Metal1 pad holds
+    the Via1 and the minimum Metal1 area, and without one it ends a track."""
+    pen.centred(GATPOLY, x, y, 0.3, 0.3)
+    pen.centred(CONT, x, y, CONTACT, CONTACT)
+    if via:
+        pen.centred(METAL1, x, y, 0.21, 0.44)
+        pen.centred(VIA1, x, y, VIA, VIA)
+    else:
+        pen.centred(METAL1, x, y, 0.16, 0.26)
+    return x, y
+
+
+def spine(pen, x):
+    """Metal1 straight across the channel, from an NMOS square up to the PMOS square above it."""
+    pen.box(METAL1, x - 0.08, NMOS_Y + 0.02, x + 0.08, PMOS_Y + 0.28)
+
+
+def track(pen, y, x1, x2):
+    """Metal1 along the channel."""
+    pen.box(METAL1, min(x1, x2) - 0.08, y - 0.08, max(x1, x2) + 0.08, y + 0.08)
 
 
 def draw_latch(pen):
-    """NMOS row with its gates up and drains down, VDDP PMOS row with its gates down and drains up;
-    gates that face each other across the middle channel join straight. Returns x positions in
-    this pen's frame."""
-    low, high = NMOS_RAIL
-    enable_n = Chain(pen, "nmos", 20.3, NMOS_Y, [ENABLE_N])
-    set_n = Chain(pen, "nmos", 21.32, NMOS_Y, [SR_N_STRONG, SR_N_WEAK, SR_N_WEAK])
-    reset_n = Chain(pen, "nmos", 23.5, NMOS_Y, [SR_N_STRONG, SR_N_WEAK])
-    nand_n = Chain(pen, "nmos", 25.1, NMOS_Y, [GATE_N, GATE_N])
-    output_n = Chain(pen, "nmos", 26.64, NMOS_Y, [OUTPUT_N])
-
-    enable_p = Chain(pen, "pmos", 20.3, PMOS_Y, [ENABLE_P])
-    set_p = Chain(pen, "pmos", 21.32, PMOS_Y, [SR_P] * 3)
-    reset_p1 = Chain(pen, "pmos", 23.5, PMOS_Y, [SR_P])
-    reset_p2 = Chain(pen, "pmos", 24.52, PMOS_Y, [SR_PB2])
+    """NMOS row with VSS below it and VDDP PMOS row with VDDP above it. Gates that both rows share
+    cross the channel in poly, and drains that they share meet on Metal1 spines. From the left: the
+    enable inverter, the Q side, the set and reset inverters back to back, then the QB side with
+    the keepers. Returns x positions in this pen's frame."""
+    enable_n = Chain(pen, "nmos", ENABLE_X, NMOS_Y, [ENABLE_N])
+    enable_p = Chain(pen, "pmos", ENABLE_X, PMOS_Y, [ENABLE_P])
+    q_n = Chain(pen, "nmos", Q_SIDE_X, NMOS_Y, [Q_CLEAR, STATE_PULL_DOWN])             # XNH, XNQ
+    q_p = Chain(pen, "pmos", Q_SIDE_X, PMOS_Y, [Q_SET, Q_SET])                        # XPH, XPQ
+    inverters_n = Chain(pen, "nmos", INVERTERS_X, NMOS_Y, [SET_RESET] * 2)            # XNSI, XNRI
+    inverters_p = Chain(pen, "pmos", INVERTERS_X, PMOS_Y, [SET_RESET] * 2)            # XPSI, XPRI
+    qb_n = Chain(pen, "nmos", QB_SIDE_X, NMOS_Y, [STATE_PULL_DOWN, KEEPER, KEEPER])   # XNB, XNKB, XNKQ
+    qb_p = Chain(pen, "pmos", QB_SIDE_X, PMOS_Y, [QB_PULL_UP, KEEPER, KEEPER])        # XPB, XPKB, XPKQ
+    hold_p = Chain(pen, "pmos", QB_HOLD_X, PMOS_Y, [QB_HOLD])                          # XPBH
 
     # Supplies
-    for chain, index in ((enable_n, 1), (set_n, 1), (set_n, 3), (reset_n, 0), (reset_n, 2), (nand_n, 2),
-                         (output_n, 1)):
-        pen.box(METAL1, chain.squares[index] - 0.08, low, chain.squares[index] + 0.08, chain.y + 0.1)
-    pen.box(METAL1, 27.9, ROW_BOTTOM + 0.2, 28.2, high)
-    for chain, index in ((enable_p, 1), (set_p, 0), (reset_p1, 0)):
-        x = chain.squares[index]
-        pen.box(METAL1, x - 0.08, chain.top - 0.1, x + 0.08, VDDP_RAIL[1])
+    for chain, index in ((enable_n, 1), (q_n, 1), (inverters_n, 1), (qb_n, 0), (qb_n, 2)):
+        chain.riser(index, NMOS_RAIL[0] + 0.1)
+    for chain, index in ((enable_p, 1), (q_p, 2), (inverters_p, 1), (qb_p, 0), (qb_p, 2), (hold_p, 1)):
+        chain.riser(index, VDDP_RAIL[1])
+    pen.box(METAL1, 27.9, ROW_BOTTOM + 0.2, 28.2, NMOS_RAIL[1])
 
-    # Metal1 on the inner node of the NAND, for the minimum area
-    pen.box(METAL1, nand_n.squares[1] - 0.15, NMOS_Y - 0.1, nand_n.squares[1] + 0.15, NMOS_Y + 0.28)
+    # ENABLE INVERTER
+    # SAE across on Metal2, SAEB onto the Metal4 column of its link
+    sae_x, low = enable_n.gate_pin(0, up=True)
+    _, high = enable_p.gate_pin(0, up=False)
+    pen.box(METAL2, sae_x - 0.1, low - 0.145, sae_x + 0.1, high + 0.145)
+    drop(pen, enable_n.square_pin(0), SAEB_LOW)
+    drop(pen, enable_p.square_pin(0), SAEB_HIGH)
 
-    # XPB1 and XPB2 share B1 on Metal1
-    pen.box(METAL1, reset_p1.squares[1] - 0.08, PMOS_Y, reset_p2.squares[0] + 0.08, PMOS_Y + 0.2)
+    # Q SIDE
+    # HOLD column shared by XNH and XPH, Q spine at the left end
+    hold_x = q_n.gates[0]
+    column(pen, hold_x, Q_CLEAR[1], Q_CLEAR[0])
+    hold_pin = gate_contact(pen, hold_x + 0.115, HOLD_CONTACT_Y, via=True)
+    to_bus(pen, hold_pin, HOLD_LEVEL)
+    spine(pen, q_n.squares[0])
+    set_x = q_p.gates[1]
+    stem(pen, set_x, Q_SET[1], SET_RESET_Y)
+    gate_contact(pen, set_x, SET_RESET_Y)
+    outx_pin = q_n.gate_pin(1, up=True)
+    to_bus(pen, outx_pin, OUTX_GATES)
 
-    # Gates across the middle channel
-    outm, outx, qb = GATE_BUSES[0], GATE_BUSES[1], GATE_BUSES[2]
-    q_level, matchb, holdb = GATE_BUSES[1], GATE_BUSES[3], GATE_BUSES[2]
-    for chain, index, level in ((reset_n, 1, q_level), (nand_n, 0, q_level), (nand_n, 1, holdb),
-                                (output_n, 0, matchb)):
-        to_bus(pen, chain.gate_pin(index, up=True), level)
-    to_bus(pen, reset_p2.gate_pin(0, up=False), q_level)
+    # SET AND RESET INVERTERS
+    # One supply square between them, SETB on the left spine beside XPQ and RESETB on the right
+    # one beside XPB
+    outm_column, outx_column = inverters_n.gates
+    setb_x, resetb_x = inverters_n.squares[0], inverters_n.squares[2]
+    for x in (outm_column, outx_column):
+        column(pen, x, SET_RESET[1], SET_RESET[0])
+    for x in (setb_x, resetb_x):
+        spine(pen, x)
+    outm_stack = gate_contact(pen, outm_column + 0.115, OUTM_GATES, via=True)
+    outx_stack = gate_contact(pen, outx_column - 0.115, OUTX_GATES, via=True)
+    for x, y in (outm_stack, outx_stack):
+        pen.centred(METAL2, x, y, 0.38, 0.38)
+        pen.centred(VIA2, x, y, VIA, VIA)
+    track(pen, SET_RESET_Y, set_x, setb_x)
 
-    def straight(low_chain, low_index, high_chain, high_index, level=None):
-        x1, y1 = low_chain.gate_pin(low_index, up=True)
-        x2, y2 = high_chain.gate_pin(high_index, up=False)
-        pen.box(METAL2, min(x1, x2) - 0.1, y1 - 0.145, max(x1, x2) + 0.1, y2 + 0.145)
-        if level is not None:
-            pen.centred(VIA2, x1, level, VIA, VIA)
-        return x1
+    # QB SIDE
+    # XNB under XPB, then the keepers with Q on the left column and QB on the right
+    reset_x = qb_p.gates[0]
+    stem(pen, reset_x, QB_PULL_UP[1], SET_RESET_Y)
+    gate_contact(pen, reset_x, SET_RESET_Y)
+    track(pen, SET_RESET_Y, resetb_x, reset_x)
+    outm_pin = qb_n.gate_pin(0, up=True)
+    to_bus(pen, outm_pin, OUTM_GATES)
+    keeper_q, keeper_qb = qb_n.gates[1], qb_n.gates[2]
+    for x in (keeper_q, keeper_qb):
+        column(pen, x, KEEPER[1], KEEPER[0])
+    gate_contact(pen, keeper_q, Q_TRACK_Y)
+    gate_contact(pen, keeper_qb, QB_TRACK_Y)
+    qb_x = qb_n.squares[1] + 0.51
+    spine(pen, qb_x)
 
-    sae_x = straight(enable_n, 0, enable_p, 0)
-    outx_x = straight(set_n, 0, set_p, 0, outx)
-    hold_x = straight(set_n, 1, set_p, 1)
-    straight(set_n, 2, set_p, 2, qb)
-    outm_x = straight(reset_n, 0, reset_p1, 0, outm)
+    # Q along the NMOS row on Metal2, up to the keepers' PMOS drain and across to their gate
+    q_x = qb_n.squares[3]
+    pins = [q_n.square_pin(0), q_n.square_pin(2), qb_n.square_pin(3)]
+    pen.box(METAL2, pins[0][0] - 0.145, pins[0][1] - 0.1, q_x + 0.145, pins[0][1] + 0.1)
+    top = qb_p.square_pin(3)
+    pen.box(METAL2, q_x - 0.1, pins[-1][1] - 0.145, q_x + 0.1, top[1] + 0.145)
+    pen.via1(q_x, Q_TRACK_Y)
+    track(pen, Q_TRACK_Y, keeper_q, q_x)
 
-    # SAEB: the inverter's drains meet on the Metal4 column that also takes SAEB down to the StrongARM
-    saeb_low = enable_n.square_pin(0)
-    saeb_high = enable_p.square_pin(0)
-    drop(pen, saeb_low, DROP_LOW)
-    drop(pen, saeb_high, UPPER_BUSES[0])
+    # XPBH with HOLDB from its pin, drain down to the QB track
+    holdb_x = hold_p.gates[0] + 0.085
+    stem(pen, hold_p.gates[0], QB_HOLD[1], SET_RESET_Y)
+    to_bus(pen, gate_contact(pen, holdb_x, SET_RESET_Y, via=True), HOLDB_LEVEL)
+    bus(pen, HOLDB_LEVEL, holdb_x, holdb_x)
+    x = hold_p.squares[0]
+    pen.box(METAL1, x - 0.08, QB_TRACK_Y, x + 0.08, PMOS_Y + 0.28)
 
-    # Q and QB: drains of both rows, gates in the channel
-    q_low = [set_n.square_pin(0), set_n.square_pin(2)]
-    q_high = set_p.square_pin(3)
-    for pin in q_low:
-        to_bus(pen, pin, Q_LOW)
-    bus(pen, Q_LOW, q_low[0][0], q_high[0])
-    to_bus(pen, q_high, UPPER_BUSES[0])
-    bus(pen, UPPER_BUSES[0], q_high[0], q_high[0])
-    link(pen, q_high[0], Q_LOW, UPPER_BUSES[0])
-    pen.centred(VIA3, q_high[0], q_level, VIA, VIA)
-    pen.centred(METAL3, q_high[0], q_level, 0.29, 0.2)
-    bus(pen, q_level, q_high[0], OUTPUT_Q_X)
-
-    qb_low = reset_n.square_pin(1)
-    qb_high = reset_p2.square_pin(1)
-    to_bus(pen, qb_low, QB_LOW)
-    to_bus(pen, qb_high, UPPER_BUSES[1])
-    bus(pen, QB_LOW, qb_low[0], QB_LINK)
-    bus(pen, UPPER_BUSES[1], QB_LINK, qb_high[0])
-    link(pen, QB_LINK, QB_LOW, UPPER_BUSES[1])
-    pen.centred(VIA3, QB_LINK, qb, VIA, VIA)
-    pen.centred(METAL3, QB_LINK, qb, 0.29, 0.2)
-    bus(pen, qb, set_n.gates[2], QB_LINK)
-
-    # MATCHB, MATCH and HOLDB reach the output stage
-    drop(pen, nand_n.square_pin(0), DROP_LOW)
-    link(pen, nand_n.squares[0], DROP_LOW, matchb)
-    drop(pen, output_n.square_pin(0), DROP_LOW)
-    link(pen, output_n.squares[0], DROP_LOW, UPPER_BUSES[0])
-    return {"SAE": sae_x, "HOLD": hold_x, "MATCHB": nand_n.squares[0], "MATCH": output_n.squares[0],
-            "HOLDB": nand_n.gates[1], "OUTX": outx_x, "OUTM": outm_x, "SAEB": saeb_low[0]}
-
-
-OUTPUT_Q_X = 28.705
+    # Gate levels of OUTX and OUTM, each from its inverter to one state device
+    bus(pen, OUTX_GATES, outx_pin[0], outx_stack[0])
+    bus(pen, OUTM_GATES, outm_stack[0], outm_pin[0])
+    return {"SAE": sae_x, "HOLD": hold_pin[0], "HOLDB": holdb_x, "OUTX": outx_pin[0], "OUTM": outm_stack[0],
+            "SAEB": enable_n.squares[0], "QB": qb_x}
 
 
 def draw_output(pen, ends):
-    """MATCH buffer PMOS on VDD in its own well with its tie."""
-    nand_p = Chain(pen, "pmos", 28.3, PMOS_Y, [GATE_P, GATE_P])
-    output_p = Chain(pen, "pmos", 29.9, PMOS_Y, [OUTPUT_P])
-    q_level, holdb, matchb = GATE_BUSES[1], GATE_BUSES[2], GATE_BUSES[3]
-    to_bus(pen, nand_p.gate_pin(0, up=False), q_level)
-    to_bus(pen, nand_p.gate_pin(1, up=False), holdb)
-    to_bus(pen, output_p.gate_pin(0, up=False), matchb)
-    bus(pen, holdb, ends["HOLDB"], nand_p.gates[1])
-    bus(pen, matchb, ends["MATCHB"], output_p.gates[0])
+    """NOR of QB and HOLD onto MATCH. XPOH and XPO are in series on VDD in their own well with its
+    tie, and XNO stands under XPO on one QB column with XNOH beside it. Returns the x of MATCH."""
+    output_p = Chain(pen, "pmos", OUTPUT_X, PMOS_Y, [OUTPUT_P, OUTPUT_P])              # XPOH, XPO
+    output_n = Chain(pen, "nmos", OUTPUT_X + 0.51, NMOS_Y, [OUTPUT_N, OUTPUT_CLEAR])  # XNO, XNOH
 
-    drop(pen, nand_p.square_pin(1), UPPER_BUSES[1])
-    link(pen, nand_p.squares[1], matchb, UPPER_BUSES[1])
-    to_bus(pen, output_p.square_pin(1), UPPER_BUSES[0])
-    bus(pen, UPPER_BUSES[0], ends["MATCH"], output_p.squares[1])
+    # QB from the latch on its track to the column
+    qb_x = output_p.gates[1]
+    column(pen, qb_x, OUTPUT_P[1], OUTPUT_N[0])
+    contact_x, _ = gate_contact(pen, qb_x - 0.105, QB_TRACK_Y)
+    track(pen, QB_TRACK_Y, ends["QB"], contact_x)
 
+    # HOLD down to XPOH, then across to XNOH
+    hold_x = output_p.gates[0]
+    stem(pen, hold_x, OUTPUT_P[1], SET_RESET_Y - 0.05)
+    gate_contact(pen, hold_x, SET_RESET_Y - 0.05, via=True)
+    pen.box(METAL2, hold_x - 0.1, HOLD_JOG_Y - 0.1, hold_x + 0.1, HOLD_LEVEL + 0.145)
+    pen.centred(VIA2, hold_x, HOLD_LEVEL, VIA, VIA)
+    bus(pen, HOLD_LEVEL, ends["HOLD"], hold_x)
+    clear_x, clear_y = output_n.gate_pin(1, up=True)
+    pen.box(METAL2, clear_x - 0.1, clear_y - 0.145, clear_x + 0.1, HOLD_JOG_Y + 0.1)
+    pen.box(METAL2, hold_x - 0.1, HOLD_JOG_Y - 0.1, clear_x + 0.1, HOLD_JOG_Y + 0.1)
+
+    # MATCH on a spine from XPO's drain, pin on Metal3 above it
+    match_x = output_p.squares[2]
+    spine(pen, match_x)
+    pen.centred(METAL1, match_x, MATCH_PIN, 0.21, 0.29)
+    pad_stack(pen, match_x, MATCH_PIN, 3)
+
+    # VSS below, VDD rail and tie above
+    for index in (0, 2):
+        output_n.riser(index, NMOS_RAIL[0] + 0.1)
     rail_low, rail_high = 2.9, 3.3
-    for chain, index in ((nand_p, 0), (nand_p, 2), (output_p, 0)):
-        x = chain.squares[index]
-        pen.box(METAL1, x - 0.08, chain.top - 0.1, x + 0.08, rail_high)
-    pen.box(METAL1, OUTPUT_WELL[0], rail_low, OUTPUT_WELL[2] - 0.3, rail_high)
-    pen.device("ntap1", 31.5, 2.3, w="1u", l="1u")
+    output_p.riser(0, rail_high)
+    pen.box(METAL1, OUTPUT_X, rail_low, OUTPUT_WELL[2] - 0.3, rail_high)
+    tie_x, tie_y = OUTPUT_TIE
+    pen.device("ntap1", tie_x, tie_y, w="1u", l="1u")
+    pen.box(METAL1, tie_x + 0.08, tie_y + 0.6, tie_x + 0.92, rail_high)
     pen.box(NWELL, *OUTPUT_WELL)
-    supply_stack(pen, 31.0, VDD_BUS)
+    supply_stack(pen, VDD_STACK_X, VDD_BUS)
+    return match_x
 
 
 def draw_sense(layout):
@@ -908,7 +981,7 @@ def draw_sense(layout):
     draw_reservoirs(pen)
     shifted = Pen(layout, cell, db.DCplxTrans(1, 0, False, SR_SHIFT, 0))
     ends = draw_latch(shifted)
-    draw_output(shifted, ends)
+    ends["MATCH"] = draw_output(shifted, ends)
     ends = {name: x + SR_SHIFT for name, x in ends.items()}
     draw_core(pen, ends)
 
@@ -920,14 +993,14 @@ def draw_sense(layout):
     pen.box(NWELL, 0.0, PULLUP_Y - 0.31, VDD_WELL_END, 3.45)
     pen.box(METAL1, 0.0, 1.8, 2.6, 3.18)
     supply_stack(pen, 2.45, VDD_BUS)
-    pen.box(METAL3, 2.3, VDD_BUS - 0.1, 31.2 + SR_SHIFT, VDD_BUS + 0.1)
+    pen.box(METAL3, 2.3, VDD_BUS - 0.1, VDD_STACK_X + 0.2 + SR_SHIFT, VDD_BUS + 0.1)
     pen.box(METAL1, 0.0, SHIELD_Y - LINE_WIDTH / 2, 6.5, SHIELD_Y + LINE_WIDTH / 2)
 
     # VSS rail of the NMOS rows, VDDP rail and well of the PMOS row
-    pen.box(METAL1, RESETS_IN_X - 0.2, NMOS_RAIL[0], 28.2 + SR_SHIFT, NMOS_RAIL[1])
-    pen.box(METAL1, 6.5, VDDP_RAIL[0], 26.0 + SR_SHIFT, VDDP_RAIL[1])
+    pen.box(METAL1, RESETS_IN_X - 0.2, NMOS_RAIL[0], NMOS_RAIL_END + SR_SHIFT, NMOS_RAIL[1])
+    pen.box(METAL1, 6.5, VDDP_RAIL[0], VDDP_WELL_END - 0.3 + SR_SHIFT, VDDP_RAIL[1])
     pen.device("ntap1", 8.0, 2.4, w="1u", l="1u")
-    pen.box(NWELL, PAIR_WELL[0] - 0.25, 0.85, 26.0 + SR_SHIFT, 4.0)
+    pen.box(NWELL, PAIR_WELL[0] - 0.25, 0.85, VDDP_WELL_END + SR_SHIFT, 4.0)
     ends["RST"] = RST_X
     return cell, ends
 
@@ -951,8 +1024,8 @@ def build_row():
     at.label(METAL4, "PRE_N", PRE_N_X, PRE_N_Y)
     at.label(METAL2, "SAE", ends["SAE"], -0.1)
     at.label(METAL2, "HOLD", ends["HOLD"], -0.1)
-    at.label(METAL3, "HOLDB", ends["HOLDB"] + 0.5, GATE_BUSES[2])
-    at.label(METAL3, "MATCH", ends["MATCH"] + 0.5, UPPER_BUSES[0])
+    at.label(METAL3, "HOLDB", ends["HOLDB"], HOLDB_LEVEL)
+    at.label(METAL3, "MATCH", ends["MATCH"], MATCH_PIN)
     at.label(METAL1, "VDDP", 10.0, sum(VDDP_RAIL) / 2)
     pen.label(METAL1, "ML", 0.3, ML_Y)
     pen.label(METAL1, "RML", 0.3, RML_Y)

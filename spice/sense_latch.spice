@@ -3,7 +3,7 @@
 
 * ENABLE INVERTER
 XPE SAEB SAE VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u mm_ok={mismatch_rest} $ drives the tail and four resets
-XNE SAEB SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u mm_ok={mismatch_rest} $ half of XPE
+XNE SAEB SAE VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u mm_ok={mismatch_rest} $ SAEB falls on the search's path and turns the tail on
 
 * STRONGARM
 * A lower INN draws more current in the right branch, so OUTM rises and
@@ -25,28 +25,37 @@ XRXR XR SAEB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u p
 XROX OUTX SAEB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u mm_ok={mismatch_rest} $ minimum: light load on the outputs
 XROM OUTM SAEB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u mm_ok={mismatch_rest} $ as XROX
 
-* SR LATCH
-* HOLD is a third input on the Q side, so Q is forced low from power-down
-* until VDDP is up and stays low until the first search.
-XPQ1 Q1 OUTX VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.114p as=0.204p pd=1.58u ps=1.88u mm_ok={mismatch_rest} $ three in series and Q rise is on the match path
-XPQ2 Q2 HOLD Q1 VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.114p as=0.114p pd=1.58u ps=1.58u mm_ok={mismatch_rest} $ as XPQ1
-XPQ3 Q QB Q2 VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.114p pd=1.88u ps=1.58u mm_ok={mismatch_rest} $ as XPQ1
-XNQ1 Q OUTX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u mm_ok={mismatch_rest} $ 2x min W: pulls Q down on a miss
-XNQ2 Q HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u mm_ok={mismatch_rest} $ minimum: static clear
-XNQ3 Q QB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u mm_ok={mismatch_rest} $ minimum: holds the state only
-XPB1 B1 OUTM VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.114p as=0.204p pd=1.58u ps=1.88u mm_ok={mismatch_rest} $ same load on OUTM as XPQ1 on OUTX
-XPB2 QB Q B1 VDDP sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.057p pd=1.28u ps=0.98u mm_ok={mismatch_rest} $ weak: less fight with XNB1 on a match
-XNB1 QB OUTM VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u mm_ok={mismatch_rest} $ as XNQ1
-XNB2 QB Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u mm_ok={mismatch_rest} $ as XNQ3
+* SET AND RESET INVERTERS
+XPSI SETB OUTM VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u mm_ok={mismatch_rest} $ 2x min W: drives the Q set device only
+XNSI SETB OUTM VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u mm_ok={mismatch_rest} $ as XPSI
+XPRI RESETB OUTX VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u mm_ok={mismatch_rest} $ as XPSI, so OUTX and OUTM see one load
+XNRI RESETB OUTX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u mm_ok={mismatch_rest} $ as XPSI
+
+* LATCH
+* QB drives MATCH, so each of its edges goes through one device: OUTM pulls it
+* down on a match and RESETB pulls it up on a miss. Q follows on the other side
+* and only keeps the state. HOLD clears Q and cuts its set path, and HOLDB holds
+* QB high, from power-down until the detector sees VDDP up.
+XNB QB OUTM VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u mm_ok={mismatch_rest} $ match edge: MATCH's pull-up gates and the keepers
+XPB QB RESETB VDDP VDDP sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u mm_ok={mismatch_rest} $ miss edge, against XNKB
+XPBH QB HOLDB VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u mm_ok={mismatch_rest} $ minimum: static set
+XNQ Q OUTX VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u mm_ok={mismatch_rest} $ as XNB
+XPQ Q1 SETB VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.114p as=0.204p pd=1.58u ps=1.88u mm_ok={mismatch_rest} $ two in series, off the output path
+XPH Q HOLD Q1 VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.114p pd=1.88u ps=1.58u mm_ok={mismatch_rest} $ as XPQ
+XNH Q HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u mm_ok={mismatch_rest} $ static clear against XPKQ
+
+* KEEPERS
+XPKQ Q QB VDDP VDDP sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u mm_ok={mismatch_rest} $ long L: hold the state and lose every fight
+XNKQ Q QB VSS VSS sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u mm_ok={mismatch_rest} $ as XPKQ
+XPKB QB Q VDDP VDDP sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u mm_ok={mismatch_rest} $ as XPKQ
+XNKB QB Q VSS VSS sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u mm_ok={mismatch_rest} $ as XPKQ
 
 * OUTPUT ON VDD
-* HOLDB cuts the NMOS path of the NAND while VDDP is down or ramping, so a
-* floating Q never draws current from VDD.
-XPG1 MATCHB Q VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u mm_ok={mismatch_rest} $ 2x min W: drives one inverter
-XPG2 MATCHB HOLDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u mm_ok={mismatch_rest} $ as XPG1
-XNG1 MATCHB Q G1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.057p pd=1.28u ps=0.98u mm_ok={mismatch_rest} $ two in series: 2x min W
-XNG2 G1 HOLDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.057p as=0.102p pd=0.98u ps=1.28u mm_ok={mismatch_rest} $ as XNG1
-XPO MATCH MATCHB VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u mm_ok={mismatch_rest} $ drives the MATCH route to the encoder
-XNO MATCH MATCHB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u mm_ok={mismatch_rest} $ half of XPO
+* MATCH is a NOR of QB and HOLD. HOLD opens its pull-up and holds it low while
+* VDDP is down or ramping, so a floating QB never draws current from VDD.
+XPOH MATCH_TOP HOLD VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.228p pd=3.08u ps=1.58u mm_ok={mismatch_rest} $ two in series drive the MATCH route
+XPO MATCH QB MATCH_TOP VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.228p as=0.408p pd=1.58u ps=3.08u mm_ok={mismatch_rest} $ as XPOH
+XNO MATCH QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u mm_ok={mismatch_rest} $ miss edge of MATCH
+XNOH MATCH HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u mm_ok={mismatch_rest} $ static clear
 
 .ends sense_latch
