@@ -30,14 +30,14 @@ SHARE_REFERENCE = (0.15, 0.13)  # XNSR
 LINE_RESET = (0.15, 0.13)  # XNR, XNRR
 
 ENABLE_P = (0.6, 0.13)     # XPE
-ENABLE_N = (0.8, 0.13)     # XNE
+ENABLE_N = (1.2, 0.13)     # XNE
 TAIL = (2.0, 0.13)         # XPT
 INPUT_PAIR = (0.8, 0.15)   # XPIP, XPIN, each drawn as two halves
 LATCH_P = (0.8, 0.13)      # XPCL, XPCR, each drawn as two halves
 LATCH_N = (1.0, 0.16)      # XNCL, XNCR, each drawn as two halves
 LATCH_RESET = (0.15, 0.13)  # XRXL, XRXR, XROX, XROM
 SET_RESET = (0.3, 0.13)    # XPSI, XNSI, XPRI, XNRI
-STATE_PULL_DOWN = (0.6, 0.13)  # XNB, XNQ
+STATE_PULL_DOWN = (0.8, 0.13)  # XNB, XNQ
 QB_PULL_UP = (1.0, 0.13)   # XPB
 QB_HOLD = (0.15, 0.13)     # XPBH
 Q_SET = (0.6, 0.13)        # XPQ, XPH

@@ -23,13 +23,12 @@ XP8 PRE_N precharge_on VDD VDD sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p p
 XN8 PRE_N precharge_on VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as P8
 
 * SHARE PULSE
-* Started from the RST and PRE_N nets themselves to keep the non-overlap at every corner.
-XP9 precharge_sense PRE_N VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ min
-XN9 precharge_sense PRE_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ min
+* Started from the RST net and from the input of the PRE_N driver. PRE_N is at half swing before
+* share_start rises, and SHR opens two stages later, 0.23 ns after PRE_N at slow.
 XP10 start_top RST VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u ad=0.114p as=0.408p pd=1.39u ps=3.08u $ series pair
-XP11 share_start precharge_sense start_top VDDP sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.114p pd=3.08u ps=1.39u $ series pair
+XP11 share_start precharge_on start_top VDDP sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.114p pd=3.08u ps=1.39u $ series pair
 XN10 share_start RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ min
-XN11 share_start precharge_sense VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ min
+XN11 share_start precharge_on VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ min
 XP12 share_1 share_start VDDP VDDP sg13_lv_pmos w=0.3u l=0.42u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long L sets the SHR width
 XN12 share_1 share_start VSS VSS sg13_lv_nmos w=0.15u l=0.42u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long L sets the SHR width
 XP13 share_2 share_1 VDDP VDDP sg13_lv_pmos w=0.3u l=0.42u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as P12
