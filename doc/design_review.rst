@@ -5,7 +5,8 @@ The plan was broken on paper before any circuit existed, by working concrete cas
 recomputing its budgets. The table keeps every finding with the case that failed, how much it mattered, what
 we changed, and the bench case or test of this project that covers it. R13 to R15 came from a second reading
 of the plan and the specification, after the first one, and R16 to R21 from a review of the plan after the
-first cut in transistors had missed the matchline energy. Bench cases are named by the labels they carry in
+first cut in transistors had missed the matchline energy. R22 to R27 came from a third review, of the plan
+to bring the search time to the stretch and of the full-swing fast mode and the retention supply that follow it. Bench cases are named by the labels they carry in
 ``hubmatch/sequences.py``, so a miss printed by a bench points back to its row here.
 
 .. list-table::
@@ -58,8 +59,8 @@ first cut in transistors had missed the matchline energy. Bench cases are named 
      - minor
      - Every pair is sized for the offset (input pair 0.8/0.15, PMOS pair 0.8/0.13, NMOS pair 1.0/0.16 µm,
        13.5 mV combined by hand).
-     - mismatch bench, 30 samples at slow. The run with one device group mismatched at a time is not built
-       yet and is listed in signoff/pending.
+     - mismatch bench, 30 samples at slow, and the latch offset run (make latch-offset, 30 samples at slow),
+       which mismatches every device group alone and all together (Offset of the sense latch).
    * - R6
      - The energy budget left out the switch gates and the RST, PRE_N and SHR wiring.
      - ml_energy
@@ -153,9 +154,9 @@ first cut in transistors had missed the matchline energy. Bench cases are named 
        with 30 floating inner nodes on ML. An SAE delay set on a lighter miss reads it as a match at 1.08 V
        with best-case passives.
      - single-miss invariant
-     - The SAE delay is set on this case at slow and at sf_cold: five stages leave ML below Vref - 87 mV at
-       least 0.56 ns before SAE at slow, sf_cold and fs_cold, 0.43 ns at tt and 0.28 ns at fast (extracted row,
-       scratch runs of the search bench at commit 814fd12).
+     - The SAE delay is set on this case at slow and at fast: four stages leave ML below Vref - 87 mV 0.56 ns
+       before SAE at slow, 0.43 and 0.44 ns at sf_cold and fs_cold, 0.33 ns at tt and 0.21 ns at fast
+       (extracted row, scratch runs of the row bench at commit bddeaef).
      - search and mismatch benches: "heaviest single miss, (1,1) over 15 don't-care bits" on entry 15.
    * - R19
      - ML, RML and RST ran side by side without shields, so a missing ML or a falling RST pulls RML down by
@@ -177,3 +178,51 @@ first cut in transistors had missed the matchline energy. Bench cases are named 
      - full-match invariant
      - Rejected. The replica's devices stay held off.
      - search and mismatch benches: "heaviest match, right after a miss on its care bit" on entry 15.
+   * - R22
+     - SAE was to fire from a dummy matchline of the heaviest single miss. A low-swing dummy falls from about
+       0.38 V to Vref - 87 mV, wholly under any logic threshold, so it needs a comparator of its own, and a
+       ratioed detector would leave a single miss 25 to 45 mV of margin at sf_cold.
+     - would break the single-miss invariant
+     - The chain of compare stacks is kept with four stages, and the time came from the output path, the
+       start of the share and EVAL. No replica is built.
+     - row bench at every locked corner and at the four crossings: sae_slack_ns, the heaviest single miss at
+       Vref - 87 mV to SAE, at least 0.2 ns (sae_slack row; 0.213 ns at fast, the least). The search and
+       mismatch benches print each decision's margin at SAE, not the crossing time. Without a replica there is
+       no planted dead-replica case.
+   * - R23
+     - In fast mode the ML precharge was to end two gates after CLK while the search lines rise four gates
+       after it, so every missing stack would fight the precharge for 0.15 to 0.2 ns at tt, about 15 fJ per
+       entry.
+     - fast-mode energy
+     - The precharge ends before EVAL, both from one CLK edge, at least 0.1 ns apart at fast.
+     - not built yet. The full-swing fast mode will build it (HUB-MATCH architecture, Beyond the
+       specification, Full-swing fast mode).
+   * - R24
+     - The fast-mode keeper's gate is a NAND2 on VDDP. In power-down its output falls, and a keeper sourced
+       from VDD would pull every ML up against RST, about 160 µA for the macro.
+     - power-down current
+     - The precharge and the keeper are sourced from VDDP, HOLD forces FAST's internal copy low, and ML sits
+       at VSS in power-down in both modes.
+     - not built yet. The full-swing fast mode will build it.
+   * - R25
+     - In retention VDD is off, so MATCH, VALID and ADDR float, and an always-on controller reading VALID can
+       wake the core or draw crowbar current.
+     - the port table in retention
+     - MATCH, VALID and ADDR are clamped low by NMOS devices that the RET buffer on VDDA drives.
+     - not built yet. The retention-only supply mode will build it (HUB-MATCH architecture, Beyond the
+       specification, Retention-only supply mode).
+   * - R26
+     - EVAL follows the end of the share even in fast mode, where nothing is shared, so the fast mode would take
+       about 3.3 ns at slow against its 2.5 ns budget.
+     - fast-mode search time
+     - EVAL from the CLK buffer in fast mode.
+     - not built yet. The full-swing fast mode will build it.
+   * - R27
+     - The search-time budget put 0.9 ns on CLK to the search lines and 1.4 ns on the miss, where the
+       extracted row took about 1.8 and 0.5 ns, so shortening the compare path would have gained nothing.
+       The fast-mode keeper's fight was set at slow and -40 C, where sf_cold is worse.
+     - minor
+     - The budget is rebuilt from the row bench's waveforms at slow, and the keeper fight will be set at
+       sf_cold.
+     - row bench: every part of the path for each search, at every locked corner and crossing (Search time
+       against the stretch). The keeper case at sf_cold is not built yet, with the fast mode.
