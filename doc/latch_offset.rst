@@ -5,7 +5,7 @@ The sense latch is a StrongARM with a PMOS input pair, a PMOS and an NMOS cross 
 input-referred offset was budgeted per device group in the design review (finding R5), and is measured here on one
 latch by itself.
 
-The figures come from the schematic, in the run of 2026-12-25 on commit 7f1ac13, at the corner slow (ss, 1.08 V, 85
+The figures come from the schematic, in the run of 2026-12-26 on commit ba9eb65, at the corner slow (ss, 1.08 V, 85
 C, res wcs, cap wcs, hbt wcs) over 30 fixed-seed mismatch samples. ``make latch-offset`` repeats the run and writes
 this page again.
 
@@ -44,45 +44,45 @@ Offset at an input common mode of 300 mV, in mV:
      - Hand estimate of sigma
    * - all
      - every device of the latch
-     - 0.18
+     - -0.65
      - 11.66
-     - 25.90 (sample 24)
+     - 25.35 (sample 24)
      - 13.5
    * - input
      - input pair XPIP, XPIN
-     - -0.39
+     - -1.02
      - 10.72
-     - -20.90 (sample 24)
+     - -21.45 (sample 24)
      - 6.4
    * - cross_p
      - PMOS cross pair XPCL, XPCR
-     - -0.29
-     - 6.07
-     - -12.62 (sample 23)
+     - -0.88
+     - 6.27
+     - -13.63 (sample 23)
      - 6.8
    * - cross_n
      - NMOS cross pair XNCL, XNCR
-     - -1.81
-     - 5.01
-     - -10.98 (sample 30)
+     - -2.38
+     - 4.97
+     - -11.45 (sample 30)
      - 9.8
    * - rest
      - tail, enable, resets, SR latch and output
-     - -0.46
-     - 1.33
-     - 2.70 (sample 8)
+     - -1.55
+     - 0.92
+     - -3.01 (sample 25)
      -
    * - none
      - none
-     - -0.82
+     - -1.45
      - 0.00
-     - -0.82 (sample 1)
+     - -1.45 (sample 1)
      -
    * - again
      - every device, measured again last
-     - 0.18
+     - -0.65
      - 11.66
-     - 25.90 (sample 24)
+     - 25.35 (sample 24)
      -
 
 Sigma of each case at each common mode, with the mean and the worst sample of all, in mV:
@@ -95,38 +95,38 @@ Sigma of each case at each common mode, with the mean and the worst sample of al
      - 300 mV
      - 450 mV
    * - sigma of all
-     - 13.01
+     - 13.14
      - 11.66
-     - 9.54
+     - 9.49
    * - sigma of input
-     - 10.75
-     - 10.72
      - 10.76
+     - 10.72
+     - 10.77
    * - sigma of cross_p
-     - 7.75
-     - 6.07
+     - 8.10
+     - 6.27
      - 2.47
    * - sigma of cross_n
-     - 5.70
-     - 5.01
-     - 3.76
+     - 5.66
+     - 4.97
+     - 3.75
    * - sigma of rest
-     - 1.58
-     - 1.33
-     - 0.73
+     - 1.10
+     - 0.92
+     - 0.50
    * - groups in quadrature
-     - 14.51
-     - 13.37
-     - 11.69
+     - 14.65
+     - 13.41
+     - 11.67
    * - mean of all
-     - -0.18
-     - 0.18
-     - 1.12
+     - -1.15
+     - -0.65
+     - 0.62
    * - worst of all
-     - 27.30 (sample 24)
-     - 25.90 (sample 24)
-     - 23.24 (sample 24)
+     - 26.76 (sample 24)
+     - 25.35 (sample 24)
+     - 22.85 (sample 24)
 
-The largest sigma of all is 13.01 mV (at 250 mV), within the limit of 16 mV. With it the sense margins need 4.5
-sigma plus 15 mV of kickback, 73.5 mV, against the 87 mV that they are designed for. The worst sample at 300 mV is
-sample 24 with 25.90 mV.
+The largest sigma of all is 13.14 mV (at 250 mV), within the limit of 16 mV. With it the sense margins need 4.5
+sigma plus 15 mV of kickback, 74.1 mV, against the 87 mV that they are designed for. The worst sample at 300 mV is
+sample 24 with 25.35 mV.
