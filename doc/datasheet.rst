@@ -103,6 +103,11 @@ their gates held off, so it sits at its reference level whatever the key. The ke
 lines. A missing bit discharges ML, and SAE fires the latch once the heaviest single miss (one missing bit under a
 (1,1) key over 15 stored don't-care bits) has pulled ML well below RML. The bitlines stay at VSS in searches.
 
+SHR opens once RST has fallen and the PRE_N driver has switched, and it closes after three long-channel inverters.
+EVAL follows the end of the share through one inverter, and SAE follows EVAL through four stages, each a minimum
+two-high NMOS stack like the compare path. The latch keeps its decision on QB, and MATCH is a NOR of QB and HOLD
+on VDD, so MATCH is low while HOLD is high and holds the last search through a write.
+
 .. image:: search_cycle_tt.png
 
 The plot shows entry 14 of the search bench, an extracted row, at tt in two cycles: a single miss with 15 bits
@@ -319,4 +324,8 @@ priority (highest entry wins) in a copy, and the logic bench counted 25786 misma
 Open items
 ----------
 
-- The stretch search time (3.5 ns) is missed at slow (4.56 ns) and fs_cold (3.52 ns).
+- SAE to MATCH on a match takes 0.84 ns at slow and 0.75 ns at fs_cold, against the project's own stretch of
+  0.7 ns. The StrongARM resolves a match slowly, because both of its inputs sit high then.
+- SHR falls 1.24 ns after CLK at slow, against the 1.1 ns of the plan, and ML is 33 mV short of a complete share
+  when SHR closes at slow (47 mV at fs_cold), against 5 mV. A wider share switch would complete it but costs
+  1.0 fJ per search at tt, over the 21 fJ budget.
