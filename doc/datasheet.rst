@@ -81,13 +81,60 @@ Timing
      - a host may launch the next inputs on CLK fall
    * - CLK rise to MATCH (tSEARCH)
      - at most 5 ns
-     - 4.56 ns at slow, 2.75 ns at tt (Figures)
+     - 3.45 ns at slow, 2.09 ns at tt (Figures)
    * - VALID, ADDR
      - registered on CLK fall
      - settled for the host by the next CLK rise
    * - PD fall to the first CLK rise (tWS)
      - at least 5 ns
      - CLK stays low while PD is high
+
+The search time is set by the path below, which the row bench prints for every search of the heaviest entry
+(extracted row, CI run named in Figures; times in ns after CLK at 50%). The heaviest single miss is the one
+missing bit under a (1,1) key over 15 stored don't-care bits, taken at Vref - 87 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the path
+     - tt
+     - slow
+     - fast
+   * - SHR low
+     - 0.79
+     - 1.24
+     - 0.53
+   * - Search lines at 50%
+     - 0.95
+     - 1.49
+     - 0.63
+   * - Peak of a matching ML
+     - 0.96
+     - 1.53
+     - 0.63
+   * - Heaviest single miss crossing
+     - 1.29
+     - 2.03
+     - 0.87
+   * - SAE at 50%
+     - 1.63
+     - 2.61
+     - 1.09
+   * - SAE to MATCH, rising
+     - 0.46
+     - 0.84
+     - 0.27
+   * - SAE to MATCH, falling
+     - 0.38
+     - 0.66
+     - 0.24
+   * - Search time, row bench
+     - 2.08
+     - 3.44
+     - 1.35
+
+The same figures at sf_cold and fs_cold are in Figures, and those at the crossings outside the locked corners on
+the page Runs at the crossings. The note Search time against the stretch records how the path was shortened.
 
 W1 and W0 reach the bitlines only in a write cycle. The write drivers are enabled by the latched WE, so in a
 search every bitline stays at VSS, and a change of the data pins charges no bitline. A write cycle keeps EVAL low,
@@ -112,8 +159,8 @@ on VDD, so MATCH is low while HOLD is high and holds the last search through a w
 
 The plot shows entry 14 of the search bench, an extracted row, at tt in two cycles: a single miss with 15 bits
 masked after 200 µs of CLK low, and a full match that follows it. signoff keeps no waveforms of a whole run, so the
-plot comes from ``signoff sim signoff/hub_match.toml search --corner tt`` on commit 3b08ac5, the commit of the CI
-run named in Figures, whose search time at tt it repeats (2.7471 ns). ``python3 -m hubmatch.plots search
+plot comes from ``signoff sim signoff/hub_match.toml search --corner tt`` on commit 9dfeee9, the commit of the CI
+run named in Figures, whose search time at tt it repeats (2.0856 ns). ``python3 -m hubmatch.plots search
 RUN_FOLDER doc/search_cycle_tt.png`` draws it and needs matplotlib.
 
 Power-down and wake-up
@@ -126,7 +173,7 @@ is high and for tWS (5 ns) after it falls, and the header recharges VDDP inside 
 release to the first search, and the first search after a wake-up is correct, whether it follows straight on or
 comes after a write.
 
-The wakeup bench measures the release of PD to the first correct MATCH (at most 20 ns, 9.51 ns at slow) and to the
+The wakeup bench measures the release of PD to the first correct MATCH (at most 20 ns, 8.44 ns at slow) and to the
 first correct VALID, which the encoder registers on the first CLK fall (Figures).
 
 The macro bench starts the SR latch of every entry at Q=1, the drawn entry 15 included, before its first

@@ -109,8 +109,8 @@ PRE_N driver and from RST, two stages earlier, so SHR opens 0.13 ns earlier whil
 SHR reaches 10% at every corner (by 37 ps at fast, the least). The same runs show the search lines 30% up at
 least 42 ps after SHR is back under 10%, at fast. These come from scratch runs of the row bench at the five locked
 corners with the phase generator's nets saved. The enable inverter's NMOS went to 1.2 µm and XNB and XNQ to
-0.8 µm. The matchline energy at tt stayed at 20.83 fJ in a scratch run of the search bench on the extracted
-row.
+0.8 µm. The matchline energy at tt is 20.81 fJ on the extracted row in the CI run of commit 9dfeee9, which
+holds the circuits of this attempt.
 
 The end of the share
 --------------------

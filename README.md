@@ -51,7 +51,7 @@ blocks are simulated on their schematics.
 
 ## Results
 
-Every figure below comes from the CI run `.ci/run` of commit 3b08ac5 on 2026-12-25, in a clean clone with an
+Every figure below comes from the CI run `.ci/run` of commit 9dfeee9 on 2026-12-26, in a clean clone with an
 empty HOME, and both configurations ended SIGNOFF PASS. The row bench and every bench that holds match_core
 (search, mismatch, wakeup, model, and entry 15 of the macro bench) simulate the drawn row's netlist as Magic
 extracts it, with capacitance only. Every other block is its schematic with junction areas and estimated wire
@@ -65,14 +65,20 @@ loads.
 | Whole macro writes, searches, powers down and wakes, typical | 0 wrong | 0 (tt) | extracted row 15, schematics | met |
 | The same at every corner | 0 wrong | 0 (all five) | extracted row 15, schematics | met |
 | Wrong decisions over match, single-miss and don't-care patterns | 0 | 0 (all five) | extracted rows | met |
-| Search edge to latch output, search bench | 5 ns | 4.56 ns (slow); 2.75 at tt | extracted rows | met |
-| Search edge to latch output, the drawn row alone (row bench) | 5 ns | 4.56 ns (slow) | extracted row | met |
-| Matchline energy per entry per search, latch excluded | 30 fJ | 20.8 fJ (tt) | extracted row | met |
-| Power-down release to first correct search | 20 ns | 9.51 ns (slow); 7.73 at tt | extracted rows | met |
-| Sense errors over 30 fixed-seed mismatch samples, slow | 0 | 0, worst margin 127.2 mV (sample 11) | extracted rows | met |
-| Average macro supply current at 20 M searches/s | 150 µA | 54.6 µA (tt) | model from the extracted row, column, latch and logic runs | met |
-| Model search time against the extracted row | 15 % | 5.34 % (fs_cold); 3.87 at tt | model and its own extracted row run | met |
-| Search edge to latch output, stretch | 3.5 ns | 4.56 ns (slow); 3.52 at fs_cold | extracted rows | stretch missed, in `signoff/pending` |
+| Search edge to latch output, search bench | 5 ns | 3.45 ns (slow); 2.09 at tt | extracted rows | met |
+| Search edge to latch output, the drawn row alone (row bench) | 5 ns | 3.44 ns (slow) | extracted row | met |
+| Matchline energy per entry per search, latch excluded | 30 fJ | 20.8 fJ (tt) | extracted row | met, and within the project's own budget of 21 fJ |
+| Power-down release to first correct search | 20 ns | 8.44 ns (slow); 7.09 at tt | extracted rows | met |
+| Sense errors over 30 fixed-seed mismatch samples, slow | 0 | 0, worst margin 125.5 mV (sample 30) | extracted rows | met |
+| Average macro supply current at 20 M searches/s | 150 µA | 57.8 µA (tt) | model from the extracted row, column, latch and logic runs | met |
+| Model search time against the extracted row | 15 % | 6.48 % (fs_cold); 5.17 at tt | model and its own extracted row run | met |
+| Search edge to latch output, stretch | 3.5 ns | 3.45 ns (slow); 2.69 at fs_cold | extracted rows | met |
+| Own row: ML - RML and RML - ML at SAE, search bench | 87 mV | 137.0 and 192.4 mV (sf_cold) | extracted rows | met |
+| Own row: worst sense margin of the drawn row, row bench | 87 mV | 140.9 mV (sf_cold) | extracted row | met |
+| Own row: heaviest single miss at Vref - 87 mV to SAE, row bench | 0.2 ns | 0.213 ns (fast) | extracted row | met |
+| Own stretch: SAE to MATCH, rising and falling | 0.7 ns | 0.837 and 0.656 ns (slow) | extracted row | rising missed, in `signoff/pending` |
+| Own stretch: CLK to SHR low | 1.1 ns | 1.24 ns (slow) | extracted row | missed, in `signoff/pending` |
+| Own stretch: ML short of a complete share | 5 mV | 47.2 mV (fs_cold); 33.1 at slow | extracted row | missed, in `signoff/pending` |
 | Array retention leakage from one cell, fast at 85 C, stretch | 1 µA | 0.626 µA | schematic | met |
 | Logic bench against its model, RTL and gates | 0 | 0 | Icarus | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | met |
@@ -83,8 +89,8 @@ loads.
 
 The planted faults are a swapped pair of search lines in one compare stack and a swapped latch gate in the
 drawing (both caught by LVS), a sense-enable stage whose gate load is drawn ten times too long (caught by the row
-bench's search time), and a reversed encoder priority (caught by the logic bench). The stretch row and the case
-that signoff can't run yet are listed in `signoff/pending`, which CI prints. The HUB-MATCH datasheet (doc/), section
+bench's search time), and a reversed encoder priority (caught by the logic bench). The project's own stretch rows that are
+not met yet are listed in `signoff/pending`, which CI prints. The HUB-MATCH datasheet (doc/), section
 Figures, gives every figure per corner, and its section Model gives the model's parts of the current and its
 projection of the miss-sense rate.
 
