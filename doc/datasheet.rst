@@ -371,6 +371,9 @@ priority (highest entry wins) in a copy, and the logic bench counted 25786 misma
 Open items
 ----------
 
+The figures below come from the extracted row in the CI run named in Figures, except the cost of a wider share
+switch, which comes from a scratch run of the search bench on the schematic at tt.
+
 - SAE to MATCH on a match takes 0.84 ns at slow and 0.75 ns at fs_cold, against the project's own stretch of
   0.7 ns. The StrongARM resolves a match slowly, because both of its inputs sit high then.
 - SHR falls 1.24 ns after CLK at slow, against the 1.1 ns of the plan, and ML is 33 mV short of a complete share

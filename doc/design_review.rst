@@ -186,7 +186,8 @@ to bring the search time to the stretch and of the full-swing fast mode and the 
      - The chain of compare stacks is kept with four stages, and the time came from the output path, the
        start of the share and EVAL. No replica is built.
      - row bench at every locked corner and at the four crossings: sae_slack_ns, the heaviest single miss at
-       Vref - 87 mV to SAE, at least 0.2 ns (sae_slack row; 0.213 ns at fast, the least). The search and
+       Vref - 87 mV to SAE, at least 0.2 ns (sae_slack row; 0.213 ns at fast, the least, extracted row, CI
+       run of commit 9dfeee9). The search and
        mismatch benches print each decision's margin at SAE, not the crossing time. Without a replica there is
        no planted dead-replica case.
    * - R23

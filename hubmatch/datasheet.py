@@ -13,17 +13,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "slow", "fast", "sf_cold", "fs_cold"]
-BENCH_FOLDERS = {"row_bench": "row"}
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
 
 # LINES OF THE TABLE
-# (label, unit, configuration, source, name, limit): the source is "row" for a row of the specification in
-# values.csv, or a bench whose post.log printed the figure ("row_bench" for the bench named row).
+# (label, unit, configuration, source, name, limit): the source is "spec" for a row of the specification in
+# values.csv, or a bench whose post.log printed the figure.
 LINES = [
-    ("Wrong outputs, macro bench", "count", "hub_match", "row", "function", "0"),
-    ("Wrong decisions, search bench", "count", "hub_match", "row", "search_correctness", "0"),
-    ("Search edge to latch output, slowest case, search bench", "ns", "hub_match", "row", "search_time", "5 (stretch 3.5)"),
-    ("Search edge to latch output, row bench", "ns", "match_core", "row", "search_time", "5"),
+    ("Wrong outputs, macro bench", "count", "hub_match", "spec", "function", "0"),
+    ("Wrong decisions, search bench", "count", "hub_match", "spec", "search_correctness", "0"),
+    ("Search edge to latch output, slowest case, search bench", "ns", "hub_match", "spec", "search_time", "5 (stretch 3.5)"),
+    ("Search edge to latch output, row bench", "ns", "match_core", "spec", "search_time", "5"),
     ("ML - RML at SAE, worst match, search bench", "mV", "hub_match", "search", "margin_match_mv", "87 (budget)"),
     ("RML - ML at SAE, worst miss, search bench", "mV", "hub_match", "search", "margin_miss_mv", "87 (budget)"),
     ("Matchline energy per entry per search, worse of match and miss", "fJ", "hub_match", "search", "ml_energy_fj",
@@ -32,21 +31,21 @@ LINES = [
     ("of which RST, match", "fJ", "hub_match", "search", "ml_energy_match_rst_fj", ""),
     ("of which PRE_N, match", "fJ", "hub_match", "search", "ml_energy_match_pre_n_fj", ""),
     ("of which SHR, match", "fJ", "hub_match", "search", "ml_energy_match_shr_fj", ""),
-    ("CLK to SHR low, row bench", "ns", "match_core", "row_bench", "clk_to_shr_low_ns", "1.1 (stretch)"),
-    ("CLK to the search lines at 50%, row bench", "ns", "match_core", "row_bench", "clk_to_lines_ns", ""),
-    ("Peak of a matching ML, row bench", "ns", "match_core", "row_bench", "match_peak_ns", ""),
-    ("Heaviest single miss at Vref - 87 mV, row bench", "ns", "match_core", "row_bench", "miss_crossing_ns", ""),
-    ("SAE at 50%, row bench", "ns", "match_core", "row_bench", "clk_to_sae_ns", ""),
-    ("Heaviest single miss to SAE, row bench", "ns", "match_core", "row_bench", "sae_slack_ns", "at least 0.2"),
-    ("SAE to MATCH, rising, row bench", "ns", "match_core", "row_bench", "sae_to_match_rise_ns", "0.7 (stretch)"),
-    ("SAE to MATCH, falling, row bench", "ns", "match_core", "row_bench", "sae_to_match_fall_ns", "0.7 (stretch)"),
-    ("ML short of a complete share, row bench", "mV", "match_core", "row_bench", "share_shortfall_mv", "5 (stretch)"),
-    ("Power-down release to first correct MATCH", "ns", "hub_match", "row", "wakeup", "20"),
+    ("CLK to SHR low, row bench", "ns", "match_core", "row", "clk_to_shr_low_ns", "1.1 (stretch)"),
+    ("CLK to the search lines at 50%, row bench", "ns", "match_core", "row", "clk_to_lines_ns", ""),
+    ("Peak of a matching ML, row bench", "ns", "match_core", "row", "match_peak_ns", ""),
+    ("Heaviest single miss at Vref - 87 mV, row bench", "ns", "match_core", "row", "miss_crossing_ns", ""),
+    ("SAE at 50%, row bench", "ns", "match_core", "row", "clk_to_sae_ns", ""),
+    ("Heaviest single miss to SAE, row bench", "ns", "match_core", "row", "sae_slack_ns", "at least 0.2"),
+    ("SAE to MATCH, rising, row bench", "ns", "match_core", "row", "sae_to_match_rise_ns", "0.7 (stretch)"),
+    ("SAE to MATCH, falling, row bench", "ns", "match_core", "row", "sae_to_match_fall_ns", "0.7 (stretch)"),
+    ("ML short of a complete share, row bench", "mV", "match_core", "row", "share_shortfall_mv", "5 (stretch)"),
+    ("Power-down release to first correct MATCH", "ns", "hub_match", "spec", "wakeup", "20"),
     ("Power-down release to first correct VALID", "ns", "hub_match", "wakeup", "first_valid_ns", ""),
     ("Search time, model", "ns", "hub_match", "model", "model_search_time_ns", ""),
     ("Search time, the model bench's own run of the extracted row", "ns", "hub_match", "model",
      "row_search_time_ns", ""),
-    ("Model against that run", "%", "hub_match", "row", "model_agreement", "15"),
+    ("Model against that run", "%", "hub_match", "spec", "model_agreement", "15"),
     ("ML after the share (Vs), extracted row", "V", "hub_match", "model", "vs_v", ""),
     ("RML after the share (Vref), extracted row", "V", "hub_match", "model", "vref_v", ""),
     ("Latch offset sigma at the sensing common mode, record at slow", "mV", "hub_match", "model", "offset_sigma_mv",
@@ -96,10 +95,10 @@ def printed(path):
 
 def value(runs, configuration, source, name, corner):
     folder = runs / configuration / "spec"
-    if source == "row":
+    if source == "spec":
         found = row_values(folder / "values.csv").get((name, corner))
     else:
-        run = folder / BENCH_FOLDERS.get(source, source) / corner
+        run = folder / source / corner
         found = printed(run / ("post.log" if (run / "post.log").exists() else "command.log")).get(name)
     if found is None:
         raise DatasheetError(f"{configuration} {source} gives no {name} at {corner}")

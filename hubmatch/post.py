@@ -13,13 +13,14 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .sequences import HEAVY, PROBED, VICTIM
+from .latch_offset import KICKBACK_MV, SIGMA_LIMIT_MV, SIGMAS_OF_MARGIN
+from .sequences import CRITICAL_BIT, HEAVY, PROBED, VICTIM
 
 ROOT = Path(__file__).resolve().parent.parent
 ENERGY_NETS = {part: f"i(vmeter_{net}{VICTIM})" for part, net in
                (("reservoir", "vdd"), ("rst", "rst"), ("pre_n", "pre_n"), ("shr", "shr"))}
-SEARCH_LINES = ("sl15", "slb15")
-REQUIRED_MARGIN_V = 0.087  # 4.5 sigma of the latch offset budget and 15 mV of kickback
+SEARCH_LINES = (f"sl{CRITICAL_BIT}", f"slb{CRITICAL_BIT}")
+REQUIRED_MARGIN_V = 1e-3 * (SIGMAS_OF_MARGIN * SIGMA_LIMIT_MV + KICKBACK_MV)
 
 
 def load(bench, folder):
@@ -272,20 +273,20 @@ def print_path(parts):
         return "-" if value is None else f"{1e9 * value:.3f}"
 
     for part in parts:
-        line_part = f"peak {ns(part['peak'])}" if "peak" in part else f"crosses RML - 87 mV {ns(part['crossing'])}"
+        line_part = (f"peak {ns(part['peak'])}" if "peak" in part else
+                     f"crosses RML - {REQUIRED_MARGIN_V * 1e3:.0f} mV {ns(part['crossing'])}")
         output = [f"MATCH {'rises' if key == 'output_rise' else 'falls'} {ns(part[key])} after SAE"
                   for key in ("output_rise", "output_fall") if key in part]
         print(f"path, {part['label']}: SHR low {ns(part['shr_low'])}, lines {ns(part['lines'])}, {line_part}, "
               f"SAE {ns(part['sae'])}{''.join(', ' + words for words in output)} ns; share short by "
               f"{part['share_shortfall_mv']:.1f} mV on ML and {part['reference_shortfall_mv']:.1f} mV on RML")
-    for figure, key, pick in (("clk_to_shr_low_ns", "shr_low", max), ("clk_to_lines_ns", "lines", max),
-                              ("match_peak_ns", "peak", max), ("miss_crossing_ns", "crossing", max),
-                              ("clk_to_sae_ns", "sae", max), ("sae_to_match_rise_ns", "output_rise", max),
-                              ("sae_to_match_fall_ns", "output_fall", max)):
+    for figure, key in (("clk_to_shr_low_ns", "shr_low"), ("clk_to_lines_ns", "lines"), ("match_peak_ns", "peak"),
+                        ("miss_crossing_ns", "crossing"), ("clk_to_sae_ns", "sae"),
+                        ("sae_to_match_rise_ns", "output_rise"), ("sae_to_match_fall_ns", "output_fall")):
         values = [part[key] for part in parts if part.get(key) is not None]
         if not values:
             raise measure.MeasureError(f"no search gives {figure}")
-        print(f"{figure} = {1e9 * pick(values):.4f}")
+        print(f"{figure} = {1e9 * max(values):.4f}")
     slack = [part["sae"] - part["crossing"] for part in parts if "crossing" in part]
     print(f"sae_slack_ns = {1e9 * min(slack):.4f}")
     shortfalls = [part[key] for part in parts for key in ("share_shortfall_mv", "reference_shortfall_mv")]

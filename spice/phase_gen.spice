@@ -43,7 +43,7 @@ XP17 SHR share_b VDDP VDDP sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u 
 XN17 SHR share_b VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as P17
 
 * EVAL CLOCK
-XP20 eval_clock share_stop_b VDDP VDDP sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ one stage, the search lines still rise 0.3 ns after SHR falls at slow
+XP20 eval_clock share_stop_b VDDP VDDP sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ one stage, the search lines still rise 0.25 ns after SHR falls at slow
 XN20 eval_clock share_stop_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as P20
 
 * WRITE ENABLE LATCH

@@ -25,7 +25,7 @@ def write_run(root, missing=None, garbled=False):
             folder = root / "hub_match" / "spec" / bench / corner
             folder.mkdir(parents=True)
             (folder / "post.log").write_text("".join(f"{name} = 1.5\n" for name in names) + "slowest: a case\n")
-    path = [line[4] for line in datasheet.LINES if line[3] == "row_bench"]
+    path = [line[4] for line in datasheet.LINES if line[3] == "row"]
     for corner in CORNERS:
         folder = root / "match_core" / "spec" / "row" / corner
         folder.mkdir(parents=True)
