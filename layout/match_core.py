@@ -20,12 +20,12 @@ CELL_PULLDOWN = (0.15, 0.13)
 CELL_ACCESS = (0.2, 0.13)
 CELL_COMPARE = (0.15, 0.13)
 
-RESERVOIR_UNITS = 3        # Cr
+RESERVOIR_UNITS = 2        # Cr
 REFERENCE_UNITS = 1        # Crr
 UNIT_SIDE = 1.145          # smallest cmim
 
 PRECHARGE = (0.15, 0.13)   # XPP, XPPR
-SHARE = (0.3, 0.13)        # XNS
+SHARE = (0.3, 0.13)        # XNS0, XNS1, one finger each
 SHARE_REFERENCE = (0.15, 0.13)  # XNSR
 LINE_RESET = (0.15, 0.13)  # XNR, XNRR
 
@@ -432,7 +432,7 @@ LINE_CHAIN_X = 0.3
 SWITCH_Y = SHIELD_Y + 0.46     # low in the band, so the stacks stand off ML
 REFERENCE_SWITCH_Y = RML_Y + 0.26
 STACK_Y = SWITCH_Y + 0.15
-PRECHARGE_X = 2.55
+PRECHARGE_X = 3.06
 RESERVOIR_STACK_X = unit_centre(UNIT_ORDER.index("RESERVOIR"))
 REFERENCE_STACK_X = unit_centre(UNIT_ORDER.index("REFERENCE"))
 PLATE_TIE_X = UNIT_X + 1.45
@@ -443,7 +443,7 @@ RESET_Y = SHIELD_Y - 0.49
 SHR_X = 2.4
 SHARE_BUS_Y = REFERENCE_SWITCH_Y + 0.7
 PRE_N_X = PRECHARGE_X - 0.4
-PRE_N_Y = SWITCH_Y + 0.525
+PRE_N_Y = SWITCH_Y + 0.7       # clear of the reservoir's Metal2 to its precharge drain
 
 
 def gap(width):
@@ -603,12 +603,14 @@ def stub(pen, x, y):
 
 
 def draw_line_switches(pen):
-    """Both line resets under one straight RST gate at the row's end, the ML share switch in the
-    same diffusion, and the RML share switch under the reference's stack."""
-    ml_chain = Chain(pen, "nmos", LINE_CHAIN_X, SWITCH_Y, [LINE_RESET, SHARE])
+    """Both line resets under one straight RST gate at the row's end, the two fingers of the ML
+    share switch in the same diffusion either side of the reservoir's drain, and the RML share
+    switch under the reference's stack."""
+    ml_chain = Chain(pen, "nmos", LINE_CHAIN_X, SWITCH_Y, [LINE_RESET, SHARE, SHARE])
     rml_chain = Chain(pen, "nmos", LINE_CHAIN_X, REFERENCE_SWITCH_Y, [LINE_RESET])
     share = Chain(pen, "nmos", REFERENCE_STACK_X - 0.15, REFERENCE_SWITCH_Y, [SHARE_REFERENCE])
-    pen.box(METAL1, ml_chain.squares[1] - 0.08, SWITCH_Y + 0.2, ml_chain.squares[1] + 0.08, ML_Y)
+    for x in (ml_chain.squares[1], ml_chain.squares[3]):
+        pen.box(METAL1, x - 0.08, SWITCH_Y + 0.2, x + 0.08, ML_Y)
     for x in (rml_chain.squares[1], share.squares[1]):
         pen.box(METAL1, x - 0.08, RML_Y, x + 0.08, REFERENCE_SWITCH_Y + 0.1)
     pen.box(METAL1, ml_chain.squares[0] - 0.08, SHIELD_Y, ml_chain.squares[0] + 0.08, SWITCH_Y + 0.28)
@@ -625,11 +627,13 @@ def draw_line_switches(pen):
     pad_stack(pen, RST_X, RESET_Y, 4)
     stub(pen, RST_X, RESET_Y)
 
-    # SHR: ML share gate down across the shield to a contact, RML share gate up to one, Metal3
-    # between them
+    # SHR: ML share gates down across the shield and joined at a contact, RML share gate up to
+    # one, Metal3 between them
     share_x, half = ml_chain.gates[1], SHARE[1] / 2
     contact_x = share_x + 0.085
-    pen.box(GATPOLY, share_x - half, SHARE_BUS_Y, share_x + half, SWITCH_Y - poly_end(SHARE[0]) + 0.05)
+    for x in ml_chain.gates[1:]:
+        pen.box(GATPOLY, x - half, SHARE_BUS_Y, x + half, SWITCH_Y - poly_end(SHARE[0]) + 0.05)
+    pen.box(GATPOLY, share_x - half, SHARE_BUS_Y - 0.065, ml_chain.gates[2] + half, SHARE_BUS_Y + 0.065)
     gate_x, half = share.gates[0], SHARE_REFERENCE[1] / 2
     pen.box(GATPOLY, gate_x - half, share.top + poly_end(SHARE_REFERENCE[0]) - 0.05, gate_x + half, SHARE_BUS_Y)
     for x in (contact_x, gate_x):
@@ -651,11 +655,15 @@ def draw_line_switches(pen):
 
 def draw_precharge(pen):
     """PMOS pair from VDD to the reservoir and the reference, in a VDD well that comes down from
-    the row's well across ML; drains joined to the two stacks on Metal1, gates on PRE_N below."""
+    the row's well across ML; drains joined to the reservoir's stack on Metal2 over the share
+    switch and to the reference's on Metal1, gates on PRE_N below."""
     chain = Chain(pen, "pmos", PRECHARGE_X, SWITCH_Y, [PRECHARGE, PRECHARGE])
     pen.box(NWELL, PRECHARGE_X - 0.31, SWITCH_Y - 0.31, chain.squares[2] + 0.46, PULLUP_Y - 0.3)
-    for x1, x2 in ((RESERVOIR_STACK_X, chain.squares[0]), (chain.squares[2], REFERENCE_STACK_X)):
-        pen.box(METAL1, x1, STACK_Y - 0.08, x2, STACK_Y + 0.08)
+    x = chain.squares[0]
+    pen.centred(VIA1, x, STACK_Y, VIA, VIA)
+    pen.centred(METAL1, x, STACK_Y, 0.3, 0.3)
+    pen.box(METAL2, RESERVOIR_STACK_X, STACK_Y - 0.1, x + 0.15, STACK_Y + 0.1)
+    pen.box(METAL1, chain.squares[2], STACK_Y - 0.08, REFERENCE_STACK_X, STACK_Y + 0.08)
 
     # PRE_N: gates joined above the diffusion, contact at the left end
     half = PRECHARGE[1] / 2
@@ -669,7 +677,7 @@ def draw_precharge(pen):
     pad_stack(pen, PRE_N_X, PRE_N_Y, 4)
     stub(pen, PRE_N_X, PRE_N_Y)
 
-    # VDD from the shared source up the gap between the first two plates
+    # VDD from the shared source up under the reference's plate
     x = chain.squares[1]
     pen.centred(VIA1, x, STACK_Y, VIA, VIA)
     pen.centred(METAL1, x, STACK_Y, 0.3, 0.3)
@@ -690,10 +698,11 @@ def draw_reservoirs(pen):
         if net == "RESERVOIR" and index + 1 < len(UNIT_ORDER) and UNIT_ORDER[index + 1] == "RESERVOIR":
             pen.box(TOPMETAL1, centre, UNIT_CENTRE_Y - half, centre + UNIT_PITCH, UNIT_CENTRE_Y + half)
 
-    # Reservoir pads over the reference on one strip
-    reservoirs = [unit_centre(index) for index, net in enumerate(UNIT_ORDER) if net == "RESERVOIR"]
-    pen.box(TOPMETAL1, reservoirs[0] - half, TOP_PLATE_TOP - 2 * half, reservoirs[-2] + half, TOP_PLATE_TOP)
-    for x in reservoirs[:-1]:
+    # Reservoir pads over the reference on one strip, from the first pad of each run of them
+    runs = [unit_centre(index) for index, net in enumerate(UNIT_ORDER)
+            if net == "RESERVOIR" and (index == 0 or UNIT_ORDER[index - 1] != "RESERVOIR")]
+    pen.box(TOPMETAL1, runs[0] - half, TOP_PLATE_TOP - 2 * half, runs[-1] + half, TOP_PLATE_TOP)
+    for x in runs:
         pen.box(TOPMETAL1, x - half, UNIT_CENTRE_Y, x + half, TOP_PLATE_TOP)
 
     # A stack under each node's first unit onto its share switch's drain

@@ -39,17 +39,20 @@ XRF15 RML VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u
 
 * RESERVOIRS
 * Whole units of the smallest cmim, drawn in one array with the reference unit
-* in the middle, so Cr/Crr holds at every cap corner. Three units on ML and one
-* on RML put Vs near 0.4 V and Vref near 0.18 V on lines of about 12 fF.
+* between the two reservoir units, so Cr/Crr holds at every cap corner. With the
+* drawn wiring of each node, two units on ML and one on RML put Vs near 0.4 V
+* and Vref near 0.27 V at 1.2 V. A third unit put Vs near 0.47 V at 1.08 V,
+* too close to VDD less the share switch's threshold for the share to finish
+* at -40 C.
 XCR0 RESERVOIR VSS cap_cmim w=1.145u l=1.145u
 XCR1 RESERVOIR VSS cap_cmim w=1.145u l=1.145u
-XCR2 RESERVOIR VSS cap_cmim w=1.145u l=1.145u
 XCRR0 REFERENCE VSS cap_cmim w=1.145u l=1.145u
 
 * PRECHARGE, SHARE AND RESET SWITCHES
 XPP RESERVOIR PRE_N VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum: settles in far less than the 3 ns low phase
 XPPR REFERENCE PRE_N VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ as XPP
-XNS RESERVOIR SHR ML VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 4 fF in series, settles five times over inside SHR at slow
+XNS0 RESERVOIR SHR ML VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.051p as=0.051p pd=0.64u ps=0.64u $ two fingers: ML within 5 mV of Vs at ss, 1.08 V, -40 C, where ML near 0.4 V leaves the switch little overdrive
+XNS1 RESERVOIR SHR ML VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.051p as=0.102p pd=0.64u ps=1.28u $ as XNS0, drain shared with it
 XNSR REFERENCE SHR RML VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum: half the series capacitance and more overdrive than ML
 XNR ML RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum: the low phase is 3 ns or more
 XNRR RML RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ as XNR
