@@ -14,7 +14,7 @@ import numpy as np
 
 from . import measure
 from .latch_offset import KICKBACK_MV, SIGMA_LIMIT_MV, SIGMAS_OF_MARGIN
-from .sequences import CRITICAL_BIT, HEAVY, PROBED, VICTIM
+from .sequences import CRITICAL_BIT, HEAVY, PROBED, SLICE, VICTIM
 
 ROOT = Path(__file__).resolve().parent.parent
 ENERGY_NETS = {part: f"i(vmeter_{net}{VICTIM})" for part, net in
@@ -52,9 +52,29 @@ def search_cycles(expect):
     return [cycle for cycle in expect["cycles"] if cycle["search"]]
 
 
-def strobe(table, cycle, supply):
+def strobe(table, cycle, supply, sae="sae"):
     """The time SAE fires in a search cycle."""
-    return measure.crossing(table, "sae", supply / 2, cycle["rise_ns"] * 1e-9, before=cycle["fall_ns"] * 1e-9)
+    return measure.crossing(table, sae, supply / 2, cycle["rise_ns"] * 1e-9, before=cycle["fall_ns"] * 1e-9)
+
+
+def wake_ups(table, expect, supply):
+    """Each power-down of the sequence: its start and release as the sequence gives them in ns, the release of PD as
+    measured in s, and the cycles after it."""
+    if not expect["power_down_ns"]:
+        raise measure.MeasureError("the sequence has no power-down")
+    found = []
+    for start, release in expect["power_down_ns"]:
+        released = measure.crossing(table, "pd", supply / 2, (release - 1) * 1e-9, rising=False)
+        following = [cycle for cycle in expect["cycles"] if cycle["rise_ns"] > release]
+        found.append((start, release, released, following))
+    return found
+
+
+def first_search(following, release):
+    searches = [cycle for cycle in following if cycle["search"]]
+    if not searches:
+        raise measure.MeasureError(f"no search follows the release of PD at {release:.1f} ns")
+    return searches[0]
 
 
 def sense_points(table, expect, supply, entry):
@@ -138,16 +158,11 @@ def low_after_wake_up(table, expect, supply, sae="sae"):
     wrong output."""
     entries = sorted({int(sample["signal"][5:]) for sample in expect["samples"]
                       if sample["signal"].startswith("MATCH")})
-    if not entries or not expect["power_down_ns"]:
-        raise measure.MeasureError("the sequence has no power-down or no MATCH to judge after it")
+    if not entries:
+        raise measure.MeasureError("the sequence has no MATCH to judge after a power-down")
     time, misses, peaks = table["time"], [], []
-    for start, release in expect["power_down_ns"]:
-        following = [cycle for cycle in search_cycles(expect) if cycle["rise_ns"] > release]
-        if not following:
-            raise measure.MeasureError(f"no search follows the release of PD at {release:.1f} ns")
-        released = measure.crossing(table, "pd", supply / 2, (release - 1) * 1e-9, rising=False)
-        strobed = measure.crossing(table, sae, supply / 2, following[0]["rise_ns"] * 1e-9,
-                                   before=following[0]["fall_ns"] * 1e-9)
+    for start, release, released, following in wake_ups(table, expect, supply):
+        strobed = strobe(table, first_search(following, release), supply, sae)
         inside = (time >= released) & (time <= strobed)
         if not inside.any():
             raise measure.MeasureError(f"no samples between {released:.4g} s and {strobed:.4g} s")
@@ -184,17 +199,96 @@ def search(table, expect, supply):
     print(f"ml_energy_fj = {measure.worst([(kind, sum(values.values())) for kind, values in parts.items()])[1]:.3f}")
 
 
+def low_windows(table, expect, supply, signals, sae="sae"):
+    """The spans in which outputs must stay low, each as a label, its start and stop in s and the outputs it holds:
+    - from halfway through each power-down, by when PD has clamped every output, to the first SAE after its release
+      for MATCH (the R9 case), and to the CLK fall of that search, which registers VALID, for VALID;
+    - between neighbouring samples of the sequence that both expect an output at 0, as nothing may move it in
+      between. Such spans are joined where they follow on with the same outputs.
+    Raises where an output has no span at all."""
+    matches = [name for name in signals if name.startswith("MATCH")]
+    windows = []
+    for start, release, released, following in wake_ups(table, expect, supply):
+        search = first_search(following, release)
+        middle = 0.5e-9 * (start + release)
+        if matches:
+            windows.append((f"power-down at {start:.1f} ns to the next SAE", middle,
+                            strobe(table, search, supply, sae), matches))
+        if "VALID" in signals:
+            registered = measure.crossing(table, "clk", supply / 2, search["rise_ns"] * 1e-9, rising=False)
+            windows.append((f"power-down at {start:.1f} ns to the next search's CLK fall", middle, registered,
+                            ["VALID"]))
+
+    expected, labels = {}, {}
+    for sample in expect["samples"]:
+        expected.setdefault(sample["ns"], {})[sample["signal"]] = sample["bit"]
+        labels[sample["ns"]] = sample["label"]
+    times = sorted(expected)
+    held = []
+    for first, second in zip(times, times[1:]):
+        names = [name for name in signals if expected[first].get(name) == 0 and expected[second].get(name) == 0]
+        if held and held[-1]["stop"] == first and held[-1]["names"] == names:
+            held[-1]["stop"] = second
+        elif names:
+            held.append({"start": first, "stop": second, "names": names})
+    windows += [(f"'{labels[span['start']]}' to '{labels[span['stop']]}'", 1e-9 * span["start"],
+                 1e-9 * span["stop"], span["names"]) for span in held]
+
+    lacking = [name for name in signals if not any(name in names for _, _, _, names in windows)]
+    if lacking:
+        raise measure.MeasureError(f"no span in which {', '.join(lacking)} must stay low")
+    return windows
+
+
+def highest(table, name, start, stop):
+    """The highest level of a signal over [start, stop] and its time, on the simulator's own points."""
+    time = table["time"]
+    if not time[0] <= start < stop <= time[-1]:
+        raise measure.MeasureError(f"{name}: span {start:.4g} s to {stop:.4g} s is not inside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    volts = np.concatenate(([measure.value_at(table, name, start)], measure.column(table, name)[inside],
+                            [measure.value_at(table, name, stop)]))
+    index = int(volts.argmax())
+    return float(volts[index]), float(points[index])
+
+
+def low_window_maxima(table, expect, supply, signals, sae="sae"):
+    """Prints which output peaks in each span where outputs must stay low, and the highest level over them all in
+    percent of the supply, and returns that figure."""
+    peaks = []
+    for label, start, stop, names in low_windows(table, expect, supply, signals, sae):
+        levels = [(name, *highest(table, name, start, stop)) for name in names]
+        name, volts, at = max(levels, key=lambda level: level[1])
+        print(f"low {1e9 * start:.2f} to {1e9 * stop:.2f} ns, {label} ({', '.join(names)}): "
+              f"{name} peaks at {1e3 * volts:.1f} mV at {1e9 * at:.2f} ns")
+        peaks.append(volts)
+    figure = 100 * max(peaks) / supply
+    print(f"low_window_max_pct = {figure:.2f}")
+    return figure
+
+
+# The slice holds entries 13, 14 and 15, so MATCH13 to MATCH15 are the only MATCH lines of the wakeup bench. The
+# deck ties the encoder's other MATCH inputs to VSS.
+WAKEUP_OUTPUTS = [f"MATCH{entry}" for entry in sorted(SLICE)] + ["VALID"]
+
+
 def wakeup(table, expect, supply):
-    if count_misses(table, expect, supply, "wakeup_wrong_outputs"):
+    misses = count_misses(table, expect, supply, "wakeup_wrong_outputs")
+    try:
+        low_window_maxima(table, expect, supply, WAKEUP_OUTPUTS)
+    except measure.MeasureError as error:
+        if not misses:
+            raise
+        not_given("low_window_max_pct", f"{error}, and the outputs above are wrong")
+    if misses:
         not_given("wakeup_ns", "an output was wrong around a wake-up")
         return
     wakes, first_valid = [], []
-    for start, release in expect["power_down_ns"]:
-        following = [cycle for cycle in expect["cycles"] if cycle["rise_ns"] > release]
+    for start, release, released, following in wake_ups(table, expect, supply):
         if not following or not following[0]["search"] or not following[0]["match"][VICTIM]:
             continue
         cycle = following[0]
-        released = measure.crossing(table, "pd", supply / 2, (release - 1) * 1e-9, rising=False)
         seen = measure.crossing(table, f"match{VICTIM}", supply / 2, released, before=cycle["fall_ns"] * 1e-9)
         wakes.append((f"wake-up at {release:.1f} ns", 1e9 * (seen - released)))
         valid = measure.crossing(table, "valid", supply / 2, released)

@@ -188,6 +188,108 @@ def test_wake_up_window_without_sae_fails():
         post.macro(table, expect, SUPPLY)
 
 
+# SPANS WHERE OUTPUTS STAY LOW
+def low_run(glitches=()):
+    """PD high from 1 to 21 ns, then a search in which entry 15 misses: CLK from 30 to 40 ns, SAE from 31 to 33 ns.
+    MATCH15 and VALID are sampled low at 22, 39.8 and 49.8 ns. Each glitch is a signal, its peak time in ns and
+    its peak in V, a triangle 0.4 ns wide."""
+    time = np.arange(0.0, 60e-9, STEP)
+    ns = time * 1e9
+    table = {"time": time, "pd": edge(time, 1e-9) - edge(time, 21e-9), "clk": edge(time, 30e-9) - edge(time, 40e-9),
+             "sae": edge(time, 31e-9) - edge(time, 33e-9), "match15": np.zeros_like(time), "valid": np.zeros_like(time)}
+    for name, at, volts in glitches:
+        table[name] = table[name] + np.interp(ns, [at - 0.2, at, at + 0.2], [0.0, volts, 0.0])
+    samples = [{"signal": signal, "ns": at, "bit": 0, "label": label} for at, label in
+               ((22.0, "after power-down"), (39.8, "search"), (49.8, "search, low phase"))
+               for signal in ("MATCH15", "VALID")]
+    search = {"rise_ns": 30.0, "fall_ns": 40.0, "label": "search", "search": True, "before": [0] * 16,
+              "match": [0] * 16}
+    return table, {"samples": samples, "power_down_ns": [[1.0, 21.0]], "cycles": [search]}
+
+
+OUTPUTS = ["MATCH15", "VALID"]
+
+
+def test_spans_of_a_wake_up():
+    table, expect = low_run()
+    spans = [(label, round(start * 1e9, 2), round(stop * 1e9, 2), names)
+             for label, start, stop, names in post.low_windows(table, expect, SUPPLY, OUTPUTS)]
+    assert [span[1:] for span in spans] == [(11.0, 31.05, ["MATCH15"]), (11.0, 40.05, ["VALID"]),
+                                            (22.0, 49.8, ["MATCH15", "VALID"])]
+
+
+def test_a_glitch_between_samples_is_found(capsys):
+    # 240 mV on MATCH15 at 45 ns, between the samples at 39.8 and 49.8 ns, is 20% of the supply
+    table, expect = low_run([("match15", 45.0, 0.24)])
+    assert measure.wrong_outputs(table, expect["samples"], SUPPLY) == []
+    assert post.low_window_maxima(table, expect, SUPPLY, OUTPUTS) == pytest.approx(20.0, abs=0.01)
+    printed = capsys.readouterr().out
+    assert "MATCH15 peaks at 240.0 mV at 45.00 ns" in printed
+    assert "low_window_max_pct = 20.00" in printed
+
+
+def test_a_glitch_during_power_down_is_found():
+    table, expect = low_run([("valid", 15.0, 0.06)])
+    assert post.low_window_maxima(table, expect, SUPPLY, OUTPUTS) == pytest.approx(5.0, abs=0.01)
+
+
+def test_a_glitch_before_the_middle_of_power_down_is_left_out():
+    # MATCH falls as PD clamps it, so the span starts halfway through the power-down
+    table, expect = low_run([("match15", 5.0, 0.6)])
+    assert post.low_window_maxima(table, expect, SUPPLY, OUTPUTS) == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("glitches, signal", [
+    ([("valid", 15.0, 0.12), ("match15", 45.0, 0.24)], "MATCH15"),
+    ([("valid", 15.0, 0.24), ("match15", 45.0, 0.12)], "VALID"),
+])
+def test_the_highest_span_is_taken_in_either_order(glitches, signal, capsys):
+    table, expect = low_run(glitches)
+    assert post.low_window_maxima(table, expect, SUPPLY, OUTPUTS) == pytest.approx(20.0, abs=0.01)
+    assert f"{signal} peaks at 240.0 mV" in capsys.readouterr().out
+
+
+def test_wakeup_prints_the_span_maximum(capsys):
+    # The victim matches: MATCH14 rises at 32 ns and VALID at 40.3 ns, so VALID is no longer low at 49.8 ns
+    table, expect = low_run([("match15", 45.0, 0.12)])
+    time = table["time"]
+    table.update({"match13": np.zeros_like(time), "match14": edge(time, 32e-9),
+                  "valid": table["valid"] + edge(time, 40.3e-9)})
+    expect["samples"] = [sample for sample in expect["samples"] if (sample["signal"], sample["ns"]) != ("VALID", 49.8)]
+    expect["cycles"][0]["match"][VICTIM] = 1
+    post.wakeup(table, expect, SUPPLY)
+    printed = capsys.readouterr().out
+    assert "wakeup_wrong_outputs = 0" in printed
+    assert "low_window_max_pct = 10.00" in printed
+    assert "wakeup_ns = 11.0000" in printed
+
+
+def test_a_missing_output_fails():
+    table, expect = low_run()
+    del table["valid"]
+    with pytest.raises(measure.MeasureError):
+        post.low_window_maxima(table, expect, SUPPLY, OUTPUTS)
+
+
+def test_an_output_without_a_span_fails():
+    table, expect = low_run()
+    with pytest.raises(measure.MeasureError):
+        post.low_windows(table, expect, SUPPLY, OUTPUTS + ["ADDR0"])
+
+
+@pytest.mark.parametrize("spoil", ["no power-down", "no search after it", "no SAE"])
+def test_a_missing_span_fails(spoil):
+    table, expect = low_run()
+    if spoil == "no power-down":
+        expect["power_down_ns"] = []
+    elif spoil == "no search after it":
+        expect["cycles"][0]["search"] = False
+    else:
+        table["sae"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError):
+        post.low_window_maxima(table, expect, SUPPLY, OUTPUTS)
+
+
 # MISSING INPUT
 def test_missing_run_folder_fails(tmp_path, capsys):
     assert post.main(["macro", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
