@@ -21,12 +21,13 @@ hub_match_encoder_PORTS := CLK RESET_B MATCH VALID ADDR
 all: deps netlist stimulus top layout
 
 # PYTHON PACKAGES
-# The measurement code imports numpy, the layout rules script imports klayout and the tests run under pytest.
-# Each comes from PyPI when missing.
-PY_PACKAGES := numpy pytest klayout
+# Every PyPI package that the Python of hubmatch/, scripts/, layout/ and tests/ imports: numpy for the measurements,
+# klayout for the drawing and the rules script, matplotlib for the datasheet plots and pytest for the tests. Each
+# comes from PyPI when missing. The PCell library that the drawing imports comes with the kit.
+PY_PACKAGES := numpy pytest klayout matplotlib
 
 deps:
-	@$(PYTHON) -c 'import numpy, pytest, klayout.db' 2>/dev/null || \
+	@$(PYTHON) -c 'import numpy, pytest, klayout.db, klayout.lay, matplotlib' 2>/dev/null || \
 		PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore $(PY_PACKAGES)
 
 netlist: $(LOGIC_NETLISTS)

@@ -103,9 +103,9 @@ Two commands do all the set-up and running:
 | Main job: build, then the macro bench at typical | `make macro` |
 | Tests: build, the Python tests, then the whole sign-off (what `.ci/run` runs) | `make check` |
 
-Both build first, and the build installs numpy, pytest and klayout from PyPI where they are missing and draws the
-row into build/layout/match_core.gds. `make check` then runs the Python tests, the project's own measurement of
-the kit's rules LU.b and wide-metal spacing on the drawn row (`make rules`), and `signoff run` on both
+Both build first, and the build installs numpy, pytest, klayout and matplotlib from PyPI where they are missing
+and draws the row into build/layout/match_core.gds. `make check` then runs the Python tests, the project's own
+measurement of the kit's rules LU.b and wide-metal spacing on the drawn row (`make rules`), and `signoff run` on both
 configurations, signoff/match_core.toml (the drawn row: DRC, LVS, extraction and its row bench) and
 signoff/hub_match.toml (every row of the specification, with the model, the logic bench and the stock flow as its
 command benches). `.ci/run` also installs make, patch and Icarus Verilog from Debian where they are missing, checks
@@ -126,9 +126,8 @@ draws the datasheet's plots from them.
 The project needs these tools on PATH: ngspice 45, Yosys with read_slang, Icarus Verilog (iverilog and vvp),
 OpenROAD with the stock flow in $FLOW_HOME, KLayout's Python module in $PYTHON_EXE with the kit's PCells under
 $PDK_ROOT, Magic and netgen (which signoff runs),
-Python 3 with numpy, pytest and klayout (and matplotlib, only to draw the datasheet plots with
-`python3 -m hubmatch.plots`), and `signoff`, the sign-off command of this machine. `signoff run` prints its verdict on its last line, and only
-SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+Python 3 with numpy, pytest, klayout and matplotlib (which the build installs), and `signoff`, the sign-off
+command of this machine. `signoff run` prints its verdict on its last line, and only SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 ## Layout of the repository
 
