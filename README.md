@@ -114,8 +114,9 @@ for the other tools and the stock flow, and then runs `make check`.
 `make latch-offset` measures the offset of one sense latch at slow over 30 mismatch samples, with each device
 group alone mismatched and with all of them, and writes the figures to the page Offset of the sense latch in doc/.
 It takes about 20 minutes on two cores and is not part of CI. `make crossings` runs the shortest bench of each block
-at four crossings of the specification's ranges that the locked corners leave out, and records what signoff
-printed, failures too, on the page Runs at the crossings in doc/. `make logic` runs the logic's self-checking
+at four crossings of the specification's ranges that the locked corners leave out, and the row bench at every
+process corner at both ends of the supply and temperature ranges as well. It records what signoff printed, failures
+too, on the page Runs at the crossings in doc/. `make logic` runs the logic's self-checking
 testbench and its reset test in Icarus, on the RTL and on its mapping to the kit's standard cells, as the bench
 logic of signoff/hub_match.toml does. `make flow` takes the logic through the kit's stock OpenROAD flow and times it
 at the slow and fast corners, as the bench flow does, and `make model` runs the model bench at tt
