@@ -176,6 +176,17 @@ comes after a write.
 The wakeup bench measures the release of PD to the first correct MATCH (at most 20 ns, 8.44 ns at slow) and to the
 first correct VALID, which the encoder registers on the first CLK fall (Figures).
 
+A MATCH or VALID that rises for a moment while it must be low would wake the main core for nothing, and samples
+alone can miss it. The wakeup bench therefore also takes the highest level of MATCH13 to MATCH15 (the slice's only MATCH
+lines) and VALID over every span in which they must stay low:
+
+- from halfway through each power-down, by when PD has clamped them, to the first SAE after the release for MATCH
+  and to the CLK fall of that search for VALID;
+- between neighbouring samples of the sequence that both expect the output at 0.
+
+The project's own row holds the highest level under 10% of VDD at every corner. In runs of commit 32896b8, not
+yet in a CI run, it was 2.03% at tt and 1.75% at slow. Both peaks are on MATCH14 as PD rises (24.4 and 18.9 mV).
+
 The macro bench starts the SR latch of every entry at Q=1, the drawn entry 15 included, before its first
 power-down, and counts as a wrong output any MATCH that leaves the low band between the release of PD and the
 first SAE.

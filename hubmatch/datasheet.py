@@ -42,6 +42,8 @@ LINES = [
     ("ML short of a complete share, row bench", "mV", "match_core", "row", "share_shortfall_mv", "5 (stretch)"),
     ("Power-down release to first correct MATCH", "ns", "hub_match", "spec", "wakeup", "20"),
     ("Power-down release to first correct VALID", "ns", "hub_match", "wakeup", "first_valid_ns", ""),
+    ("Highest MATCH or VALID where it must stay low, wakeup bench", "% of VDD", "hub_match", "wakeup",
+     "low_window_max_pct", "10 (own row)"),
     ("Search time, model", "ns", "hub_match", "model", "model_search_time_ns", ""),
     ("Search time, the model bench's own run of the extracted row", "ns", "hub_match", "model",
      "row_search_time_ns", ""),

@@ -20,7 +20,7 @@ def write_run(root, missing=None, garbled=False):
         (spec / "values.csv").write_text("\n".join(rows) + "\n")
     for bench, names in (("search", ["margin_match_mv", "margin_miss_mv", "ml_energy_fj", "ml_energy_match_reservoir_fj",
                                       "ml_energy_match_rst_fj", "ml_energy_match_pre_n_fj", "ml_energy_match_shr_fj"]),
-                         ("wakeup", ["first_valid_ns"])):
+                         ("wakeup", ["first_valid_ns", "low_window_max_pct"])):
         for corner in CORNERS:
             folder = root / "hub_match" / "spec" / bench / corner
             folder.mkdir(parents=True)
