@@ -411,7 +411,7 @@ TOP_PLATE_TOP = 3.52       # the reservoir's TopMetal1 strip above the array
 
 
 def unit_order(reservoir, reference):
-    """Reference units spread evenly among the reservoir units, e.g. Cr Crr Cr Cr for 3 and 1."""
+    """Reference units spread evenly among the reservoir units, e.g. Cr Crr Cr for 2 and 1."""
     total = reservoir + reference
     slots = {math.floor((2 * k + 1) * total / (2 * reference) - 1e-9) for k in range(reference)}
     return ["REFERENCE" if index in slots else "RESERVOIR" for index in range(total)]

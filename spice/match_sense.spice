@@ -40,8 +40,8 @@ XRF15 RML VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u
 * RESERVOIRS
 * Whole units of the smallest cmim, drawn in one array with the reference unit
 * between the two reservoir units, so Cr/Crr holds at every cap corner. With the
-* drawn wiring of each node, two units on ML and one on RML put Vs near 0.4 V
-* and Vref near 0.27 V at 1.2 V. A third unit put Vs near 0.47 V at 1.08 V,
+* drawn wiring of each node, two units on ML and one on RML put Vs near 0.38 V
+* and Vref near 0.23 V at 1.2 V. A third unit put Vs near 0.42 V at 1.08 V,
 * too close to VDD less the share switch's threshold for the share to finish
 * at -40 C.
 XCR0 RESERVOIR VSS cap_cmim w=1.145u l=1.145u

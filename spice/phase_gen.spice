@@ -85,15 +85,16 @@ XN32 EVAL eval_b VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08
 * SENSE ENABLE DELAY
 * Each stage discharges a gate load through a minimum two-high NMOS stack to follow the compare path.
 * One stage adds about 0.15 ns at tt and 0.24 ns at slow. With four stages the heaviest single miss
-* on the drawn row is below Vref - 87 mV 0.21 ns before SAE at fast, the least of every corner.
+* on the drawn row is below Vref - 87 mV 0.2 ns before SAE at ff, 1.32 V, 85 C, the least of every
+* corner and crossing.
 XS1 EVAL sense_1 VDDP VSS phase_sense_stage
 XS2 sense_1 sense_2 VDDP VSS phase_sense_stage
 XS3 sense_2 sense_3 VDDP VSS phase_sense_stage
 XS4 sense_3 sense_ready VDDP VSS phase_sense_stage
 XP33 sense_b sense_ready VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ one gate load
 XP34 sense_b clock VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ as P33
-XN33 sense_b sense_ready sense_stack VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.038p pd=1.48u ps=0.59u $ narrow: keeps 0.2 ns of slack at fast
-XN34 sense_stack clock VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.038p as=0.136p pd=0.59u ps=1.48u $ CLK fall drops SAE directly
+XN33 sense_b sense_ready sense_stack VSS sg13_lv_nmos w=0.34u l=0.13u ad=0.116p as=0.032p pd=1.36u ps=0.53u $ narrow: keeps 0.2 ns of slack at ff, 1.32 V, 85 C, the least of every corner and crossing
+XN34 sense_stack clock VSS VSS sg13_lv_nmos w=0.34u l=0.13u ad=0.032p as=0.116p pd=0.53u ps=1.36u $ CLK fall drops SAE directly
 XP35 SAE sense_b VDDP VDDP sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 16 latch tails, 30 fF
 XN35 SAE sense_b VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as P35
 

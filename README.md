@@ -38,7 +38,7 @@ blocks are simulated on their schematics.
 | Block | File | Contents |
 |---|---|---|
 | tcam_cell | spice/tcam_cell.spice | two 6T bits and two compare stacks, search device on the ML side |
-| match_sense | spice/match_sense.spice | replica RML with 32 held-off drains, reservoirs of 3 and 1 cmim units, precharge, share and reset switches, sense_latch |
+| match_sense | spice/match_sense.spice | replica RML with 32 held-off drains, reservoirs of 2 and 1 cmim units, precharge, share and reset switches, sense_latch |
 | match_core | spice/match_core.spice, layout/match_core.py | one entry: 16 tcam_cell on ML and its match_sense; the drawn unit |
 | sense_latch | spice/sense_latch.spice | StrongARM with a PMOS input pair, a latch whose QB side is set and reset in one device each and is held by HOLD and HOLDB, MATCH as a NOR of QB and HOLD on VDD |
 | search_driver | spice/search_driver.spice | NAND2 of the key bit and EVAL, then an inverter onto one search line |
