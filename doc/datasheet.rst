@@ -176,9 +176,10 @@ comes after a write.
 The wakeup bench measures the release of PD to the first correct MATCH (at most 20 ns, 8.44 ns at slow) and to the
 first correct VALID, which the encoder registers on the first CLK fall (Figures).
 
-The macro bench starts the SR latch of every entry at Q=1, the drawn entry 15 included, before its first
-power-down, and counts as a wrong output any MATCH that leaves the low band between the release of PD and the
-first SAE.
+The macro bench searches with a fully masked key right before its second power-down, so the SR latch of every
+entry holds Q=1 when PD rises, and every MATCH is checked high 0.2 ns before. Any MATCH that leaves the low band
+between a release of PD and the first SAE after it counts as a wrong output. The case sets no latch by name, so it
+runs alike on the extracted and on the schematic entry 15.
 
 Drawn row
 ---------

@@ -89,9 +89,10 @@ to bring the search time to the stretch and of the full-swing fast mode and the 
        search.
      - function rows
      - HOLD forces Q low, and MATCH stays low until the first search after power-down.
-     - macro and wakeup benches start every latch with Q = 1 by .ic, the drawn entry 15 of the macro bench on
-       its extracted net names, and then power down. Every MATCH must stay low from the release of PD to the first
-       SAE (macro bench, match_after_wake_up_mv).
+     - macro bench: "every entry matches", a fully masked search that leaves every latch at Q = 1 right before
+       a power-down, in either view of entry 15. The wakeup bench starts the latch of entry 14 with Q = 1 by .ic
+       before its first power-down. Every MATCH must stay low from the release of PD to the first SAE (macro
+       bench, match_after_wake_up_mv).
    * - R10
      - A stored (0,0) bit, meant to miss every key, matched under a masked key bit.
      - definition

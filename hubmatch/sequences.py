@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from typing import Callable, Sequence
 
 from . import tcam
-from .stimulus import EXTRACTED_LATCH, SCHEMATIC_LATCH, Cycle, every_bit
+from .stimulus import SCHEMATIC_LATCH, Cycle, every_bit
 
 MASKED = "x" * tcam.WIDTH
 
@@ -52,7 +52,8 @@ def macro_bits(entry):
 
 
 def macro():
-    """Write four entries, search the priority and masking cases, write back to back, power down, wake into a write."""
+    """Write four entries, search the priority and masking cases, write back to back, match every entry and power
+    down, wake into a write."""
     cycles = [Cycle(key=BOTH_ENDS if entry % 2 else NONE, write=entry, data=MACRO_TABLE[entry], label=f"write {entry}", **LONG)
               for entry in WRITTEN]
     searches = [(BOTH_ENDS, "entries 0 and 15 match"), (ONLY_LAST, "only entry 15 matches"), (NONE, "no entry matches"),
@@ -65,7 +66,9 @@ def macro():
                Cycle(key=FIRST_WRITE, write=14, data=SECOND_WRITE, label="back-to-back write", **SHORT),
                Cycle(key=FIRST_WRITE, label="full match of the first of two writes", **SHORT),
                Cycle(key=SECOND_WRITE, data=FIRST_WRITE, label="every write-data pin changes in a search", **SHORT),
-               Cycle(key=ONLY_LAST, label="search before power-down", power_down_ns=100.0, **SHORT),
+               # The fully masked key leaves every SR latch at Q=1 in either view of entry 15, so the power-down
+               # must reset all 16, and MATCH must stay low from its release to the first SAE.
+               Cycle(key=MASKED, label="every entry matches", power_down_ns=100.0, **SHORT),
                Cycle(key=NONE, write=15, data=MACRO_TABLE[15], label="write right after wake-up", **SHORT),
                Cycle(key=BOTH_ENDS, label="first search after wake-up", **SHORT),
                Cycle(key=ONLY_LAST, label="second search after wake-up", **SHORT)]
@@ -148,20 +151,11 @@ def row():
     return cycles, [SLICE[HEAVY] if entry == HEAVY else None for entry in range(tcam.ENTRIES)]
 
 
-# The drawn row runs as its extracted netlist, whose latch nets are flat (xsense_xsa_q). signoff gives a schematic
-# path those names only where the path begins at the row's own instance, and leaves one through xdut.xarray as
-# written, so the macro bench names entry 15's latch as the extraction does. That bench then runs on the extracted
-# row only. Under --schematic, or while the layout does not match its schematic, ngspice finds no such node and the
-# run fails.
-MACRO_LATCHED = [(entry, EXTRACTED_LATCH if entry == CRITICAL_ENTRY else SCHEMATIC_LATCH)
-                 for entry in range(tcam.ENTRIES)]
-
-
 @dataclass(frozen=True)
 class Bench:
     """What a bench's stimulus needs: its sequence, the entries whose MATCH it sees, the power-down and CLK-low time
     at the start, whether it holds the encoder, the bits in transistors of each entry, the instance path of its
-    array in the deck, and the SR latches that start at Q=1 (the R9 case), each with its entry."""
+    array in the deck, and the SR latches that start at Q=1 by .ic, each with its entry."""
     sequence: Callable
     live: Sequence[int]
     power_down_ns: float
@@ -173,7 +167,7 @@ class Bench:
 
 
 BENCHES = {
-    "macro": Bench(macro, range(tcam.ENTRIES), 20.0, 5.0, True, macro_bits, "xdut.xarray.", MACRO_LATCHED),
+    "macro": Bench(macro, range(tcam.ENTRIES), 20.0, 5.0, True, macro_bits, "xdut.xarray."),
     "search": Bench(search, sorted(SLICE), 0.0, HOLD_LOW_NS, False),
     "wakeup": Bench(wakeup, sorted(SLICE), 50.0, 5.0, True, latched=((VICTIM, SCHEMATIC_LATCH),)),
     "mismatch": Bench(mismatch, sorted(SLICE), 0.0, 5.0, False),

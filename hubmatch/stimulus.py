@@ -17,7 +17,6 @@ TWS_NS = 5.0
 START_NS = 5.0
 SAMPLE_BEFORE_NS = 0.2
 SCHEMATIC_LATCH = "xsense.xsa."
-EXTRACTED_LATCH = "xsense_xsa_"  # the extracted row holds the latch's nets flat, under these names
 
 
 @dataclasses.dataclass
@@ -98,11 +97,11 @@ def build(cycles, table, live, power_down_at_start_ns=0.0, start_ns=START_NS, en
             edges[name].append((at, level))
             state[name] = level
 
-    def expect(at, what, label):
+    def expect(at, what, label, registers=True):
         for entry in live:
             if match[entry] is not None:
                 samples.append((round(at, 4), f"MATCH{entry}", match[entry], label))
-        if registered is not None and encoder:
+        if registered is not None and encoder and registers:
             valid, address = registered
             samples.append((round(at, 4), "VALID", valid, label))
             for bit in range(4):
@@ -144,6 +143,8 @@ def build(cycles, table, live, power_down_at_start_ns=0.0, start_ns=START_NS, en
         end = fall + cycle.low_ns
         if cycle.power_down_ns > 0:
             start = fall + 2.0
+            # MATCH alone, because VALID and ADDR register on the CLK fall only 2 ns before
+            expect(start - SAMPLE_BEFORE_NS, "latched", f"{label}, before power-down", registers=False)
             change("PD", 1, start)
             release = start + cycle.power_down_ns
             match = [0 if entry in live else None for entry in range(tcam.ENTRIES)]
@@ -193,7 +194,7 @@ def preload(table, prefix, bits=every_bit):
 
 def latches_set(latches, prefix):
     """.ic lines that start these SR latches at Q=1, as a search would have left them. Each latch is given as its
-    entry and its path inside the entry, SCHEMATIC_LATCH or EXTRACTED_LATCH."""
+    entry and its path inside the entry (SCHEMATIC_LATCH)."""
     return [f".ic v({prefix}xentry{entry}.{latch}q)={{vdd}} v({prefix}xentry{entry}.{latch}qb)=0"
             for entry, latch in latches]
 
