@@ -187,9 +187,10 @@ lines) and VALID over every span in which they must stay low:
 The project's own row holds the highest level under 10% of VDD at every corner. In runs of commit 32896b8, not
 yet in a CI run, it was 2.03% at tt and 1.75% at slow. Both peaks are on MATCH14 as PD rises (24.4 and 18.9 mV).
 
-The macro bench starts the SR latch of every entry at Q=1, the drawn entry 15 included, before its first
-power-down, and counts as a wrong output any MATCH that leaves the low band between the release of PD and the
-first SAE.
+The macro bench searches with a fully masked key right before its second power-down, so the SR latch of every
+entry holds Q=1 when PD rises, and every MATCH is checked high 0.2 ns before. Any MATCH that leaves the low band
+between a release of PD and the first SAE after it counts as a wrong output. The case sets no latch by name, so it
+runs alike on the extracted and on the schematic entry 15.
 
 Drawn row
 ---------
