@@ -145,7 +145,8 @@ Search cycle
 
 While CLK is low, RST holds every matchline at VSS and PRE_N holds every reservoir at VDD. After CLK rises, SHR
 shares each reservoir into its line, so ML settles near VDD·Cr/(Cr + Cml) and RML near VDD·Crr/(Crr + Crml).
-Cr is three cmim units and Crr one, drawn in one array. RML carries ML's wire and its 32 search-device drains with
+Cr is two cmim units and Crr one, drawn in one array with the reference unit between them. The ML share
+switch has two 0.3 µm fingers, so the share completes within 5 mV at every corner and crossing. RML carries ML's wire and its 32 search-device drains with
 their gates held off, so it sits at its reference level whatever the key. The key then goes onto the search
 lines. A missing bit discharges ML, and SAE fires the latch once the heaviest single miss (one missing bit under a
 (1,1) key over 15 stored don't-care bits) has pulled ML well below RML. The bitlines stay at VSS in searches.
@@ -199,7 +200,7 @@ Drawn row
 
 The row (``layout/match_core.py``, drawn with the kit's PCells) holds 16 cells at a 4.0 µm pitch along ML, the
 replica line RML beside it behind a VSS shield with its 32 held-off devices spread along it, and the sense block
-at the row's end: the four cmim units in one line with the reference unit between reservoir units, the line
+at the row's end: the three cmim units in one line with the reference unit between the two reservoir units, the line
 switches, and the latch with its input pair and both cross-coupled pairs split into common-centroid halves. The
 row is 10.9 µm tall, with VSS rails on both edges, so abutted rows shield each other's lines. It passes the kit's
 KLayout DRC deck with no error and matches its schematic in netgen, in the run named in Figures, and covers

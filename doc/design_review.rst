@@ -6,7 +6,9 @@ recomputing its budgets. The table keeps every finding with the case that failed
 we changed, and the bench case or test of this project that covers it. R13 to R15 came from a second reading
 of the plan and the specification, after the first one, and R16 to R21 from a review of the plan after the
 first cut in transistors had missed the matchline energy. R22 to R27 came from a third review, of the plan
-to bring the search time to the stretch and of the full-swing fast mode and the retention supply that follow it. Bench cases are named by the labels they carry in
+to bring the search time to the stretch and of the full-swing fast mode and the retention supply that follow it.
+R28 to R31 came from a fourth review, of the shortened search path, made by reading the row's netlists and the
+extracted row bench's waveforms at slow and the crossing runs. Bench cases are named by the labels they carry in
 ``hubmatch/sequences.py``, so a miss printed by a bench points back to its row here.
 
 .. list-table::
@@ -228,3 +230,39 @@ to bring the search time to the stretch and of the full-swing fast mode and the 
        sf_cold.
      - row bench: every part of the path for each search, at every locked corner and crossing (Search time
        against the stretch). The keeper case at sf_cold is not built yet, with the fast mode.
+   * - R28
+     - The share was not complete at the slow corners. ML stopped 33 mV (slow) and 81 mV (ss, 1.08 V, -40 C)
+       short of the level that the capacitor ratio sets when SHR opened, so the pulse set part of the swing and
+       the swing moved with the phase generator's delay.
+     - weakens the defining technique at the slow corners
+     - Two reservoir units on ML in place of three, which lowers Vs to about 0.35 V at 1.08 V, and a share
+       switch of two 0.3 µm fingers (Incomplete share at the end of SHR). The SAE driver's pull-down stack was
+       narrowed to keep 0.2 ns of slack at ff, 1.32 V, 85 C, a crossing that the wider runs added.
+     - row bench: share_shortfall at most 5 mV at every locked corner (own row) and at ss, 1.08 V, -40 C
+       (share_shortfall_cold), sae_slack_hot at ff, 1.32 V, 85 C, RUN_CI. The crossing runs hold the row
+       bench at every process corner at both supply ends and both temperature ends (Runs at the crossings,
+       RUN_CROSSINGS).
+   * - R29
+     - The R9 case of the macro bench set the drawn entry's latch with .ic on the extracted flat names, so the
+       bench could not run on the schematic, and a rename in the extractor would break it.
+     - breaks the schematic view of the macro bench
+     - The macro bench sets every latch with a fully masked search right before its second power-down, and
+       samples every MATCH high 0.2 ns before PD rises. No latch is set by name.
+     - macro bench on the extracted row at every corner in RUN_CI, and on the schematic with
+       ``--schematic`` at tt, RUN_SCHEMATIC. Tests follow every .ic node of each bench through the schematic
+       netlists.
+   * - R30
+     - The wakeup bench read MATCH and VALID at sample points, so a glitch between them, a false wake of the
+       main core, would pass.
+     - can hide an invariant's breach at wake-up
+     - The bench takes the highest level of MATCH13 to MATCH15 and VALID over every span in which they must
+       stay low.
+     - wakeup bench: low_window_max_pct at most 10% of VDD at every corner (own row wakeup_low_windows),
+       RUN_CI.
+   * - R31
+     - The plotting module imports matplotlib, which the set-up did not install, so the datasheet's plots
+       failed on a fresh machine.
+     - breaks the README's set-up
+     - ``make deps`` installs every package that the project's Python imports.
+     - tests/test_imports.py imports every module of hubmatch and checks the Makefile's package list against
+       every import, in CI.

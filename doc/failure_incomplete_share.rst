@@ -1,10 +1,11 @@
 Incomplete share at the end of SHR
 ==================================
 
-The plan sized the ML share switch (XNS, 0.3/0.13 µm) to settle five times over inside SHR at slow, and the search
-time work meant to shorten SHR on that basis. The row bench now prints how far ML and RML fall short of a complete
-share when SHR starts to close: the gap still open between the line and its reservoir, scaled by the line's share
-of the charge that has moved. RML settles completely at every corner. ML does not:
+The row bench prints how far ML and RML fall short of a complete share when SHR starts to close: the gap still
+open between the line and its reservoir, scaled by the line's share of the charge that has moved. With three
+reservoir units and a single 0.3 µm share switch, RML settled at every corner and ML did not. These figures come
+from scratch runs of the row bench on the extracted row at commit e070b9f, at the locked corners and at three
+crossings:
 
 .. list-table::
    :header-rows: 1
@@ -21,27 +22,46 @@ of the charge that has moved. RML settles completely at every corner. ML does no
      - 44.6
    * - fs_cold
      - 47.2
-   * - ss_cold
+   * - tt, 1.08 V, -40 C
+     - 47.0
+   * - ss, 1.08 V, -40 C
      - 80.9
-   * - ss_bcs
-     - 12.9
-   * - ff_hot_low
-     - 1.3
-   * - ff_wcs
-     - 8.6
 
-The locked corners come from scratch runs of the row bench on the extracted row at commit bddeaef, and the
-crossings from the run of ``make crossings`` at the same commit (Runs at the crossings). The figures before that
-commit were the same within 2.2 mV, because the pulse and the switch did not change.
+Cause
+-----
 
-The cause is the switch's overdrive. Its source is ML, so as ML rises toward Vs (about 0.4 V) its gate-source
-voltage falls to about 0.7 V at 1.08 V, only a little above the threshold of a slow, cold NMOS with its body
-effect, and the last part of the share runs with a time constant of about 0.2 ns at slow. RML has half the series
-capacitance and sits lower, so its switch keeps more overdrive.
+The share switch is an NMOS whose source is ML, so its overdrive at the end of the share is VDD - Vs less a
+threshold raised by the body effect. The drawn wiring of the reservoir node added 3.8 fF to its three 2.15 fF units,
+which put a complete share near 0.42 V at 1.08 V. At -40 C that leaves the switch about 0.1 V of overdrive. A DC
+sweep of the switch at ss and -40 C gives about 85 kOhm with ML at 0.4 V, so the last part of the share ran with a
+time constant near 0.4 ns against an SHR of about 0.6 ns. On the schematic, with less line
+capacitance and so a higher Vs, a wider switch hardly helped (117 mV short at slow with 0.3 µm, 90 mV with
+0.8 µm), which is what a switch near its threshold does.
 
-The margins already include the shortfall, so every sense margin row holds (112.6 mV at ss_cold, the least).
-A 0.6 µm switch would bring the share within a few mV, but it costs 1.0 fJ per search at tt (schematic search
-bench, 9.91 to 10.90 fJ, a scratch run), which takes the extracted row over the 21 fJ budget of the search time
-work. We kept the switch and the pulse, and did not shorten SHR, so that the shortfall grows no further. The row
-share_shortfall (at most 5 mV) stays a stretch row in the project's own limits and in the pending list. A lower
-energy for the SHR and reference wiring would pay for a wider switch.
+Attempts
+--------
+
+- Wider switch alone. The extracted row's netlist was edited to a 0.6, 0.9 and 1.2 µm switch in scratch runs at
+  ss, 1.08 V, -40 C: 36, 18 and 12 mV short. The drawn two-finger 0.6 µm switch with three units (a scratch run
+  of the row bench on that layout, not committed) left 44 mV at ss, 1.08 V, -40 C, 12 mV at sf_cold and fs_cold,
+  5.2 mV at slow, took the matchline energy at tt to 21.96 fJ, over the 21 fJ budget, and the SAE slack at fast
+  to 0.193 ns.
+- The reservoir's bridge over the reference on TopMetal2 in place of the TopMetal1 strip above the array. Magic
+  extracted 3.97 fF of wiring on the reservoir node against 4.11 fF with the strip, too little to matter, so the
+  strip was kept.
+- Two reservoir units in place of three, with the two-finger switch. The node's wiring drops to 3.4 fF, a complete
+  share sits near 0.35 V at 1.08 V, and the switch keeps about 0.2 V of overdrive.
+
+Fix
+---
+
+The reservoir is two units on ML and one on RML (Cr Crr Cr in one line, so the reference unit sits at the array's
+centre), and the ML share switch is two 0.3 µm fingers either side of the reservoir's drain. SHR keeps its width.
+In the run of ``make crossings`` at commit c81a889, recorded on the page Runs at the crossings, ML is at most
+1.6 mV short at every process corner at both supply ends and both temperature ends, at ss, 1.08 V, -40 C. The
+matchline energy at tt fell to 20.38 fJ in a scratch run of the search bench at that commit (reservoir 12.63 fJ,
+SHR 4.01 fJ), and the worst margin at SAE of the row bench is 129 mV (ss with best-case passives). The crossing
+runs now include ff at 1.32 V and 85 C, which no earlier run held. There the heaviest single miss crossed
+Vref - 87 mV only 0.196 ns before SAE, so the pull-down stack before the SAE driver was narrowed from 0.4 to
+0.34 µm (0.205 ns there, and 18 ps more search time at slow, in scratch runs of the edited deck). The figures of
+the CI run are in the datasheet.

@@ -120,8 +120,13 @@ about a third of its pulse, but the row bench shows ML 33 mV short of a complete
 81 mV short at ss_cold. The share switch (0.3 µm) runs out of overdrive as ML nears Vs, because its source rises
 with ML. A 0.6 µm switch would finish sooner, but it cost 1.0 fJ more on the schematic in the search bench at tt
 (9.91 to 10.90 fJ, a scratch run), which puts the extracted 20.83 fJ over the 21 fJ budget. We kept the pulse
-and the switch, so the shortfall is no worse than before. The note Incomplete share at the end of SHR gives the
-figures at every corner, and the pending list keeps the row.
+and the switch at that commit, so the shortfall grew no worse.
+
+The share was later completed without a longer pulse. Two reservoir units in place of three lower Vs to about
+0.35 V at 1.08 V, where the share switch, now two 0.3 µm fingers, keeps enough overdrive to finish inside SHR at
+every corner and crossing (the note Incomplete share at the end of SHR). The fewer units paid for the wider
+switch's gate. The SAE driver's pull-down stack was narrowed for the crossing ff, 1.32 V, 85 C, which cost about
+20 ps at slow. The path of that circuit at slow is in the datasheet's path table, from the CI run it names.
 
 Result
 ------

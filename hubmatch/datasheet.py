@@ -39,7 +39,7 @@ LINES = [
     ("Heaviest single miss to SAE, row bench", "ns", "match_core", "row", "sae_slack_ns", "at least 0.2"),
     ("SAE to MATCH, rising, row bench", "ns", "match_core", "row", "sae_to_match_rise_ns", "0.7 (stretch)"),
     ("SAE to MATCH, falling, row bench", "ns", "match_core", "row", "sae_to_match_fall_ns", "0.7 (stretch)"),
-    ("ML short of a complete share, row bench", "mV", "match_core", "row", "share_shortfall_mv", "5 (stretch)"),
+    ("ML short of a complete share, row bench", "mV", "match_core", "row", "share_shortfall_mv", "5 (own row)"),
     ("Power-down release to first correct MATCH", "ns", "hub_match", "spec", "wakeup", "20"),
     ("Power-down release to first correct VALID", "ns", "hub_match", "wakeup", "first_valid_ns", ""),
     ("Highest MATCH or VALID where it must stay low, wakeup bench", "% of VDD", "hub_match", "wakeup",
