@@ -81,7 +81,7 @@ Timing
      - a host may launch the next inputs on CLK fall
    * - CLK rise to MATCH (tSEARCH)
      - at most 5 ns
-     - 3.45 ns at slow, 2.09 ns at tt (Figures)
+     - 3.48 ns at slow, 2.11 ns at tt (Figures)
    * - VALID, ADDR
      - registered on CLK fall
      - settled for the host by the next CLK rise
@@ -111,30 +111,32 @@ missing bit under a (1,1) key over 15 stored don't-care bits, taken at Vref - 87
    * - Peak of a matching ML
      - 0.96
      - 1.53
-     - 0.63
+     - 0.95
    * - Heaviest single miss crossing
      - 1.29
-     - 2.03
+     - 2.04
      - 0.87
    * - SAE at 50%
-     - 1.63
-     - 2.61
+     - 1.64
+     - 2.63
      - 1.09
    * - SAE to MATCH, rising
-     - 0.46
+     - 0.47
      - 0.84
-     - 0.27
+     - 0.28
    * - SAE to MATCH, falling
      - 0.38
      - 0.66
      - 0.24
    * - Search time, row bench
-     - 2.08
-     - 3.44
-     - 1.35
+     - 2.10
+     - 3.46
+     - 1.36
 
-The same figures at sf_cold and fs_cold are in Figures, and those at the crossings outside the locked corners on
-the page Runs at the crossings. The note Search time against the stretch records how the path was shortened.
+At fast the matching ML is within 2 mV of its peak from 0.8 ns on, so the time of its peak there falls on a
+plateau (crossing runs of commit fa1a451, ff at 1.32 V and -40 C). The same figures at sf_cold and fs_cold are in
+Figures, and those at the crossings outside the locked corners on the page Runs at the crossings. The note Search
+time against the stretch records how the path was shortened.
 
 W1 and W0 reach the bitlines only in a write cycle. The write drivers are enabled by the latched WE, so in a
 search every bitline stays at VSS, and a change of the data pins charges no bitline. A write cycle keeps EVAL low,
@@ -160,8 +162,8 @@ on VDD, so MATCH is low while HOLD is high and holds the last search through a w
 
 The plot shows entry 14 of the search bench, an extracted row, at tt in two cycles: a single miss with 15 bits
 masked after 200 µs of CLK low, and a full match that follows it. signoff keeps no waveforms of a whole run, so the
-plot comes from ``signoff sim signoff/hub_match.toml search --corner tt`` on commit 9dfeee9, the commit of the CI
-run named in Figures, whose search time at tt it repeats (2.0856 ns). ``python3 -m hubmatch.plots search
+plot comes from ``signoff sim signoff/hub_match.toml search --corner tt`` on commit c25ff22, the commit of the CI
+run named in Figures, whose search time at tt it repeats (2.1086 ns). ``python3 -m hubmatch.plots search
 RUN_FOLDER doc/search_cycle_tt.png`` draws it and needs matplotlib.
 
 Power-down and wake-up
@@ -174,7 +176,7 @@ is high and for tWS (5 ns) after it falls, and the header recharges VDDP inside 
 release to the first search, and the first search after a wake-up is correct, whether it follows straight on or
 comes after a write.
 
-The wakeup bench measures the release of PD to the first correct MATCH (at most 20 ns, 8.44 ns at slow) and to the
+The wakeup bench measures the release of PD to the first correct MATCH (at most 20 ns, 8.47 ns at slow) and to the
 first correct VALID, which the encoder registers on the first CLK fall (Figures).
 
 A MATCH or VALID that rises for a moment while it must be low would wake the main core for nothing, and samples
@@ -185,8 +187,9 @@ lines) and VALID over every span in which they must stay low:
   and to the CLK fall of that search for VALID;
 - between neighbouring samples of the sequence that both expect the output at 0.
 
-The project's own row holds the highest level under 10% of VDD at every corner. In runs of commit 32896b8, not
-yet in a CI run, it was 2.03% at tt and 1.75% at slow. Both peaks are on MATCH14 as PD rises (24.4 and 18.9 mV).
+The project's own row holds the highest level under 10% of VDD at every corner. In the CI run named in Figures it
+is 2.43% at fast, the most, and 2.03% at tt. In runs of commit 32896b8 at tt and slow the peaks were on MATCH14 as
+PD rises (24.4 and 18.9 mV).
 
 The macro bench searches with a fully masked key right before its second power-down, so the SR latch of every
 entry holds Q=1 when PD rises, and every MATCH is checked high 0.2 ns before. Any MATCH that leaves the low band
@@ -204,7 +207,7 @@ at the row's end: the three cmim units in one line with the reference unit betwe
 switches, and the latch with its input pair and both cross-coupled pairs split into common-centroid halves. The
 row is 10.9 µm tall, with VSS rails on both edges, so abutted rows shield each other's lines. It passes the kit's
 KLayout DRC deck with no error and matches its schematic in netgen, in the run named in Figures, and covers
-1002.7 µm². The project's
+1018.4 µm². The project's
 own measurement of LU.b and of the wide-metal spacing rules (``make rules``) finds no violation in it.
 
 Figures
@@ -286,15 +289,15 @@ The equations:
 
 - Swing. ML settles at Vs = VDD·Cr/(Cr + Cml) and RML at Vref = VDD·Crr/(Crr + Crml). Cr and Crr follow the kit's
   expression at the corner's cap scale, with the extraction's wiring of each reservoir node to VSS, and Cml and
-  Crml are the line capacitances that the row run's shared levels imply (at tt 8.6 fF of reservoir and 14.7 fF of
-  line, 9.8 fF of it the line's extracted wire). The bench prints the spread of Vs over the cap corners, which scale
-  the reservoir and the wire by 0.9 to 1.1 with the junction and gate part of the line held (0.399 to 0.489 V at
+  Crml are the line capacitances that the row run's shared levels imply (at tt 6.0 fF of reservoir, 1.7 fF of it wiring, and 12.9 fF of
+  line, 10.0 fF of it the line's extracted wire). The bench prints the spread of Vs over the cap corners, which scale
+  the reservoir and the wire by 0.9 to 1.1 with the junction and gate part of the line held (0.339 to 0.429 V at
   tt).
 - Lines at SAE. A missing stack draws the mean current that the column run measures from Vs down to Vref, and
   below Vref ML decays with the time constant of one stack, divided among the missing stacks. Each inner node that
   a search device floats onto ML lifts it by the amount the row run's heaviest match shows and adds capacitance
   while ML falls. That capacitance is the one that leaves the row run's ML at SAE in its heaviest single miss
-  (0.28 to 0.54 fF a node over the corners).
+  (0.41 to 0.57 fF a node over the corners).
 - Sense errors. A latch reads wrongly at the rate Q((dV - 15 mV)/sigma), where dV is the margin at SAE, 15 mV is
   the kickback budget and sigma combines the latch offset and noise. The offset is that of the whole latch at the
   sensing common mode, from the record of the offset runs (slow, 30 samples, on the page Offset of the sense
@@ -385,10 +388,10 @@ Open items
 ----------
 
 The figures below come from the extracted row in the CI run named in Figures, except the cost of a wider share
-switch, which comes from a scratch run of the search bench on the schematic at tt.
+switch, which comes from scratch runs of the search bench at tt with the extracted row's switch widened.
 
-- SAE to MATCH on a match takes 0.84 ns at slow and 0.75 ns at fs_cold, against the project's own stretch of
+- SAE to MATCH on a match takes 0.84 ns at slow and 0.74 ns at fs_cold, against the project's own stretch of
   0.7 ns. The StrongARM resolves a match slowly, because both of its inputs sit high then.
-- SHR falls 1.24 ns after CLK at slow, against the 1.1 ns of the plan, and ML is 33 mV short of a complete share
-  when SHR closes at slow (47 mV at fs_cold), against 5 mV. A wider share switch would complete it but costs
-  1.0 fJ per search at tt, over the 21 fJ budget.
+- SHR falls 1.24 ns after CLK at slow, against the 1.1 ns of the plan. The share completes inside it at every
+  corner and crossing, so a shorter SHR would need a wider share switch, at about 0.3 fJ per search at tt for each
+  0.15 µm, against the 0.6 fJ left in the 21 fJ budget.

@@ -57,10 +57,10 @@ Fix
 
 The reservoir is two units on ML and one on RML (Cr Crr Cr in one line, so the reference unit sits at the array's
 centre), and the ML share switch is two 0.3 µm fingers either side of the reservoir's drain. SHR keeps its width.
-In the run of ``make crossings`` at commit c81a889, recorded on the page Runs at the crossings, ML is at most
-1.6 mV short at every process corner at both supply ends and both temperature ends, at ss, 1.08 V, -40 C. The
-matchline energy at tt fell to 20.38 fJ in a scratch run of the search bench at that commit (reservoir 12.63 fJ,
-SHR 4.01 fJ), and the worst margin at SAE of the row bench is 129 mV (ss with best-case passives). The crossing
+In the crossing runs of commit fa1a451 (Runs at the crossings), ML is at most 1.6 mV short at every process
+corner at both supply ends and both temperature ends, the most at ss, 1.08 V, -40 C, and the worst margin at SAE
+of the row bench is 129 mV (ss with best-case passives). The matchline energy at tt fell to 20.38 fJ in a scratch
+run of the search bench at commit c81a889 (reservoir 12.63 fJ, SHR 4.01 fJ). The crossing
 runs now include ff at 1.32 V and 85 C, which no earlier run held. There the heaviest single miss crossed
 Vref - 87 mV only 0.196 ns before SAE, so the pull-down stack before the SAE driver was narrowed from 0.4 to
 0.34 µm (0.205 ns there, and 18 ps more search time at slow, in scratch runs of the edited deck). The figures of
