@@ -19,11 +19,11 @@ CELL_LOAD_FF = {"ML": 0.3, "SL": MINIMUM_GATE_FF, "SLB": MINIMUM_GATE_FF, "WL": 
 
 # Wires of one row, from the drawn row's extraction. The bench views put them where an entry stands as match_sense
 # alone, which stays a schematic.
-ROW_WIRE_FF = {"ML": 9.8, "RML": 9.1, "RST": 0.7, "PRE_N": 0.7, "SHR": 1.3, "SAE": 0.6}
+ROW_WIRE_FF = {"ML": 10.0, "RML": 9.1, "RST": 0.7, "PRE_N": 0.8, "SHR": 1.4, "SAE": 0.6}
 
 # Gate width that one entry's sense block hangs on each row control net, all at minimum length: the two line
 # resets, the two reservoir precharge devices, the share switches of ML and RML, and the latch enable inverter.
-SENSE_GATE_UM = {"RST": 0.3, "PRE_N": 0.3, "SHR": 0.3 + 0.15, "SAE": 0.6 + 0.3}
+SENSE_GATE_UM = {"RST": 0.3, "PRE_N": 0.3, "SHR": 0.6 + 0.15, "SAE": 0.6 + 0.3}
 
 # WLP drives only the decoder in the macro; the slice has no decoder and loads WLP with its wire and gates.
 WLP_LOAD_FF = 2.0

@@ -51,7 +51,7 @@ XCRR0 REFERENCE VSS cap_cmim w=1.145u l=1.145u
 * PRECHARGE, SHARE AND RESET SWITCHES
 XPP RESERVOIR PRE_N VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum: settles in far less than the 3 ns low phase
 XPPR REFERENCE PRE_N VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ as XPP
-XNS0 RESERVOIR SHR ML VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.051p as=0.051p pd=0.64u ps=0.64u $ two fingers: ML within 5 mV of Vs at ss, 1.08 V, -40 C, where ML near 0.4 V leaves the switch little overdrive
+XNS0 RESERVOIR SHR ML VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.051p as=0.051p pd=0.64u ps=0.64u $ two fingers: ML within 2 mV of Vs at ss, 1.08 V, -40 C, where the switch has the least overdrive
 XNS1 RESERVOIR SHR ML VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.051p as=0.102p pd=0.64u ps=1.28u $ as XNS0, drain shared with it
 XNSR REFERENCE SHR RML VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum: half the series capacitance and more overdrive than ML
 XNR ML RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum: the low phase is 3 ns or more

@@ -39,8 +39,8 @@ XP15 share_b share_start VDDP VDDP sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.27
 XP16 share_b share_stop_b VDDP VDDP sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ as P15
 XN15 share_b share_start share_stack VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.095p pd=2.68u ps=1.19u $ 2x for the series pair
 XN16 share_stack share_stop_b VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.095p as=0.34p pd=1.19u ps=2.68u $ as N15
-XP17 SHR share_b VDDP VDDP sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ 40 fF over 16 rows
-XN17 SHR share_b VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as P17
+XP17 SHR share_b VDDP VDDP sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 45 fF over 16 rows, each with two ML share fingers
+XN17 SHR share_b VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ SHR off before a missing ML falls, 0.2 ns of SAE slack at ff, 1.32 V, 85 C
 
 * EVAL CLOCK
 XP20 eval_clock share_stop_b VDDP VDDP sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ one stage, the search lines still rise 0.25 ns after SHR falls at slow
