@@ -57,11 +57,19 @@ Fix
 
 The reservoir is two units on ML and one on RML (Cr Crr Cr in one line, so the reference unit sits at the array's
 centre), and the ML share switch is two 0.3 µm fingers either side of the reservoir's drain. SHR keeps its width.
-In the crossing runs of commit fa1a451 (Runs at the crossings), ML is at most 1.6 mV short at every process
-corner at both supply ends and both temperature ends, the most at ss, 1.08 V, -40 C, and the worst margin at SAE
-of the row bench is 129 mV (ss with best-case passives). The matchline energy at tt fell to 20.38 fJ in a scratch
-run of the search bench at commit c81a889 (reservoir 12.63 fJ, SHR 4.01 fJ). The crossing
-runs now include ff at 1.32 V and 85 C, which no earlier run held. There the heaviest single miss crossed
-Vref - 87 mV only 0.196 ns before SAE, so the pull-down stack before the SAE driver was narrowed from 0.4 to
-0.34 µm (0.205 ns there, and 18 ps more search time at slow, in scratch runs of the edited deck). The figures of
+The matchline energy at tt fell to 20.38 fJ in a scratch run of the search bench at commit c81a889 (reservoir
+12.63 fJ, SHR 4.01 fJ).
+
+Two smaller repairs followed from the wider runs:
+
+- The crossing runs now include ff at 1.32 V and 85 C, which no earlier run held. There the heaviest single miss
+  crossed Vref - 87 mV only 0.196 ns before SAE, so the pull-down stack before the SAE driver was narrowed from
+  0.4 to 0.34 µm (0.205 ns there, and 18 ps more search time at slow, in scratch runs of the edited deck).
+- The wider switch adds 0.3 µm of gate to SHR in every row. Once the estimated loads of the other 15 rows in the
+  bench views carried it (40.5 fF on SHR instead of 31.2 fF), SHR fell later against the search lines and the slack
+  at ff, 1.32 V, 85 C dropped back to 0.196 ns. The SHR driver was widened from 3 and 1.5 µm to 4 and 2 µm.
+
+In the crossing runs of commit de8c7e7 (Runs at the crossings), ML is at most 1.7 mV short at every process corner
+at both supply ends and both temperature ends, the most at ss, 1.08 V, -40 C. The worst margin at SAE of the row
+bench is 129 mV (ss with best-case passives) and the least SAE slack 0.202 ns (ff, 1.32 V, 85 C). The figures of
 the CI run are in the datasheet.
