@@ -101,28 +101,28 @@ missing bit under a (1,1) key over 15 stored don't-care bits, taken at Vref - 87
      - slow
      - fast
    * - SHR low
-     - 0.79
-     - 1.24
-     - 0.53
+     - 0.81
+     - 1.27
+     - 0.54
    * - Search lines at 50%
      - 0.95
      - 1.49
      - 0.63
    * - Peak of a matching ML
-     - 0.96
-     - 1.53
      - 0.95
+     - 1.51
+     - 0.96
    * - Heaviest single miss crossing
-     - 1.29
+     - 1.27
      - 2.04
-     - 0.87
+     - 0.86
    * - SAE at 50%
      - 1.64
      - 2.63
      - 1.09
    * - SAE to MATCH, rising
      - 0.47
-     - 0.84
+     - 0.85
      - 0.28
    * - SAE to MATCH, falling
      - 0.38
@@ -130,11 +130,11 @@ missing bit under a (1,1) key over 15 stored don't-care bits, taken at Vref - 87
      - 0.24
    * - Search time, row bench
      - 2.10
-     - 3.46
+     - 3.47
      - 1.36
 
 At fast the matching ML is within 2 mV of its peak from 0.8 ns on, so the time of its peak there falls on a
-plateau (crossing runs of commit fa1a451, ff at 1.32 V and -40 C). The same figures at sf_cold and fs_cold are in
+plateau (crossing runs of commit fa1a451, ff at 1.32 V and -40 C, the same point as fast). The same figures at sf_cold and fs_cold are in
 Figures, and those at the crossings outside the locked corners on the page Runs at the crossings. The note Search
 time against the stretch records how the path was shortened.
 
@@ -162,8 +162,8 @@ on VDD, so MATCH is low while HOLD is high and holds the last search through a w
 
 The plot shows entry 14 of the search bench, an extracted row, at tt in two cycles: a single miss with 15 bits
 masked after 200 µs of CLK low, and a full match that follows it. signoff keeps no waveforms of a whole run, so the
-plot comes from ``signoff sim signoff/hub_match.toml search --corner tt`` on commit c25ff22, the commit of the CI
-run named in Figures, whose search time at tt it repeats (2.1086 ns). ``python3 -m hubmatch.plots search
+plot comes from ``signoff sim signoff/hub_match.toml search --corner tt`` on commit f2b93d2, the commit of the CI
+run named in Figures, whose search time at tt it repeats (2.1071 ns). ``python3 -m hubmatch.plots search
 RUN_FOLDER doc/search_cycle_tt.png`` draws it and needs matplotlib.
 
 Power-down and wake-up
@@ -176,7 +176,7 @@ is high and for tWS (5 ns) after it falls, and the header recharges VDDP inside 
 release to the first search, and the first search after a wake-up is correct, whether it follows straight on or
 comes after a write.
 
-The wakeup bench measures the release of PD to the first correct MATCH (at most 20 ns, 8.47 ns at slow) and to the
+The wakeup bench measures the release of PD to the first correct MATCH (at most 20 ns, 8.46 ns at slow) and to the
 first correct VALID, which the encoder registers on the first CLK fall (Figures).
 
 A MATCH or VALID that rises for a moment while it must be low would wake the main core for nothing, and samples
@@ -188,7 +188,7 @@ lines) and VALID over every span in which they must stay low:
 - between neighbouring samples of the sequence that both expect the output at 0.
 
 The project's own row holds the highest level under 10% of VDD at every corner. In the CI run named in Figures it
-is 2.43% at fast, the most, and 2.03% at tt. In runs of commit 32896b8 at tt and slow the peaks were on MATCH14 as
+is 2.42% at fast, the most, and 2.03% at tt. In runs of commit 32896b8 at tt and slow the peaks were on MATCH14 as
 PD rises (24.4 and 18.9 mV).
 
 The macro bench searches with a fully masked key right before its second power-down, so the SR latch of every
@@ -291,7 +291,7 @@ The equations:
   expression at the corner's cap scale, with the extraction's wiring of each reservoir node to VSS, and Cml and
   Crml are the line capacitances that the row run's shared levels imply (at tt 6.0 fF of reservoir, 1.7 fF of it wiring, and 12.9 fF of
   line, 10.0 fF of it the line's extracted wire). The bench prints the spread of Vs over the cap corners, which scale
-  the reservoir and the wire by 0.9 to 1.1 with the junction and gate part of the line held (0.339 to 0.429 V at
+  the reservoir and the wire by 0.9 to 1.1 with the junction and gate part of the line held (0.338 to 0.428 V at
   tt).
 - Lines at SAE. A missing stack draws the mean current that the column run measures from Vs down to Vref, and
   below Vref ML decays with the time constant of one stack, divided among the missing stacks. Each inner node that
@@ -390,8 +390,8 @@ Open items
 The figures below come from the extracted row in the CI run named in Figures, except the cost of a wider share
 switch, which comes from scratch runs of the search bench at tt with the extracted row's switch widened.
 
-- SAE to MATCH on a match takes 0.84 ns at slow and 0.74 ns at fs_cold, against the project's own stretch of
+- SAE to MATCH on a match takes 0.85 ns at slow and 0.74 ns at fs_cold, against the project's own stretch of
   0.7 ns. The StrongARM resolves a match slowly, because both of its inputs sit high then.
-- SHR falls 1.24 ns after CLK at slow, against the 1.1 ns of the plan. The share completes inside it at every
+- SHR falls 1.27 ns after CLK at slow, against the 1.1 ns of the plan. The share completes inside it at every
   corner and crossing, so a shorter SHR would need a wider share switch, at about 0.3 fJ per search at tt for each
   0.15 µm, against the 0.6 fJ left in the 21 fJ budget.

@@ -189,8 +189,8 @@ extracted row bench's waveforms at slow and the crossing runs. Bench cases are n
      - The chain of compare stacks is kept with four stages, and the time came from the output path, the
        start of the share and EVAL. No replica is built.
      - row bench at every locked corner and at every crossing: sae_slack_ns, the heaviest single miss at
-       Vref - 87 mV to SAE, at least 0.2 ns (sae_slack row; 0.222 ns at fast, and 0.205 ns at ff, 1.32 V,
-       85 C in the row sae_slack_hot, extracted row, CI run of commit c25ff22). The search and
+       Vref - 87 mV to SAE, at least 0.2 ns (sae_slack row; 0.226 ns at fast, and 0.202 ns at ff, 1.32 V,
+       85 C in the row sae_slack_hot, extracted row, CI run of commit f2b93d2). The search and
        mismatch benches print each decision's margin at SAE, not the crossing time. Without a replica there is
        no planted dead-replica case.
    * - R23
@@ -238,9 +238,9 @@ extracted row bench's waveforms at slow and the crossing runs. Bench cases are n
      - Two reservoir units on ML in place of three, which lowers Vs to about 0.35 V at 1.08 V, and a share
        switch of two 0.3 µm fingers (Incomplete share at the end of SHR). The SAE driver's pull-down stack was
        narrowed to keep 0.2 ns of slack at ff, 1.32 V, 85 C, a crossing that the wider runs added.
-     - row bench: share_shortfall at most 5 mV at every locked corner (own row; -0.57 mV at slow, the most)
-       and at ss, 1.08 V, -40 C (share_shortfall_cold, 1.63 mV), sae_slack_hot at ff, 1.32 V, 85 C
-       (0.205 ns), all on the extracted row in the CI run of commit c25ff22. The crossing runs of commit fa1a451
+     - row bench: share_shortfall at most 5 mV at every locked corner (own row; -0.56 mV at slow, the most)
+       and at ss, 1.08 V, -40 C (share_shortfall_cold, 1.66 mV), sae_slack_hot at ff, 1.32 V, 85 C
+       (0.202 ns), all on the extracted row in the CI run of commit f2b93d2. The crossing runs of commit de8c7e7
        hold the row bench at every process corner at both supply ends and both temperature ends, with every
        row met (Runs at the crossings).
    * - R29
@@ -249,8 +249,8 @@ extracted row bench's waveforms at slow and the crossing runs. Bench cases are n
      - breaks the schematic view of the macro bench
      - The macro bench sets every latch with a fully masked search right before its second power-down, and
        samples every MATCH high 0.2 ns before PD rises. No latch is set by name.
-     - macro bench on the extracted row at every corner in the CI run of commit c25ff22 (0 wrong outputs),
-       and on the schematic with ``--schematic`` at tt at commit fa1a451 (0 wrong outputs, MATCH at most
+     - macro bench on the extracted row at every corner in the CI run of commit f2b93d2 (0 wrong outputs),
+       and on the schematic with ``--schematic`` at tt at commit f2b93d2 (0 wrong outputs, MATCH at most
        4.4 mV from each release of PD to the first SAE). Tests follow every .ic node of each bench through the
        schematic netlists.
    * - R30
@@ -260,7 +260,7 @@ extracted row bench's waveforms at slow and the crossing runs. Bench cases are n
      - The bench takes the highest level of MATCH13 to MATCH15 and VALID over every span in which they must
        stay low.
      - wakeup bench: low_window_max_pct at most 10% of VDD at every corner (own row wakeup_low_windows),
-       2.43% at fast, the most, in the CI run of commit c25ff22.
+       2.42% at fast, the most, in the CI run of commit f2b93d2.
    * - R31
      - The plotting module imports matplotlib, which the set-up did not install, so the datasheet's plots
        failed on a fresh machine.

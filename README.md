@@ -51,7 +51,7 @@ blocks are simulated on their schematics.
 
 ## Results
 
-Every figure below comes from the CI run `.ci/run` of commit c25ff22 on 2026-12-26, in a clean clone with an
+Every figure below comes from the CI run `.ci/run` of commit f2b93d2 on 2026-12-26, in a clean clone with an
 empty HOME, and both configurations ended SIGNOFF PASS. The row bench and every bench that holds match_core
 (search, mismatch, wakeup, model, and entry 15 of the macro bench) simulate the drawn row's netlist as Magic
 extracts it, with capacitance only. Every other block is its schematic with junction areas and estimated wire
@@ -66,20 +66,20 @@ loads.
 | The same at every corner | 0 wrong | 0 (all five) | extracted row 15, schematics | met |
 | Wrong decisions over match, single-miss and don't-care patterns | 0 | 0 (all five) | extracted rows | met |
 | Search edge to latch output, search bench | 5 ns | 3.48 ns (slow); 2.11 at tt | extracted rows | met |
-| Search edge to latch output, the drawn row alone (row bench) | 5 ns | 3.46 ns (slow) | extracted row | met |
+| Search edge to latch output, the drawn row alone (row bench) | 5 ns | 3.47 ns (slow) | extracted row | met |
 | Matchline energy per entry per search, latch excluded | 30 fJ | 20.4 fJ (tt) | extracted row | met, and within the project's own budget of 21 fJ |
-| Power-down release to first correct search | 20 ns | 8.47 ns (slow); 7.11 at tt | extracted rows | met |
+| Power-down release to first correct search | 20 ns | 8.46 ns (slow); 7.11 at tt | extracted rows | met |
 | Sense errors over 30 fixed-seed mismatch samples, slow | 0 | 0, worst margin 128.7 mV (sample 17) | extracted rows | met |
-| Average macro supply current at 20 M searches/s | 150 µA | 57.4 µA (tt) | model from the extracted row, column, latch and logic runs | met |
-| Model search time against the extracted row | 15 % | 6.25 % (fs_cold); 5.08 at tt | model and its own extracted row run | met |
-| Search edge to latch output, stretch | 3.5 ns | 3.48 ns (slow); 2.70 at fs_cold | extracted rows | met |
+| Average macro supply current at 20 M searches/s | 150 µA | 57.8 µA (tt) | model from the extracted row, column, latch and logic runs | met |
+| Model search time against the extracted row | 15 % | 6.18 % (fs_cold); 5.12 at tt | model and its own extracted row run | met |
+| Search edge to latch output, stretch | 3.5 ns | 3.48 ns (slow); 2.69 at fs_cold | extracted rows | met |
 | Own row: ML - RML and RML - ML at SAE, search bench | 87 mV | 128.1 and 186.0 mV (sf_cold) | extracted rows | met |
-| Own row: worst sense margin of the drawn row, row bench | 87 mV | 130.8 mV (sf_cold) | extracted row | met |
-| Own row: heaviest single miss at Vref - 87 mV to SAE, row bench | 0.2 ns | 0.222 ns (fast); 0.205 at ff, 1.32 V, 85 C | extracted row | met |
-| Own stretch: SAE to MATCH, rising and falling | 0.7 ns | 0.843 and 0.657 ns (slow) | extracted row | rising missed, in `signoff/pending` |
-| Own stretch: CLK to SHR low | 1.1 ns | 1.24 ns (slow) | extracted row | missed, in `signoff/pending` |
-| Own row: ML short of a complete share | 5 mV | -0.57 mV (slow); 1.63 at ss, 1.08 V, -40 C | extracted row | met |
-| Own row: highest MATCH or VALID where it must stay low, wakeup bench | 10 % of VDD | 2.43 % (fast) | extracted rows | met |
+| Own row: worst sense margin of the drawn row, row bench | 87 mV | 130.7 mV (sf_cold) | extracted row | met |
+| Own row: heaviest single miss at Vref - 87 mV to SAE, row bench | 0.2 ns | 0.226 ns (fast); 0.202 at ff, 1.32 V, 85 C | extracted row | met |
+| Own stretch: SAE to MATCH, rising and falling | 0.7 ns | 0.846 and 0.657 ns (slow) | extracted row | rising missed, in `signoff/pending` |
+| Own stretch: CLK to SHR low | 1.1 ns | 1.27 ns (slow) | extracted row | missed, in `signoff/pending` |
+| Own row: ML short of a complete share | 5 mV | -0.56 mV (slow); 1.66 at ss, 1.08 V, -40 C | extracted row | met |
+| Own row: highest MATCH or VALID where it must stay low, wakeup bench | 10 % of VDD | 2.42 % (fast) | extracted rows | met |
 | Array retention leakage from one cell, fast at 85 C, stretch | 1 µA | 0.626 µA | schematic | met |
 | Logic bench against its model, RTL and gates | 0 | 0 | Icarus | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | met |
