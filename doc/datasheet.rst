@@ -133,8 +133,8 @@ missing bit under a (1,1) key over 15 stored don't-care bits, taken at Vref - 87
      - 3.47
      - 1.36
 
-At fast the matching ML is within 2 mV of its peak from 0.8 ns on, so the time of its peak there falls on a
-plateau (crossing runs of commit fa1a451, ff at 1.32 V and -40 C, the same point as fast). The same figures at sf_cold and fs_cold are in
+At fast the matching ML is within 4 mV of its peak from 0.8 ns on, so the time of its peak there falls on a
+plateau (crossing runs of commit de8c7e7, extracted row, ff at 1.32 V and -40 C, the same point as fast). The same figures at sf_cold and fs_cold are in
 Figures, and those at the crossings outside the locked corners on the page Runs at the crossings. The note Search
 time against the stretch records how the path was shortened.
 
@@ -388,7 +388,8 @@ Open items
 ----------
 
 The figures below come from the extracted row in the CI run named in Figures, except the cost of a wider share
-switch, which comes from scratch runs of the search bench at tt with the extracted row's switch widened.
+switch, which comes from scratch runs of the search bench at tt at commit e070b9f with the extracted row's
+switch widened in its netlist.
 
 - SAE to MATCH on a match takes 0.85 ns at slow and 0.74 ns at fs_cold, against the project's own stretch of
   0.7 ns. The StrongARM resolves a match slowly, because both of its inputs sit high then.

@@ -142,7 +142,8 @@ extracted row bench's waveforms at slow and the crossing runs. Bench cases are n
        so the first cut added four units to each line to bring Vs down, and the reservoir recharge cost 17.0 fJ.
      - ml_energy
      - Three units on ML and one on RML, from the measured line capacitance, and no unit on any line. The
-       share switch on ML is halved to 0.3 um.
+       share switch on ML is halved to 0.3 um. R28 later took ML to two units and the switch to two 0.3 um
+       fingers.
      - search bench ml_energy_fj with its parts at tt, on the schematic and on the extracted row.
    * - R17
      - A replica with compare stacks on the search lines needs a row-long RST (12.5 fJ), and its shared inner

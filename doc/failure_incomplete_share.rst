@@ -33,10 +33,10 @@ Cause
 The share switch is an NMOS whose source is ML, so its overdrive at the end of the share is VDD - Vs less a
 threshold raised by the body effect. The drawn wiring of the reservoir node added 3.8 fF to its three 2.15 fF units,
 which put a complete share near 0.42 V at 1.08 V. At -40 C that leaves the switch about 0.1 V of overdrive. A DC
-sweep of the switch at ss and -40 C gives about 85 kOhm with ML at 0.4 V, so the last part of the share ran with a
+sweep of the kit's model of the switch alone at ss and -40 C (a scratch deck) gives about 85 kOhm with ML at 0.4 V, so the last part of the share ran with a
 time constant near 0.4 ns against an SHR of about 0.6 ns. On the schematic, with less line
 capacitance and so a higher Vs, a wider switch hardly helped (117 mV short at slow with 0.3 µm, 90 mV with
-0.8 µm), which is what a switch near its threshold does.
+0.8 µm, in scratch runs of the row bench on the schematic at commit e070b9f), which is what a switch near its threshold does.
 
 Attempts
 --------

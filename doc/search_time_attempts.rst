@@ -126,7 +126,7 @@ The share was later completed without a longer pulse. Two reservoir units in pla
 0.35 V at 1.08 V, where the share switch, now two 0.3 µm fingers, keeps enough overdrive to finish inside SHR at
 every corner and crossing (the note Incomplete share at the end of SHR). The fewer units paid for the wider
 switch's gate. The SAE driver's pull-down stack was narrowed for the crossing ff, 1.32 V, 85 C, which cost 18 ps at
-slow in scratch runs of the row bench's deck with the stack edited, at commit c81a889. The path of that circuit at slow is in the datasheet's path table, from the CI run it names.
+slow in scratch runs of the row bench's deck on the extracted row with the stack edited, at commit c81a889. The path of that circuit at slow is in the datasheet's path table, from the CI run it names.
 
 Result
 ------
