@@ -125,7 +125,8 @@ def record(results, path, revision, invocation, everything):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--cores", type=int, default=4)
-    parser.add_argument("--record", default=str(ROOT / "doc" / "crossings.rst"))
+    parser.add_argument("--record", help="the record to write; doc/crossings.rst for a whole run, and required for a "
+                        "part, so that a part never overwrites the whole record")
     parser.add_argument("--bench", action="append", choices=[bench for _, bench, *_ in BENCHES],
                         help="run this bench alone (again for more); every bench by default")
     parser.add_argument("--corners", help="comma-separated corners in place of each bench's own")
@@ -135,6 +136,10 @@ def main(argv=None):
     chosen = arguments.corners.split(",") if arguments.corners else None
     if chosen and set(chosen) - set(known):
         parser.error(f"unknown corners: {', '.join(sorted(set(chosen) - set(known)))}")
+    everything = not (arguments.bench or arguments.corners)
+    if not everything and arguments.record is None:
+        parser.error("a run of some benches or corners needs --record")
+    record_path = Path(arguments.record) if arguments.record else ROOT / "doc" / "crossings.rst"
     folder = ROOT / "build" / "crossings"
     folder.mkdir(parents=True, exist_ok=True)
     out = Path(arguments.out).resolve() if arguments.out else None
@@ -150,8 +155,7 @@ def main(argv=None):
     given = sys.argv[1:] if argv is None else argv
     invocation = (f"``python3 scripts/crossings.py {' '.join(given)}``" if given
                   else "``make crossings`` (scripts/crossings.py)")
-    everything = not (arguments.bench or arguments.corners)
-    record(results, Path(arguments.record), revision, invocation, everything)
+    record(results, record_path, revision, invocation, everything)
     return max(code for _, (_, code, _) in results)
 
 

@@ -2,6 +2,8 @@ import importlib.util
 import tomllib
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 
 spec = importlib.util.spec_from_file_location("crossings", ROOT / "scripts" / "crossings.py")
@@ -52,3 +54,10 @@ def test_configuration_gives_tt_no_passives(tmp_path):
     assert corners["ss_cold"] == {"name": "ss_cold", "process": "ss", "vdd": 1.08, "temp": -40,
                                   "res": "wcs", "cap": "wcs", "hbt": "wcs"}
     assert corners["sf_1p32_85"]["res"] == corners["sf_1p32_85"]["cap"] == corners["sf_1p32_85"]["hbt"] == "bcs"
+
+
+def test_a_part_of_the_runs_needs_its_own_record(capsys):
+    with pytest.raises(SystemExit) as stop:
+        crossings.main(["--bench", "row"])
+    assert stop.value.code == 2
+    assert "--record" in capsys.readouterr().err
