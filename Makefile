@@ -30,7 +30,9 @@ deps:
 	@$(PYTHON) -c 'import numpy, pytest, klayout.db, klayout.lay, matplotlib' 2>/dev/null || \
 		PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore $(PY_PACKAGES)
 
-netlist: $(LOGIC_NETLISTS)
+ENCODER_INPUTS := $(LOGIC_DIR)/hub_match_encoder_inputs.spice
+
+netlist: $(LOGIC_NETLISTS) $(ENCODER_INPUTS)
 
 $(LOGIC_DIR):
 	mkdir -p $@
@@ -43,6 +45,10 @@ $(LOGIC_DIR)/%.spice: $(LOGIC_DIR)/%.json scripts/spice_from_yosys.py
 	$(PYTHON) scripts/spice_from_yosys.py $< $@ --top $* \
 		--ports $($*_PORTS) --cells $(CELL_SPICE)
 
+# The encoder's input gates alone load the live MATCH lines of the benches that hold a few entries.
+$(ENCODER_INPUTS): $(LOGIC_DIR)/hub_match_encoder.spice scripts/encoder_inputs.py
+	$(PYTHON) scripts/encoder_inputs.py $< $@
+
 # BENCH STIMULUS
 stimulus:
 	$(PYTHON) -m hubmatch.build_stimulus --out build/stimulus
@@ -50,7 +56,7 @@ stimulus:
 # TOP LEVEL
 # The regular levels are typed out by their script and committed; this fails when they differ from it.
 GENERATED := spice/hub_match.spice spice/match_array.spice benches/array_slice.spice benches/slice.spice \
-	benches/row_view.spice benches/model_row_view.spice
+	benches/search_view.spice benches/row_view.spice benches/model_row_view.spice
 
 top:
 	$(PYTHON) spice/hub_match_netlist.py --out build/generated

@@ -8,10 +8,15 @@ HUB-MATCH row bench: the drawn row with its search drivers, phase generator and 
 .include ../spice/phase_sense_stage.spice
 .include ../spice/phase_gen.spice
 .include ../spice/power_header.spice
+.include ../build/logic/hub_match_encoder_inputs.spice
 .include row_view.spice
 .include ../build/stimulus/row.spice
 
 vdd vsupply 0 {vdd}
+
+* ENCODER INPUTS
+* Each live MATCH drives the encoder's gates as in the macro, with every other input low.
+xencoder_inputs 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 match15 vsupply 0 hub_match_encoder_inputs
 
 .tran 0.1n {stop_ns*1e-9} 0 1n
 

@@ -8,10 +8,16 @@ HUB-MATCH search bench: entry 14 between two live neighbours, with 200 us CLK-lo
 .include ../spice/phase_sense_stage.spice
 .include ../spice/phase_gen.spice
 .include ../spice/power_header.spice
-.include slice.spice
+.include ../build/logic/hub_match_encoder_inputs.spice
+.include search_view.spice
 .include ../build/stimulus/search.spice
 
 vdd vsupply 0 {vdd}
+
+* ENCODER INPUTS
+* Every MATCH drives the encoder's gates as in the macro.
+xencoder_inputs match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13
++ match14 match15 vsupply 0 hub_match_encoder_inputs
 
 .tran 0.1n {stop_ns*1e-9} 0 500n
 

@@ -23,7 +23,7 @@ ROW_WIRE_FF = {"ML": 10.0, "RML": 9.1, "RST": 0.7, "PRE_N": 0.8, "SHR": 1.4, "SA
 
 # Gate width that one entry's sense block hangs on each row control net, all at minimum length: the two line
 # resets, the two reservoir precharge devices, the share switches of ML and RML, and the latch enable inverter.
-SENSE_GATE_UM = {"RST": 0.3, "PRE_N": 0.3, "SHR": 0.6 + 0.15, "SAE": 0.6 + 0.3}
+SENSE_GATE_UM = {"RST": 0.3, "PRE_N": 0.3, "SHR": 0.6 + 0.15, "SAE": 0.6 + 1.2}
 
 # WLP drives only the decoder in the macro; the slice has no decoder and loads WLP with its wire and gates.
 WLP_LOAD_FF = 2.0

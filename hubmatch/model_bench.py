@@ -104,8 +104,13 @@ def window_mean(table, name, start, stop):
 
 def row_parameters(environment, folder, vdd):
     stimulus = row_stimulus(folder)
+    inputs = ROOT / "build" / "logic" / "hub_match_encoder_inputs.spice"
+    if not inputs.exists():
+        raise BenchError(f"{inputs} is missing; run make netlist")
+    load = "xencoder_inputs " + " ".join(f"match{entry}" if entry == HEAVY else "0" for entry in range(tcam.ENTRIES)) \
+        + " vsupply 0 hub_match_encoder_inputs"
     data = run_deck("row", folder, setup_lines(environment, f".include {ROOT / 'benches' / 'model_row_view.spice'}",
-                                               f".include {stimulus}"))
+                                               f".include {inputs}", load, f".include {stimulus}", stdcells=True))
     table = measure.read_table(data)
     expect = json.loads((ROOT / "build" / "stimulus" / "row.json").read_text())
     misses = measure.wrong_outputs(table, expect["samples"], vdd)

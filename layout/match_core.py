@@ -31,19 +31,20 @@ LINE_RESET = (0.15, 0.13)  # XNR, XNRR
 
 ENABLE_P = (0.6, 0.13)     # XPE
 ENABLE_N = (1.2, 0.13)     # XNE
-TAIL = (2.0, 0.13)         # XPT
-INPUT_PAIR = (0.8, 0.15)   # XPIP, XPIN, each drawn as two halves
-LATCH_P = (0.8, 0.13)      # XPCL, XPCR, each drawn as two halves
+TAIL = (4.0, 0.13)         # XPT
+INPUT_PAIR = (1.6, 0.15)   # XPIP, XPIN, each drawn as two halves
+LATCH_P = (1.6, 0.13)      # XPCL, XPCR, each drawn as two halves
 LATCH_N = (1.0, 0.16)      # XNCL, XNCR, each drawn as two halves
 LATCH_RESET = (0.15, 0.13)  # XRXL, XRXR, XROX, XROM
 SET_RESET = (0.3, 0.13)    # XPSI, XNSI, XPRI, XNRI
-STATE_PULL_DOWN = (0.8, 0.13)  # XNB, XNQ
+QB_PULL_DOWN = (1.2, 0.13)     # XNB
+Q_PULL_DOWN = (0.8, 0.13)      # XNQ
 QB_PULL_UP = (1.0, 0.13)   # XPB
 QB_HOLD = (0.15, 0.13)     # XPBH
 Q_SET = (0.6, 0.13)        # XPQ, XPH
 Q_CLEAR = (0.3, 0.13)      # XNH
 KEEPER = (0.15, 0.5)       # XPKQ, XNKQ, XPKB, XNKB
-OUTPUT_P = (1.2, 0.13)     # XPOH, XPO
+OUTPUT_P = (1.2, 0.13)     # XPO, and each of the two fingers of XPOH
 OUTPUT_N = (0.5, 0.13)     # XNO
 OUTPUT_CLEAR = (0.3, 0.13)  # XNOH
 
@@ -344,14 +345,15 @@ def draw_row_end(pen):
 SENSE_X = PITCH * CELLS
 VDD_WELL_END = 4.4
 PAIR_X = 6.8
-PAIR_Y = -4.2
+PAIR_Y = -4.4
 TAIL_X = 11.55
 TAIL_Y = -4.95
 RESETS_IN_X = 13.1
+RESETS_Y = -4.2
 CROSS_N_X = 14.8
 CROSS_N_Y = -4.3
 RESETS_OUT_X = 17.5
-PAIR_WELL = (6.45, PAIR_Y - 0.31, 12.7, PAIR_Y + 0.71)
+PAIR_WELL = (6.45, PAIR_Y - 0.31, 12.7, PAIR_Y + LATCH_P[0] / 2 + 0.31)
 TAIL_WELL = (11.2, TAIL_Y - 0.31, 12.7, 0.95)     # joins the VDDP well of the upper row
 NMOS_Y = -2.0
 PMOS_Y = 1.3
@@ -361,7 +363,7 @@ PMOS_Y = 1.3
 # about the chains, with TAIL on the chains' own line. OUTX and OUTM never run side by side.
 XL_LEVEL = -3.5
 OUTX_LEVEL = -2.9
-TAIL_LEVEL = PAIR_Y + 0.15
+TAIL_LEVEL = -4.05
 XR_LEVEL = -4.55
 OUTM_LEVEL = -5.15
 SAEB_LEVEL = -6.1
@@ -377,10 +379,10 @@ QB_SIDE_X = 24.89
 QB_HOLD_X = 28.3
 VDDP_WELL_END = 29.48
 OUTPUT_X = 31.59           # 1.8 um (NW.b1) from the VDDP well, and 0.31 into the VDD well
-OUTPUT_WELL = (31.28, 0.99, 34.44, 3.6)
-OUTPUT_TIE = (33.2, 1.9)
-VDD_STACK_X = 33.7
-NMOS_RAIL_END = 34.2
+OUTPUT_WELL = (31.28, 0.99, 34.95, 3.6)
+OUTPUT_TIE = (33.71, 1.9)
+VDD_STACK_X = 34.21
+NMOS_RAIL_END = 34.71
 
 # Metal1 tracks along the channel between the NMOS and PMOS rows
 SET_RESET_Y = 0.9          # SETB, RESETB and the PMOS gate contacts under the row
@@ -750,8 +752,8 @@ def draw_core(pen, latch):
         riser(pen, pair.square_pin(index), level)
     for index in (2, 6):
         x, y = pair.square_pin(index)
-        pen.centred(METAL2, x, y, 0.2, 0.74)
-        pen.centred(VIA2, x, y, VIA, VIA)
+        pen.box(METAL2, x - 0.1, y - 0.4, x + 0.1, TAIL_LEVEL + 0.145)
+        pen.centred(VIA2, x, TAIL_LEVEL, VIA, VIA)
     riser(pen, bridge(pen, pair, 3, 4, up=True), OUTX_LEVEL, past_pin=True)
     for index in (0, 7):
         riser(pen, pair.gate_pin(index, up=False), OUTM_LEVEL)
@@ -775,9 +777,9 @@ def draw_core(pen, latch):
 
     # NMOS LATCH PAIR AND RESETS
     # XNCL XNCR XNCR XNCL about OUTM, like the PMOS chain; the resets pair up on a shared VSS.
-    resets_in = Chain(pen, "nmos", RESETS_IN_X, PAIR_Y, [LATCH_RESET] * 2)
+    resets_in = Chain(pen, "nmos", RESETS_IN_X, RESETS_Y, [LATCH_RESET] * 2)
     cross = Chain(pen, "nmos", CROSS_N_X, CROSS_N_Y, [LATCH_N_HALF] * 4)
-    resets_out = Chain(pen, "nmos", RESETS_OUT_X, PAIR_Y, [LATCH_RESET] * 2)
+    resets_out = Chain(pen, "nmos", RESETS_OUT_X, RESETS_Y, [LATCH_RESET] * 2)
     for chain, index, level in ((resets_in, 0, XL_LEVEL), (resets_in, 2, XR_LEVEL),
                                 (cross, 0, OUTX_LEVEL), (cross, 4, OUTX_LEVEL), (cross, 2, OUTM_LEVEL),
                                 (resets_out, 0, OUTX_LEVEL), (resets_out, 2, OUTM_LEVEL)):
@@ -847,11 +849,11 @@ def draw_latch(pen):
     the keepers. Returns x positions in this pen's frame."""
     enable_n = Chain(pen, "nmos", ENABLE_X, NMOS_Y, [ENABLE_N])
     enable_p = Chain(pen, "pmos", ENABLE_X, PMOS_Y, [ENABLE_P])
-    q_n = Chain(pen, "nmos", Q_SIDE_X, NMOS_Y, [Q_CLEAR, STATE_PULL_DOWN])             # XNH, XNQ
+    q_n = Chain(pen, "nmos", Q_SIDE_X, NMOS_Y, [Q_CLEAR, Q_PULL_DOWN])                 # XNH, XNQ
     q_p = Chain(pen, "pmos", Q_SIDE_X, PMOS_Y, [Q_SET, Q_SET])                        # XPH, XPQ
     inverters_n = Chain(pen, "nmos", INVERTERS_X, NMOS_Y, [SET_RESET] * 2)            # XNSI, XNRI
     inverters_p = Chain(pen, "pmos", INVERTERS_X, PMOS_Y, [SET_RESET] * 2)            # XPSI, XPRI
-    qb_n = Chain(pen, "nmos", QB_SIDE_X, NMOS_Y, [STATE_PULL_DOWN, KEEPER, KEEPER])   # XNB, XNKB, XNKQ
+    qb_n = Chain(pen, "nmos", QB_SIDE_X, NMOS_Y, [QB_PULL_DOWN, KEEPER, KEEPER])      # XNB, XNKB, XNKQ
     qb_p = Chain(pen, "pmos", QB_SIDE_X, PMOS_Y, [QB_PULL_UP, KEEPER, KEEPER])        # XPB, XPKB, XPKQ
     hold_p = Chain(pen, "pmos", QB_HOLD_X, PMOS_Y, [QB_HOLD])                          # XPBH
 
@@ -940,21 +942,27 @@ def draw_latch(pen):
 
 
 def draw_output(pen, ends):
-    """NOR of QB and HOLD onto MATCH. XPOH and XPO are in series on VDD in their own well with its
-    tie, and XNO stands under XPO on one QB column with XNOH beside it. Returns the x of MATCH."""
-    output_p = Chain(pen, "pmos", OUTPUT_X, PMOS_Y, [OUTPUT_P, OUTPUT_P])              # XPOH, XPO
-    output_n = Chain(pen, "nmos", OUTPUT_X + 0.51, NMOS_Y, [OUTPUT_N, OUTPUT_CLEAR])  # XNO, XNOH
+    """NOR of QB and HOLD onto MATCH. The two fingers of XPOH share VDD, and the second leads into XPO in the
+    same diffusion, all in their own well with its tie; XNO stands under XPO on one QB column with XNOH beside
+    it. Returns the x of MATCH."""
+    output_p = Chain(pen, "pmos", OUTPUT_X, PMOS_Y, [OUTPUT_P] * 3)                      # XPOH, XPOH, XPO
+    output_n = Chain(pen, "nmos", OUTPUT_X + 1.02, NMOS_Y, [OUTPUT_N, OUTPUT_CLEAR])   # XNO, XNOH
 
     # QB from the latch on its track to the column
-    qb_x = output_p.gates[1]
+    qb_x = output_p.gates[2]
     column(pen, qb_x, OUTPUT_P[1], OUTPUT_N[0])
     contact_x, _ = gate_contact(pen, qb_x - 0.105, QB_TRACK_Y)
     track(pen, QB_TRACK_Y, ends["QB"], contact_x)
 
-    # HOLD down to XPOH, then across to XNOH
-    hold_x = output_p.gates[0]
-    stem(pen, hold_x, OUTPUT_P[1], SET_RESET_Y - 0.05)
-    gate_contact(pen, hold_x, SET_RESET_Y - 0.05, via=True)
+    # MATCH_TOP at both ends of the XPOH pair, joined on Metal2 over the VDD square
+    (left, y), (right, _) = output_p.square_pin(0), output_p.square_pin(2)
+    pen.box(METAL2, left - 0.1, y - 0.1, right + 0.1, y + 0.1)
+
+    # HOLD: both XPOH gates bridged under the chain, then on Metal2 to HOLD's level left of the well and across
+    # to XNOH
+    bridge_x, bridge_y = bridge(pen, output_p, 0, 1, up=False)
+    hold_x = left - 0.5
+    pen.box(METAL2, bridge_x - 0.1, HOLD_JOG_Y - 0.1, bridge_x + 0.1, bridge_y + 0.1)
     pen.box(METAL2, hold_x - 0.1, HOLD_JOG_Y - 0.1, hold_x + 0.1, HOLD_LEVEL + 0.145)
     pen.centred(VIA2, hold_x, HOLD_LEVEL, VIA, VIA)
     bus(pen, HOLD_LEVEL, ends["HOLD"], hold_x)
@@ -963,7 +971,7 @@ def draw_output(pen, ends):
     pen.box(METAL2, hold_x - 0.1, HOLD_JOG_Y - 0.1, clear_x + 0.1, HOLD_JOG_Y + 0.1)
 
     # MATCH on a spine from XPO's drain, pin on Metal3 above it
-    match_x = output_p.squares[2]
+    match_x = output_p.squares[3]
     spine(pen, match_x)
     pen.centred(METAL1, match_x, MATCH_PIN, 0.21, 0.29)
     pad_stack(pen, match_x, MATCH_PIN, 3)
@@ -972,7 +980,7 @@ def draw_output(pen, ends):
     for index in (0, 2):
         output_n.riser(index, NMOS_RAIL[0] + 0.1)
     rail_low, rail_high = 2.9, 3.3
-    output_p.riser(0, rail_high)
+    output_p.riser(1, rail_high)
     pen.box(METAL1, OUTPUT_X, rail_low, OUTPUT_WELL[2] - 0.3, rail_high)
     tie_x, tie_y = OUTPUT_TIE
     pen.device("ntap1", tie_x, tie_y, w="1u", l="1u")

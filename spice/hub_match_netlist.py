@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 """Types out the macro's regular levels: hub_match.spice (the top), match_array.spice (16 entries), the view of
-the array that the macro bench simulates, benches/array_slice.spice, and the slice that the search, wakeup and
-mismatch benches hold, benches/slice.spice, the row view of the drawn row's bench, benches/row_view.spice, and the same
-row view with a meter on every block for the model, benches/model_row_view.spice.
+the array that the macro bench simulates, benches/array_slice.spice, the slice that the wakeup and mismatch benches
+hold, benches/slice.spice, the same slice with the other entries' sense blocks for the search bench,
+benches/search_view.spice, the row view of the drawn row's bench, benches/row_view.spice, and the same row view with
+a meter on every block for the model, benches/model_row_view.spice.
 
 The macro bench view keeps entry 15, the row farthest from the search drivers, in transistors, and of every other
 entry the cell in column 15, the column farthest from the latch, with its whole sense path. The other cells of
 those entries are lumped loads. The slice holds three entries in transistors with their own drivers, and the
-other entries as lumped loads on the nets they share.
+other entries as lumped loads on the nets they share, or as their sense blocks in the search bench's view.
 """
 
 import argparse
@@ -155,10 +156,12 @@ def entry_slice():
     return out + [".ends entry_slice"]
 
 
-def view(live, metered=None, blocks=False):
+def view(live, metered=None, blocks=False, sensing=False):
     """The live entries in transistors with their own search drivers, phase generator and header, the rest as loads.
     The metered entry reaches RST, PRE_N, SHR and VDD through zero-volt meters. With blocks, the header, the phase
-    generator, the search drivers and the metered entry's VDDP and SAE have meters of their own as well."""
+    generator, the search drivers and the metered entry's VDDP and SAE have meters of their own as well. With sensing,
+    every other entry keeps its sense block on its own ML and RML, so the row control nets carry real gates and every
+    latch fires at each SAE."""
     absent = [entry for entry in range(ENTRIES) if entry not in live]
     write_en_load_ff = 2 * WIDTH * gate_ff(WRITE_EN_GATE_UM) + write_en_wire_ff()
     header_supply, phase_vddp, phase_vdd, search_vddp = (("vdd_header", "vddp_phase", "vdd_phase", "vddp_search")
@@ -204,22 +207,36 @@ def view(live, metered=None, blocks=False):
 
     contiguous = absent == list(range(absent[0], absent[-1] + 1))
     named = f"{absent[0]} TO {absent[-1]}" if contiguous else ", ".join(map(str, absent))
-    out += ["", f"* ENTRIES {named} AS LOADS",
-            "* Per entry: one minimum search gate on each search line with the line's wire across the row, and on each",
-            "* row control net the sense block's gates and the row's wire."]
+    if sensing:
+        out += ["", f"* ENTRIES {named} AS SENSE PATHS",
+                "* Per entry: the sense block on its ML and RML, each line with the row's wire and ML with the compare",
+                "* drains of its cells, and the MATCH route. No cell pulls these lines, so each latch decides a match.",
+                "* Each search line carries the entry's search gates and wire, and each row control net its wire."]
+        for entry in absent:
+            out += [f"xsense{entry} ml{entry} rml{entry} rst pre_n shr sae hold holdb match{entry} vddp vsupply 0 "
+                    "match_sense",
+                    f"xwire_ml{entry} ml{entry} 0 cparasitic c={ROW_WIRE_FF['ML'] + WIDTH * CELL_LOAD_FF['ML']:.2f}f",
+                    f"xwire_rml{entry} rml{entry} 0 cparasitic c={ROW_WIRE_FF['RML']:.2f}f",
+                    f"xmatch_load{entry} match{entry} 0 cparasitic c={match_wire_ff():.2f}f"]
+    else:
+        out += ["", f"* ENTRIES {named} AS LOADS",
+                "* Per entry: one minimum search gate on each search line with the line's wire across the row, and on "
+                "each",
+                "* row control net the sense block's gates and the row's wire."]
     line_ff = len(absent) * MINIMUM_GATE_FF + column_wire_ff(len(absent))
     for bit in range(WIDTH):
         out += [f"xload_sl{bit} sl{bit} 0 cparasitic c={line_ff:.2f}f",
                 f"xload_slb{bit} slb{bit} 0 cparasitic c={line_ff:.2f}f"]
     for net, width in SENSE_GATE_UM.items():
-        load = len(absent) * (gate_ff(width) + ROW_WIRE_FF[net])
+        load = len(absent) * (ROW_WIRE_FF[net] + (0.0 if sensing else gate_ff(width)))
         out.append(f"xload_{net.lower()} {net.lower()} 0 cparasitic c={load:.2f}f")
     return "\n".join(out + [""])
 
 
 OUTPUTS = {"spice/hub_match.spice": top, "spice/match_array.spice": lambda: array(False),
            "benches/array_slice.spice": lambda: array(True),
-           "benches/slice.spice": lambda: view(sorted(SLICE), VICTIM), "benches/row_view.spice": lambda: view([HEAVY]),
+           "benches/slice.spice": lambda: view(sorted(SLICE), VICTIM), "benches/search_view.spice": lambda: view(sorted(SLICE), VICTIM, sensing=True),
+           "benches/row_view.spice": lambda: view([HEAVY]),
            "benches/model_row_view.spice": lambda: view([HEAVY], HEAVY, blocks=True)}
 
 
