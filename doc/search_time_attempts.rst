@@ -128,10 +128,75 @@ every corner and crossing (the note Incomplete share at the end of SHR). The few
 switch's gate. The SAE driver's pull-down stack was narrowed for the crossing ff, 1.32 V, 85 C, which cost 18 ps at
 slow in scratch runs of the row bench's deck on the extracted row with the stack edited, at commit c81a889. The path of that circuit at slow is in the datasheet's path table, from the CI run it names.
 
+The load of MATCH
+-----------------
+
+The search and row benches loaded each MATCH with its 30 µm route alone, while in the macro every MATCH also drives
+three gates of the mapped encoder (for MATCH15 a nor2, a nor4 and a nand2b input). The latch offset bench and the
+model's latch run carried those gates, the benches that time the search did not. The benches that hold a few
+entries now take the encoder's input gates from its mapped netlist (``scripts/encoder_inputs.py``), with every
+other input low.
+
+With that load the heaviest match right after a miss on its care bit took 3.52 ns at slow on the row bench, in a
+scratch run of its deck at commit 0d935ce. The row bench's other 15 rows are capacitors, and in the macro their
+latches fire on VDDP at the same SAE, so the whole macro is slower still. A scratch deck of the whole macro with all
+16 entries extracted (the netlist of ``spice/hub_match.spice`` with ``spice/match_array.spice``, no pin load, CLK
+high 6 ns and low 3 ns) took 3.62 ns at slow for the same case on the circuits of commit 0d935ce, and 3.54 ns for
+a binary entry matching its key right after a miss. Three things make the macro slower than the row bench:
+
+- VDDP falls to 0.94 V while the 30 search lines of a (1,1) key rise, in both;
+- SAE carries 16 enable inverters whose NMOS is 1.2 µm, where the row view's estimate still held the 0.3 µm of an
+  earlier latch, so SAE rises more slowly and each latch's SAEB follows it later (79 ps at slow on the row bench,
+  119 ps with real gates);
+- the other latches resolve at the same SAE.
+
+A row bench whose 15 other entries keep their sense blocks on their own lines read 3.64 ns on the same circuits,
+within 0.02 ns of the whole macro. The search bench's view now holds those sense blocks, and the estimated SAE
+gate of an entry in the other views is the enable inverter's 0.6 and 1.2 µm.
+
+Attempt 4: the StrongARM's PMOS chain and the MATCH pull-up
+------------------------------------------------------------
+
+At slow the match took 0.08 ns from SAE to SAEB, 0.42 ns from SAEB to OUTM at 50%, 0.21 ns from OUTM to QB and
+0.20 ns from QB to MATCH (row bench with the encoder's gates). On a match both inputs sit high, so the tail, the
+input device and the cross-coupled PMOS in series from VDDP carry little current, and MATCH rises through two 1.2 µm
+PMOS in series. We tried these changes on the extracted row of commit 0d935ce, by editing its netlist's device
+widths in scratch runs, and measured each on the row bench with live sense blocks and on the whole macro:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change at slow
+     - Row bench with sense blocks, slow
+     - The same, ss at -40 C
+     - Whole macro, slow
+   * - None
+     - 3.640
+     - 3.647
+     - 3.622
+   * - XPOH 2.5 times, PMOS cross pair, tail twice, XNB 1.5 times
+     - 3.505
+     - 3.520
+     - 3.487
+   * - The same, input pair at 0.13 µm long
+     - 3.470
+     - 3.504
+     - 3.451
+   * - The same, input pair twice as wide
+     - 3.367
+     - 3.325
+     - 3.351
+
+Widening only XPOH, whose gate HOLD is still during a search, gained 36 ps at no cost to QB; widening XPO as well
+gained 15 ps more but slowed the falling edge by 20 ps. A narrower NMOS cross pair gained 25 ps but costs offset, and
+a shorter NMOS cross pair gained nothing. A wider input pair adds gate capacitance to ML, so the heaviest single miss
+crosses Vref - 87 mV about 11 ps later at ff, 1.32 V and 85 C (0.219 ns of slack on the bench with sense blocks).
+
+We kept the last line. The input pair and the PMOS cross pair are now 1.6 µm, each drawn as two 0.8 µm halves in
+one diffusion of one height, the tail 4 µm, XNB 1.2 µm and XPOH two 1.2 µm fingers either side of its VDD square. The
+row grew to 1024 µm² and passes DRC and LVS.
+
 Result
 ------
 
-The extracted row takes 3.44 ns at slow and 3.47 ns at ss_cold, under the 3.5 ns stretch, but above the 3.0 ns
-aim, so the stretch is likely to be missed again once the drawn array adds its line load. SAE to MATCH on a match
-(0.84 ns at slow) still holds most of the time above the aim, and the StrongARM's resolution at a high input
-common mode holds most of that.
+RESULT_PLACEHOLDER

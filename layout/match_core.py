@@ -37,8 +37,7 @@ LATCH_P = (1.6, 0.13)      # XPCL, XPCR, each drawn as two halves
 LATCH_N = (1.0, 0.16)      # XNCL, XNCR, each drawn as two halves
 LATCH_RESET = (0.15, 0.13)  # XRXL, XRXR, XROX, XROM
 SET_RESET = (0.3, 0.13)    # XPSI, XNSI, XPRI, XNRI
-QB_PULL_DOWN = (1.2, 0.13)     # XNB
-Q_PULL_DOWN = (0.8, 0.13)      # XNQ
+STATE_PULL_DOWN = (1.2, 0.13)  # XNB, XNQ
 QB_PULL_UP = (1.0, 0.13)   # XPB
 QB_HOLD = (0.15, 0.13)     # XPBH
 Q_SET = (0.6, 0.13)        # XPQ, XPH
@@ -849,11 +848,11 @@ def draw_latch(pen):
     the keepers. Returns x positions in this pen's frame."""
     enable_n = Chain(pen, "nmos", ENABLE_X, NMOS_Y, [ENABLE_N])
     enable_p = Chain(pen, "pmos", ENABLE_X, PMOS_Y, [ENABLE_P])
-    q_n = Chain(pen, "nmos", Q_SIDE_X, NMOS_Y, [Q_CLEAR, Q_PULL_DOWN])                 # XNH, XNQ
+    q_n = Chain(pen, "nmos", Q_SIDE_X, NMOS_Y, [Q_CLEAR, STATE_PULL_DOWN])             # XNH, XNQ
     q_p = Chain(pen, "pmos", Q_SIDE_X, PMOS_Y, [Q_SET, Q_SET])                        # XPH, XPQ
     inverters_n = Chain(pen, "nmos", INVERTERS_X, NMOS_Y, [SET_RESET] * 2)            # XNSI, XNRI
     inverters_p = Chain(pen, "pmos", INVERTERS_X, PMOS_Y, [SET_RESET] * 2)            # XPSI, XPRI
-    qb_n = Chain(pen, "nmos", QB_SIDE_X, NMOS_Y, [QB_PULL_DOWN, KEEPER, KEEPER])      # XNB, XNKB, XNKQ
+    qb_n = Chain(pen, "nmos", QB_SIDE_X, NMOS_Y, [STATE_PULL_DOWN, KEEPER, KEEPER])   # XNB, XNKB, XNKQ
     qb_p = Chain(pen, "pmos", QB_SIDE_X, PMOS_Y, [QB_PULL_UP, KEEPER, KEEPER])        # XPB, XPKB, XPKQ
     hold_p = Chain(pen, "pmos", QB_HOLD_X, PMOS_Y, [QB_HOLD])                          # XPBH
 

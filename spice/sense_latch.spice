@@ -38,7 +38,7 @@ XNRI RESETB OUTX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28
 XNB QB OUTM VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u mm_ok={mismatch_rest} $ match edge: MATCH's pull-up gates and the keepers
 XPB QB RESETB VDDP VDDP sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u mm_ok={mismatch_rest} $ miss edge, against XNKB
 XPBH QB HOLDB VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u mm_ok={mismatch_rest} $ minimum: static set
-XNQ Q OUTX VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u mm_ok={mismatch_rest} $ off the output path
+XNQ Q OUTX VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u mm_ok={mismatch_rest} $ as XNB, so OUTX and OUTM see one load
 XPQ Q1 SETB VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.114p as=0.204p pd=1.58u ps=1.88u mm_ok={mismatch_rest} $ two in series, off the output path
 XPH Q HOLD Q1 VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.114p pd=1.88u ps=1.58u mm_ok={mismatch_rest} $ as XPQ
 XNH Q HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u mm_ok={mismatch_rest} $ static clear against XPKQ
