@@ -5,9 +5,9 @@ The sense latch is a StrongARM with a PMOS input pair, a PMOS and an NMOS cross 
 input-referred offset was budgeted per device group in the design review (finding R5), and is measured here on one
 latch by itself.
 
-The figures come from the schematic, in the run of 2026-12-26 on commit ba9eb65, at the corner slow (ss, 1.08 V, 85
-C, res wcs, cap wcs, hbt wcs) over 30 fixed-seed mismatch samples. ``make latch-offset`` repeats the run and writes
-this page again.
+The figures come from the schematic, in the run of 2026-12-26 on commit 5cd0c75 with uncommitted changes, at the
+corner slow (ss, 1.08 V, 85 C, res wcs, cap wcs, hbt wcs) over 30 fixed-seed mismatch samples. ``make
+latch-offset`` repeats the run and writes this page again.
 
 Method
 ------
@@ -44,45 +44,45 @@ Offset at an input common mode of 300 mV, in mV:
      - Hand estimate of sigma
    * - all
      - every device of the latch
-     - -0.65
-     - 11.66
-     - 25.35 (sample 24)
+     - -0.51
+     - 9.06
+     - 19.57 (sample 24)
      - 13.5
    * - input
      - input pair XPIP, XPIN
-     - -1.02
-     - 10.72
-     - -21.45 (sample 24)
+     - -0.99
+     - 7.68
+     - -14.80 (sample 21)
      - 6.4
    * - cross_p
      - PMOS cross pair XPCL, XPCR
-     - -0.88
-     - 6.27
-     - -13.63 (sample 23)
+     - -0.63
+     - 4.81
+     - -9.88 (sample 23)
      - 6.8
    * - cross_n
      - NMOS cross pair XNCL, XNCR
-     - -2.38
-     - 4.97
-     - -11.45 (sample 30)
+     - -1.77
+     - 4.38
+     - -9.73 (sample 30)
      - 9.8
    * - rest
      - tail, enable, resets, SR latch and output
-     - -1.55
-     - 0.92
-     - -3.01 (sample 25)
+     - -1.03
+     - 0.68
+     - -1.99 (sample 6)
      -
    * - none
      - none
-     - -1.45
+     - -0.98
      - 0.00
-     - -1.45 (sample 1)
+     - -0.98 (sample 1)
      -
    * - again
      - every device, measured again last
-     - -0.65
-     - 11.66
-     - 25.35 (sample 24)
+     - -0.51
+     - 9.06
+     - 19.57 (sample 24)
      -
 
 Sigma of each case at each common mode, with the mean and the worst sample of all, in mV:
@@ -95,38 +95,38 @@ Sigma of each case at each common mode, with the mean and the worst sample of al
      - 300 mV
      - 450 mV
    * - sigma of all
-     - 13.14
-     - 11.66
-     - 9.49
+     - 10.33
+     - 9.06
+     - 7.00
    * - sigma of input
-     - 10.76
-     - 10.72
-     - 10.77
+     - 7.80
+     - 7.68
+     - 7.58
    * - sigma of cross_p
-     - 8.10
-     - 6.27
-     - 2.47
+     - 6.12
+     - 4.81
+     - 2.05
    * - sigma of cross_n
-     - 5.66
-     - 4.97
-     - 3.75
+     - 5.06
+     - 4.38
+     - 3.22
    * - sigma of rest
-     - 1.10
-     - 0.92
-     - 0.50
+     - 0.81
+     - 0.68
+     - 0.39
    * - groups in quadrature
-     - 14.65
-     - 13.41
-     - 11.67
+     - 11.16
+     - 10.09
+     - 8.50
    * - mean of all
-     - -1.15
-     - -0.65
-     - 0.62
+     - -0.85
+     - -0.51
+     - 0.39
    * - worst of all
-     - 26.76 (sample 24)
-     - 25.35 (sample 24)
-     - 22.85 (sample 24)
+     - 20.82 (sample 24)
+     - 19.57 (sample 24)
+     - 17.38 (sample 24)
 
-The largest sigma of all is 13.14 mV (at 250 mV), within the limit of 16 mV. With it the sense margins need 4.5
-sigma plus 15 mV of kickback, 74.1 mV, against the 87 mV that they are designed for. The worst sample at 300 mV is
-sample 24 with 25.35 mV.
+The largest sigma of all is 10.33 mV (at 250 mV), within the limit of 16 mV. With it the sense margins need 4.5
+sigma plus 15 mV of kickback, 61.5 mV, against the 87 mV that they are designed for. The worst sample at 300 mV is
+sample 24 with 19.57 mV.

@@ -9,7 +9,10 @@ XNE SAEB SAE VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps
 * A lower INN draws more current in the right branch, so OUTM rises and
 * sets the latch when INP (ML) is above INN (RML). A match leaves both inputs
 * high (ML near 0.35 V), where the three PMOS in series from VDDP carry
-* little current, so the chain and its tail are wide for that edge.
+* little current, so the chain and its tail are wide for that edge. At slow
+* and 0.3 V common mode the input pair alone gives 7.7 mV sigma, the PMOS and
+* NMOS cross pairs 4.8 and 4.4 mV, and the whole latch 9.1 mV (30 samples,
+* schematic, the record of the latch offset runs).
 XPT TAIL SAEB VDDP VDDP sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u mm_ok={mismatch_rest} $ twice the input pair's width, so TAIL stays near VDDP
 XPIP XL INP TAIL VDDP sg13_lv_pmos w=1.6u l=0.15u ad=0.544p as=0.544p pd=3.88u ps=3.88u mm_ok={mismatch_input} $ W*L 0.24 um2
 XPIN XR INN TAIL VDDP sg13_lv_pmos w=1.6u l=0.15u ad=0.544p as=0.544p pd=3.88u ps=3.88u mm_ok={mismatch_input} $ as XPIP
