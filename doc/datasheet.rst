@@ -81,7 +81,8 @@ Timing
      - a host may launch the next inputs on CLK fall
    * - CLK rise to MATCH (tSEARCH)
      - at most 5 ns
-     - 3.48 ns at slow, 2.11 ns at tt (Figures)
+     - 3.38 ns at slow, 2.07 ns at tt (Figures), with MATCH loaded by its 30 µm route to the encoder and the
+       encoder's three input gates, as in the macro. A load on the pin adds about 7 ps per fF at slow.
    * - VALID, ADDR
      - registered on CLK fall
      - settled for the host by the next CLK rise
@@ -207,7 +208,7 @@ at the row's end: the three cmim units in one line with the reference unit betwe
 switches, and the latch with its input pair and both cross-coupled pairs split into common-centroid halves. The
 row is 10.9 µm tall, with VSS rails on both edges, so abutted rows shield each other's lines. It passes the kit's
 KLayout DRC deck with no error and matches its schematic in netgen, in the run named in Figures, and covers
-1018.4 µm². The project's
+1024 µm². The project's
 own measurement of LU.b and of the wide-metal spacing rules (``make rules``) finds no violation in it.
 
 Figures
@@ -248,8 +249,9 @@ Figures
      - worst case
 
 The search, margin and energy figures are those of entries 14 and 15 of the search bench, between live
-neighbours, and the energy is entry 14's, each part from its own meter. The model's figures come from the model
-bench (next section), which runs its own blocks at each corner.
+neighbours and with the sense blocks of the other 13 entries on the row control lines, and the energy is entry 14's, each part from its own meter. The model's figures come from the model
+bench (next section), which runs its own blocks at each corner. Its macro current is the sum of its parts, and the
+whole macro on transistors draws more at tt.
 
 .. include:: figures.rst
 
@@ -310,6 +312,8 @@ The equations:
   compared with the slowest search of its own row run at the same corner.
 - Current. Each part's energy per search is its supply charge over one search with every key bit unmasked, less
   its idle current, times VDD, and the current is that energy at 20 M searches/s plus every part's idle current.
+  The figure is the sum of the parts below under that workload. The whole macro on transistors draws more than
+  this sum at tt, which the model's parts do not yet account for.
 
 The parts of the current:
 

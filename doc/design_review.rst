@@ -1,15 +1,15 @@
 Design review
 =============
 
-The plan was broken on paper before any circuit existed, by working concrete cases through it and by
-recomputing its budgets. The table keeps every finding with the case that failed, how much it mattered, what
-we changed, and the bench case or test of this project that covers it. R13 to R15 came from a second reading
-of the plan and the specification, after the first one, and R16 to R21 from a review of the plan after the
-first cut in transistors had missed the matchline energy. R22 to R27 came from a third review, of the plan
-to bring the search time to the stretch and of the full-swing fast mode and the retention supply that follow it.
-R28 to R31 came from a fourth review, of the shortened search path, made by reading the row's netlists and the
-extracted row bench's waveforms at slow and the crossing runs. Bench cases are named by the labels they carry in
-``hubmatch/sequences.py``, so a miss printed by a bench points back to its row here.
+The plan was broken on paper before any circuit existed, by working concrete cases through it and by recomputing
+its budgets. The table keeps every finding with the case that failed, how much it mattered, what we changed, and
+the bench case or test of this project that covers it. R13 to R15 came from a second reading of the plan and the
+specification, after the first one, and R16 to R21 from a review of the plan after the first cut in transistors
+had missed the matchline energy. R22 to R27 came from a third review, of the plan to bring the search time to the
+stretch and of the full-swing fast mode and the retention supply that follow it. R28 to R31 came from a fourth
+review, of the shortened search path, made by reading the row's netlists and the extracted row bench's waveforms
+at slow and the crossing runs, and R32 from runs of the whole macro. Bench cases are named by the labels they
+carry in ``hubmatch/sequences.py``, so a miss printed by a bench points back to its row here.
 
 .. list-table::
    :header-rows: 1
@@ -269,3 +269,8 @@ extracted row bench's waveforms at slow and the crossing runs. Bench cases are n
      - ``make deps`` installs every package that the project's Python imports.
      - tests/test_imports.py imports every module of hubmatch and checks the Makefile's package list against
        every import, in CI.
+   * - R32
+     - Benches loaded MATCH without the encoder's gates; the extracted macro took 3.62 ns at slow.
+     - stretch missed
+     - Wider StrongARM chain, tail and XPOH.
+     - row and search benches with encoder gates; whole-macro scratch runs.

@@ -139,16 +139,16 @@ other input low.
 
 With that load the heaviest match right after a miss on its care bit took 3.52 ns at slow on the row bench, in a
 scratch run of its deck at commit 0d935ce. The row bench's other 15 rows are capacitors, and in the macro their
-latches fire on VDDP at the same SAE, so the whole macro is slower still. A scratch deck of the whole macro with all
-16 entries extracted (the netlist of ``spice/hub_match.spice`` with ``spice/match_array.spice``, no pin load, CLK
-high 6 ns and low 3 ns) took 3.62 ns at slow for the same case on the circuits of commit 0d935ce, and 3.54 ns for
-a binary entry matching its key right after a miss. Three things make the macro slower than the row bench:
+latches fire on VDDP at the same SAE, so the whole macro is slower still. A scratch deck, not kept, of the whole
+macro with all 16 entries extracted (the netlist of ``spice/hub_match.spice`` with ``spice/match_array.spice``, no
+pin load, CLK high 6 ns and low 3 ns) took 3.62 ns at slow for the same case on the circuits of commit 0d935ce,
+and 3.54 ns for a binary entry matching its key right after a miss. In that run VDDP fell to 0.94 V while the 30
+search lines of a (1,1) key rose. The row bench differed from the macro in two ways that bear on this edge:
 
-- VDDP falls to 0.94 V while the 30 search lines of a (1,1) key rise, in both;
 - SAE carries 16 enable inverters whose NMOS is 1.2 µm, where the row view's estimate still held the 0.3 µm of an
   earlier latch, so SAE rises more slowly and each latch's SAEB follows it later (79 ps at slow on the row bench,
   119 ps with real gates);
-- the other latches resolve at the same SAE.
+- the other latches resolve on VDDP at the same SAE.
 
 A row bench whose 15 other entries keep their sense blocks on their own lines read 3.64 ns on the same circuits,
 within 0.02 ns of the whole macro. The search bench's view now holds those sense blocks, and the estimated SAE
@@ -187,16 +187,22 @@ widths in scratch runs, and measured each on the row bench with live sense block
      - 3.325
      - 3.351
 
-Widening only XPOH, whose gate HOLD is still during a search, gained 36 ps at no cost to QB; widening XPO as well
-gained 15 ps more but slowed the falling edge by 20 ps. A narrower NMOS cross pair gained 25 ps but costs offset, and
-a shorter NMOS cross pair gained nothing. A wider input pair adds gate capacitance to ML, so the heaviest single miss
-crosses Vref - 87 mV about 11 ps later at ff, 1.32 V and 85 C (0.219 ns of slack on the bench with sense blocks).
+On the row bench with the encoder's gates, widening only XPOH, whose gate HOLD is still during a search, gained
+36 ps at no cost to QB. Widening XPO as well gained 15 ps more but slowed the falling edge by 20 ps. A narrower NMOS
+cross pair gained 25 ps at a cost in offset, and a shorter one gained nothing. A wider input pair adds gate
+capacitance to ML, so the heaviest single miss crosses Vref - 87 mV about 11 ps later at ff, 1.32 V and 85 C, which
+left 0.219 ns of slack on the bench with sense blocks.
 
 We kept the last line. The input pair and the PMOS cross pair are now 1.6 µm, each drawn as two 0.8 µm halves in
-one diffusion of one height, the tail 4 µm, XNB 1.2 µm and XPOH two 1.2 µm fingers either side of its VDD square. The
-row grew to 1024 µm² and passes DRC and LVS.
+one diffusion of one height, the tail 4 µm, XNB 1.2 µm and XPOH two 1.2 µm fingers either side of its VDD square
+(2.4 µm, where the scratch runs took 3 µm). The row grew to 1024 µm² and passes DRC and LVS.
 
 Result
 ------
 
-RESULT_PLACEHOLDER
+The whole macro with all 16 entries extracted, in the scratch deck above on the circuits of commit 5cd0c75, takes
+3.36 ns at slow and 3.33 ns at ss, 1.08 V and -40 C for the heaviest match after a miss, 2.06 ns at tt and 1.36 ns
+at fast, with no wrong output. The equal XNQ of that commit keeps OUTX and OUTM under one load. With XNB alone
+widened, the latch offset bench found 13 mV of offset with no device mismatched. On the row bench SAE to MATCH on
+a match is now under the project's own 0.7 ns at every locked corner. The datasheet gives the figures of the CI
+run. The plan's aim of 3.0 ns is still missed.
