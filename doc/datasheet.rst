@@ -81,7 +81,7 @@ Timing
      - a host may launch the next inputs on CLK fall
    * - CLK rise to MATCH (tSEARCH)
      - at most 5 ns
-     - 3.38 ns at slow, 2.07 ns at tt (Figures), with MATCH loaded by its 30 µm route to the encoder and the
+     - 3.38 ns at slow, 2.08 ns at tt (Figures), with MATCH loaded by its 30 µm route to the encoder and the
        encoder's three input gates, as in the macro. A load on the pin adds about 7 ps per fF at slow.
    * - VALID, ADDR
      - registered on CLK fall
@@ -89,6 +89,11 @@ Timing
    * - PD fall to the first CLK rise (tWS)
      - at least 5 ns
      - CLK stays low while PD is high
+
+tSEARCH is the search bench's slowest MATCH edge. The load per fF comes from a scratch run of the row bench at
+slow on commit 5cd0c75 (extracted row) with 20 fF added on MATCH, which made a match 0.14 ns and a miss 0.12 ns
+later. A scratch deck of the whole macro with all 16 entries extracted and no pin load gave 3.36 ns at slow on
+the same circuits (the note Search time against the stretch).
 
 The search time is set by the path below, which the row bench prints for every search of the heaviest entry
 (extracted row, CI run named in Figures; times in ns after CLK at 50%). The heaviest single miss is the one
@@ -103,7 +108,7 @@ missing bit under a (1,1) key over 15 stored don't-care bits, taken at Vref - 87
      - fast
    * - SHR low
      - 0.81
-     - 1.27
+     - 1.26
      - 0.54
    * - Search lines at 50%
      - 0.95
@@ -111,28 +116,28 @@ missing bit under a (1,1) key over 15 stored don't-care bits, taken at Vref - 87
      - 0.63
    * - Peak of a matching ML
      - 0.95
-     - 1.51
+     - 1.52
      - 0.96
    * - Heaviest single miss crossing
-     - 1.27
+     - 1.28
      - 2.04
-     - 0.86
+     - 0.87
    * - SAE at 50%
-     - 1.64
-     - 2.63
-     - 1.09
+     - 1.68
+     - 2.70
+     - 1.11
    * - SAE to MATCH, rising
-     - 0.47
-     - 0.85
-     - 0.28
-   * - SAE to MATCH, falling
      - 0.38
-     - 0.66
-     - 0.24
+     - 0.68
+     - 0.23
+   * - SAE to MATCH, falling
+     - 0.37
+     - 0.63
+     - 0.23
    * - Search time, row bench
-     - 2.10
-     - 3.47
-     - 1.36
+     - 2.05
+     - 3.36
+     - 1.34
 
 At fast the matching ML is within 4 mV of its peak from 0.8 ns on, so the time of its peak there falls on a
 plateau (crossing runs of commit de8c7e7, extracted row, ff at 1.32 V and -40 C, the same point as fast). The same figures at sf_cold and fs_cold are in
@@ -163,9 +168,10 @@ on VDD, so MATCH is low while HOLD is high and holds the last search through a w
 
 The plot shows entry 14 of the search bench, an extracted row, at tt in two cycles: a single miss with 15 bits
 masked after 200 µs of CLK low, and a full match that follows it. signoff keeps no waveforms of a whole run, so the
-plot comes from ``signoff sim signoff/hub_match.toml search --corner tt`` on commit f2b93d2, the commit of the CI
-run named in Figures, whose search time at tt it repeats (2.1071 ns). ``python3 -m hubmatch.plots search
-RUN_FOLDER doc/search_cycle_tt.png`` draws it and needs matplotlib.
+plot comes from ``signoff sim signoff/hub_match.toml search --corner tt`` on the circuits of commit a9058db, the
+commit of the CI run named in Figures, whose search time at tt it repeats (2.0754 ns). After SAE the latch's
+input pair lifts both lines as it resolves, which no decision sees. ``python3 -m hubmatch.plots search RUN_FOLDER
+doc/search_cycle_tt.png --title TITLE`` draws it and needs matplotlib.
 
 Power-down and wake-up
 ----------------------
@@ -177,7 +183,7 @@ is high and for tWS (5 ns) after it falls, and the header recharges VDDP inside 
 release to the first search, and the first search after a wake-up is correct, whether it follows straight on or
 comes after a write.
 
-The wakeup bench measures the release of PD to the first correct MATCH (at most 20 ns, 8.46 ns at slow) and to the
+The wakeup bench measures the release of PD to the first correct MATCH (at most 20 ns, 8.30 ns at slow) and to the
 first correct VALID, which the encoder registers on the first CLK fall (Figures).
 
 A MATCH or VALID that rises for a moment while it must be low would wake the main core for nothing, and samples
@@ -189,7 +195,7 @@ lines) and VALID over every span in which they must stay low:
 - between neighbouring samples of the sequence that both expect the output at 0.
 
 The project's own row holds the highest level under 10% of VDD at every corner. In the CI run named in Figures it
-is 2.42% at fast, the most, and 2.03% at tt. In runs of commit 32896b8 at tt and slow the peaks were on MATCH14 as
+is 2.42% at fast, the most, and 2.07% at tt. In runs of commit 32896b8 at tt and slow the peaks were on MATCH14 as
 PD rises (24.4 and 18.9 mV).
 
 The macro bench searches with a fully masked key right before its second power-down, so the SR latch of every
@@ -266,7 +272,7 @@ The macro bench holds every entry's sense path and MATCH output, the cells of bi
 
 The plot shows the matchline energy and the search time of the table at each corner, with the limits (30 fJ at tt
 and 5 ns) dashed and the 3.5 ns stretch dotted. ``python3 -m hubmatch.plots corners build/signoff
-doc/corners.png`` draws it from the CI run's folders.
+doc/corners.png --title TITLE`` draws it from the CI run's folders.
 
 The latch offset, measured on its own at slow with each device group alone mismatched, is on the page Offset of
 the sense latch. The runs of each block's shortest bench at the crossings outside the locked corners are on the
@@ -291,9 +297,9 @@ The equations:
 
 - Swing. ML settles at Vs = VDD·Cr/(Cr + Cml) and RML at Vref = VDD·Crr/(Crr + Crml). Cr and Crr follow the kit's
   expression at the corner's cap scale, with the extraction's wiring of each reservoir node to VSS, and Cml and
-  Crml are the line capacitances that the row run's shared levels imply (at tt 6.0 fF of reservoir, 1.7 fF of it wiring, and 12.9 fF of
+  Crml are the line capacitances that the row run's shared levels imply (at tt 6.0 fF of reservoir, 1.7 fF of it wiring, and 13.4 fF of
   line, 10.0 fF of it the line's extracted wire). The bench prints the spread of Vs over the cap corners, which scale
-  the reservoir and the wire by 0.9 to 1.1 with the junction and gate part of the line held (0.338 to 0.428 V at
+  the reservoir and the wire by 0.9 to 1.1 with the junction and gate part of the line held (0.331 to 0.418 V at
   tt).
 - Lines at SAE. A missing stack draws the mean current that the column run measures from Vs down to Vref, and
   below Vref ML decays with the time constant of one stack, divided among the missing stacks. Each inner node that
@@ -345,7 +351,7 @@ heaviest key ((1,1) on every other bit, over stored don't cares) and for a maske
 miss under the heaviest key is the worst case at every corner. With two or more missing bits ML has reached VSS
 well before SAE, so the rate no longer falls. The rate of a full match read as a miss, and the worst miss, are in
 the table of Figures as log10 of the rate. ``python3 -m hubmatch.plots rates build/signoff
-doc/miss_sense_rate.png`` draws the plot from the projections that the model bench writes beside its runs in the
+doc/miss_sense_rate.png --title TITLE`` draws the plot from the projections that the model bench writes beside its runs in the
 CI run named in Figures.
 
 Logic
@@ -395,8 +401,9 @@ The figures below come from the extracted row in the CI run named in Figures, ex
 switch, which comes from scratch runs of the search bench at tt at commit e070b9f with the extracted row's
 switch widened in its netlist.
 
-- SAE to MATCH on a match takes 0.85 ns at slow and 0.74 ns at fs_cold, against the project's own stretch of
-  0.7 ns. The StrongARM resolves a match slowly, because both of its inputs sit high then.
-- SHR falls 1.27 ns after CLK at slow, against the 1.1 ns of the plan. The share completes inside it at every
+- SAE to MATCH on a match takes 0.77 ns at ss, 1.08 V and -40 C, against the project's own stretch of 0.7 ns, which
+  it meets at every locked corner (0.68 ns at slow). The StrongARM resolves a match most slowly there, with both
+  of its inputs high and its thresholds at their highest.
+- SHR falls 1.26 ns after CLK at slow, against the 1.1 ns of the plan. The share completes inside it at every
   corner and crossing, so a shorter SHR would need a wider share switch, at about 0.3 fJ per search at tt for each
-  0.15 µm, against the 0.6 fJ left in the 21 fJ budget.
+  0.15 µm, against the 0.4 fJ left in the 21 fJ budget.

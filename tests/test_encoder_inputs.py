@@ -40,24 +40,15 @@ def test_the_script_writes_a_subcircuit(tmp_path):
 
 
 # BAD INPUTS
-def test_a_cell_that_drives_the_bus_fails(tmp_path):
+@pytest.mark.parametrize("line, message", [
+    ("X0 MATCH0 A VDD VSS sg13g2_inv_1", "drives MATCH0"),
+    ("M1 a MATCH0 VSS VSS nmos", "not a cell instance"),
+    ("X0 y MATCH0 VSS VDD sg13g2_inv_1", "does not end on"),
+], ids=["drives_the_bus", "no_instance", "supplies_out_of_place"])
+def test_a_bad_instance_fails(tmp_path, line, message):
     bad = tmp_path / "bad.spice"
-    bad.write_text(".subckt small_encoder A MATCH0 VDD VSS\nX0 MATCH0 A VDD VSS sg13g2_inv_1\n.ends small_encoder\n")
-    with pytest.raises(encoder_inputs.NetlistError, match="drives MATCH0"):
-        gates(bad)
-
-
-def test_a_line_that_is_no_instance_fails(tmp_path):
-    bad = tmp_path / "bad.spice"
-    bad.write_text(".subckt small_encoder MATCH0 VDD VSS\nM1 a MATCH0 VSS VSS nmos\n.ends small_encoder\n")
-    with pytest.raises(encoder_inputs.NetlistError, match="not a cell instance"):
-        gates(bad)
-
-
-def test_supplies_out_of_place_fail(tmp_path):
-    bad = tmp_path / "bad.spice"
-    bad.write_text(".subckt small_encoder MATCH0 VDD VSS\nX0 y MATCH0 VSS VDD sg13g2_inv_1\n.ends small_encoder\n")
-    with pytest.raises(encoder_inputs.NetlistError, match="does not end on"):
+    bad.write_text(f".subckt small_encoder A MATCH0 VDD VSS\n{line}\n.ends small_encoder\n")
+    with pytest.raises(encoder_inputs.NetlistError, match=message):
         gates(bad)
 
 

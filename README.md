@@ -51,34 +51,36 @@ blocks are simulated on their schematics.
 
 ## Results
 
-Every figure below comes from the CI run `.ci/run` of commit f2b93d2 on 2026-12-26, in a clean clone with an
+Every figure below comes from the CI run `.ci/run` of commit a9058db on 2026-12-26, in a clean clone with an
 empty HOME, and both configurations ended SIGNOFF PASS. The row bench and every bench that holds match_core
 (search, mismatch, wakeup, model, and entry 15 of the macro bench) simulate the drawn row's netlist as Magic
 extracts it, with capacitance only. Every other block is its schematic with junction areas and estimated wire
 loads. signoff's own table calls each row of the kind-models configuration "met on the schematic", while the cells
 of those runs hold the extraction of match_core. The macro bench holds every entry's sense path and MATCH output,
 the cells of bit 15 and the whole of entry 15 in transistors, and the other 225 cells stand as their estimated
-loads.
+loads. The search bench holds entries 13 to 15 extracted and the sense blocks of the other 13 entries. Every MATCH
+in the search and row benches drives its route and the encoder's input gates, as in the macro.
 
 | Row | Limit | Worst (corner) | From | Status |
 |---|---|---|---|---|
 | Whole macro writes, searches, powers down and wakes, typical | 0 wrong | 0 (tt) | extracted row 15, schematics | met |
 | The same at every corner | 0 wrong | 0 (all five) | extracted row 15, schematics | met |
 | Wrong decisions over match, single-miss and don't-care patterns | 0 | 0 (all five) | extracted rows | met |
-| Search edge to latch output, search bench | 5 ns | 3.48 ns (slow); 2.11 at tt | extracted rows | met |
-| Search edge to latch output, the drawn row alone (row bench) | 5 ns | 3.47 ns (slow) | extracted row | met |
-| Matchline energy per entry per search, latch excluded | 30 fJ | 20.4 fJ (tt) | extracted row | met, and within the project's own budget of 21 fJ |
-| Power-down release to first correct search | 20 ns | 8.46 ns (slow); 7.11 at tt | extracted rows | met |
-| Sense errors over 30 fixed-seed mismatch samples, slow | 0 | 0, worst margin 128.7 mV (sample 17) | extracted rows | met |
-| Average macro supply current at 20 M searches/s | 150 µA | 57.8 µA (tt) | model from the extracted row, column, latch and logic runs | met |
-| Model search time against the extracted row | 15 % | 6.18 % (fs_cold); 5.12 at tt | model and its own extracted row run | met |
-| Search edge to latch output, stretch | 3.5 ns | 3.48 ns (slow); 2.69 at fs_cold | extracted rows | met |
-| Own row: ML - RML and RML - ML at SAE, search bench | 87 mV | 128.1 and 186.0 mV (sf_cold) | extracted rows | met |
-| Own row: worst sense margin of the drawn row, row bench | 87 mV | 130.7 mV (sf_cold) | extracted row | met |
-| Own row: heaviest single miss at Vref - 87 mV to SAE, row bench | 0.2 ns | 0.226 ns (fast); 0.202 at ff, 1.32 V, 85 C | extracted row | met |
-| Own stretch: SAE to MATCH, rising and falling | 0.7 ns | 0.846 and 0.657 ns (slow) | extracted row | rising missed, in `signoff/pending` |
-| Own stretch: CLK to SHR low | 1.1 ns | 1.27 ns (slow) | extracted row | missed, in `signoff/pending` |
-| Own row: ML short of a complete share | 5 mV | -0.56 mV (slow); 1.66 at ss, 1.08 V, -40 C | extracted row | met |
+| Search edge to latch output, search bench | 5 ns | 3.38 ns (slow); 2.08 at tt | extracted rows, sense blocks on the schematic | met |
+| Search edge to latch output, the drawn row alone (row bench) | 5 ns | 3.36 ns (slow) | extracted row | met |
+| Matchline energy per entry per search, latch excluded | 30 fJ | 20.6 fJ (tt) | extracted row | met, and within the project's own budget of 21 fJ |
+| Power-down release to first correct search | 20 ns | 8.30 ns (slow); 7.02 at tt | extracted rows | met |
+| Sense errors over 30 fixed-seed mismatch samples, slow | 0 | 0, worst margin 124.4 mV (sample 17) | extracted rows | met |
+| Average macro supply current at 20 M searches/s | 150 µA | 63.4 µA (tt) | the model's sum of its parts, from the extracted row, column, latch and logic runs; the whole macro on transistors draws more at tt | met |
+| Model search time against the extracted row | 15 % | 3.80 % (fs_cold); 2.70 at tt | model and its own extracted row run | met |
+| Search edge to latch output, stretch | 3.5 ns | 3.38 ns (slow); 2.61 at fs_cold | extracted rows, sense blocks on the schematic | met |
+| Own row: ML - RML and RML - ML at SAE, search bench | 87 mV | 126.1 and 180.8 mV (sf_cold) | extracted rows | met |
+| Own row: worst sense margin of the drawn row, row bench | 87 mV | 128.9 mV (sf_cold) | extracted row | met |
+| Own row: heaviest single miss at Vref - 87 mV to SAE, row bench | 0.2 ns | 0.236 ns (fast); 0.208 at ff, 1.32 V, 85 C | extracted row | met |
+| Own stretch: SAE to MATCH, rising and falling | 0.7 ns | 0.680 and 0.628 ns (slow) | extracted row | met |
+| Own stretch: SAE to MATCH rising at ss, 1.08 V, -40 C | 0.7 ns | 0.769 ns | extracted row | missed, in `signoff/pending` |
+| Own stretch: CLK to SHR low | 1.1 ns | 1.26 ns (slow) | extracted row | missed, in `signoff/pending` |
+| Own row: ML short of a complete share | 5 mV | -0.54 mV (slow); 0.85 at ss, 1.08 V, -40 C | extracted row | met |
 | Own row: highest MATCH or VALID where it must stay low, wakeup bench | 10 % of VDD | 2.42 % (fast) | extracted rows | met |
 | Array retention leakage from one cell, fast at 85 C, stretch | 1 µA | 0.626 µA | schematic | met |
 | Logic bench against its model, RTL and gates | 0 | 0 | Icarus | met |
@@ -87,6 +89,10 @@ loads.
 | Setup and hold slack, slow and fast Liberty, 5% derate | 0 ns | 0.0597 and 3.9836 ns (slow) | OpenROAD | met |
 | Drawn row: kit DRC deck, netgen LVS, planted faults | 0 errors, match, 3 of 3 caught | as the limit | layout | met (SIGNOFF PASS for match_core) |
 | Drawn row: LU.b and wide-metal spacing, the project's own script | 0 | 0 and 0 | layout | met |
+
+Outside CI, a scratch deck of the whole macro with all 16 entries extracted and no pin load took 3.36 ns at slow
+and 3.33 ns at ss, 1.08 V and -40 C, on the circuits of commit 5cd0c75, which the CI run holds unchanged (the note
+Search time against the stretch).
 
 The planted faults are a swapped pair of search lines in one compare stack and a swapped latch gate in the
 drawing (both caught by LVS), a sense-enable stage whose gate load is drawn ten times too long (caught by the row
