@@ -152,7 +152,9 @@ search lines of a (1,1) key rose. The row bench differed from the macro in two w
 
 A row bench whose 15 other entries keep their sense blocks on their own lines read 3.64 ns on the same circuits,
 within 0.02 ns of the whole macro. The search bench's view now holds those sense blocks, and the estimated SAE
-gate of an entry in the other views is the enable inverter's 0.6 and 1.2 µm.
+gate of an entry in the other views is the enable inverter's 0.6 and 1.2 µm. The row bench keeps estimated loads,
+because the drawn row's configuration judges its rows on drawn blocks alone, and signoff failed the rows of a row
+bench with schematic sense blocks as met on the schematic only.
 
 Attempt 4: the StrongARM's PMOS chain and the MATCH pull-up
 ------------------------------------------------------------
