@@ -270,7 +270,8 @@ carry in ``hubmatch/sequences.py``, so a miss printed by a bench points back to 
      - tests/test_imports.py imports every module of hubmatch and checks the Makefile's package list against
        every import, in CI.
    * - R32
-     - Benches loaded MATCH without the encoder's gates; the extracted macro took 3.62 ns at slow.
+     - Benches loaded MATCH without the encoder's gates; the extracted macro took 3.62 ns at slow (scratch, commit
+       0d935ce).
      - stretch missed
      - Wider StrongARM chain, tail and XPOH.
      - row and search benches with encoder gates; whole-macro scratch runs.

@@ -1,3 +1,35 @@
+import re
+from pathlib import Path
+
+SPICE = Path(__file__).resolve().parent.parent / "spice"
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def gate_widths(cell, folder=SPICE):
+    """Gate width in um that the transistors of spice/CELL.spice, with those of the project's subcircuits that it
+    holds, hang on each of its ports, in port order."""
+    text = re.sub(r"\n[ \t]*\+", " ", (Path(folder) / f"{cell}.spice").read_text())
+    ports, widths, inside = None, {}, False
+    for line in text.splitlines():
+        words = line.split(" $")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        if words[0].lower() in (".subckt", ".ends"):
+            inside = words[0].lower() == ".subckt" and nodes[:1] == [cell]
+            ports = nodes[1:] if inside else ports
+        elif inside and words[0][0] in "xX" and nodes:
+            if nodes[-1] in MOS_MODELS:
+                size = dict(word.split("=", 1) for word in words if "=" in word)
+                widths[nodes[1]] = widths.get(nodes[1], 0.0) + float(size["w"].rstrip("u"))
+            elif (Path(folder) / f"{nodes[-1]}.spice").exists():
+                for node, width in zip(nodes[:-1], gate_widths(nodes[-1], folder).values()):
+                    widths[node] = widths.get(node, 0.0) + width
+    if ports is None:
+        raise ValueError(f"{cell}.spice holds no subcircuit {cell}")
+    return {port: round(widths.get(port, 0.0), 6) for port in ports}
+
+
 # Estimated wire loads of the regular levels, until the array is drawn. A search line or bitline crosses one drawn
 # row per entry (1.7 fF each in the drawn row's extraction), a MATCH output runs from the latch column to the
 # encoder, and neighbouring matchlines are shielded by VSS.
@@ -21,13 +53,12 @@ CELL_LOAD_FF = {"ML": 0.3, "SL": MINIMUM_GATE_FF, "SLB": MINIMUM_GATE_FF, "WL": 
 # alone, which stays a schematic.
 ROW_WIRE_FF = {"ML": 10.0, "RML": 9.1, "RST": 0.7, "PRE_N": 0.8, "SHR": 1.4, "SAE": 0.6}
 
-# Gate width that one entry's sense block hangs on each row control net, all at minimum length: the two line
-# resets, the two reservoir precharge devices, the share switches of ML and RML, and the latch enable inverter.
-SENSE_GATE_UM = {"RST": 0.3, "PRE_N": 0.3, "SHR": 0.6 + 0.15, "SAE": 0.6 + 1.2}
+# Gate width that one entry's sense block hangs on each row control net, taken from the schematics so that it
+# follows every resize of the line switches and the latch enable inverter. All these gates are at minimum length.
+SENSE_GATE_UM = {net: gate_widths("match_sense")[net] for net in ("RST", "PRE_N", "SHR", "SAE")}
 
 # WLP drives only the decoder in the macro; the slice has no decoder and loads WLP with its wire and gates.
 WLP_LOAD_FF = 2.0
 
-# WRITE_EN runs along the write drivers below the array's columns and reaches two NAND2 inputs in each driver,
-# 0.6 um PMOS and 0.6 um NMOS each.
-WRITE_EN_GATE_UM = 2 * (0.6 + 0.6)
+# WRITE_EN runs along the write drivers below the array's columns and reaches their EN gates.
+WRITE_EN_GATE_UM = gate_widths("write_driver")["EN"]
